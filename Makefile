@@ -1,0 +1,59 @@
+# Verda: build the netlists, run the amplifier at typical, run the tests.
+#   make            netlists of every leaf cell and the sequencer
+#   make typical    the main job: the whole amplifier at the typical corner, every bench, figures printed
+#   make test       the project's tests and the whole sign-off run (what CI runs)
+#   make zvdd       the passive cells' block bench at every corner, with the VDD impedance at the core (R4)
+#   make mismatch-corners  wake and sp mismatch at ss_cold and ff_hot (R8; too long for CI)
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export TMPDIR ?= /tmp
+CONFIG   := signoff/verda.toml
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS    := verda_gc verda_bias verda_decap verda_term_g verda_term_d verda_trim_g verda_trim_d
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+BENCHES  := sp noise pwr pd burst wake wakestep
+
+.PHONY: all netlists typical test pytest signoff clean zvdd mismatch-corners
+all: netlists seq build/seq/seq_awake.spice
+
+netlists: $(NETLISTS)
+
+# Each xschem leaf cell becomes a SPICE subcircuit (generated, not committed).
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
+
+include mk/seq.mk
+
+# The sequencer's awake state for the small-signal benches' operating point (generated).
+build/seq/seq_awake.spice: build/seq/verda_seq.spice rtl/verda_seq.sv tools/seq_nodeset.py
+	python3 tools/seq_nodeset.py build/seq/verda_seq.spice rtl/verda_seq.sv > $@.tmp && mv $@.tmp $@
+
+typical: all
+	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt --samples 0 || exit 1; done
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+test: all pytest seq-test signoff
+
+# The passives' block bench (tests/cases/passives.sp) at tt, ss (res and cap high) and ff (low): each
+# element's value and the worst VDD impedance of the damped C_DD with the package, 0.1 to 3 GHz.
+zvdd: netlists
+	@for c in tt:tt:27 ss_cold:hh:-40 ss_hot:hh:85 ff_hot:ll:85; do n=$${c%%:*}; r=$${c#*:}; s=$${r%%:*}; t=$${r#*:}; \
+	  echo "corner = $$n"; sed -e "s/^\.lib \(.*\) tt$$/.lib \1 $$s/" -e "s/^\.temp 27$$/.temp $$t/" tests/cases/passives.sp \
+	  > build/zvdd_$$n.sp && ngspice -b build/zvdd_$$n.sp > build/zvdd_$$n.log 2>&1 && grep -q "passives: PASS" build/zvdd_$$n.log \
+	  || { echo "zvdd: $$n failed, see build/zvdd_$$n.log"; exit 1; }; grep -E "^(z_vdd|r_tg_ohm|c_gb)" build/zvdd_$$n.log; done
+
+# Mismatch at the corners (design review R8): 20 wake and 30 sp samples at ss_cold and ff_hot.
+# About 40 runs of 8 to 10 minutes each: run it outside CI and record its result in docs/review.md.
+mismatch-corners: all
+	@for c in ss_cold ff_hot; do for b in wake sp; do \
+	  signoff sim $(CONFIG) $$b --corner $$c --out build/signoff/mm_$${b}_$$c || exit 1; done; done
+
+clean:
+	rm -rf build spec

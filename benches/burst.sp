@@ -1,0 +1,35 @@
+* burst: the whole macro doing its job. Supplies ramp from 0, RST_N is released with PD low, the
+* sequencer runs the cold start and the wake, READY rises, and a 1 GHz tone from the previous stage's
+* 50 ohm output (2 mV from a 4 mV source, small signal), AC-coupled through 100 pF, must come out 7 dB
+* up into the next stage's 50 ohm in the 20 ns after READY. verda.post burst prints gain_db (the tone's
+* amplitude at the 50 ohm load over the 2 mV available from the source) and p_active_mw (VDD power,
+* package included, averaged over the same 20 ns).
+.include $ROOT/benches/bench_env.spice
+.include $ROOT/spice/verda_coil.spice
+.include $ROOT/spice/verda_gate_line.spice
+.include $ROOT/spice/verda_drain_line.spice
+.include $ROOT/spice/verda_wires.spice
+.include $ROOT/spice/verda.spice
+.param tr_sup=20n
+.include $ROOT/benches/dut_common.spice
+VCLK vclk 0 PULSE(0 {vdd} 0 0.1n 0.1n 2.4n 5n)
+VRST vrst 0 PWL(0 0 30n 0 30.1n {vdd})
+VPD vpd 0 0
+* The tone runs from the start so the coupling capacitor is charged long before READY.
+VSRC SRCV 0 SIN(0 4m 1g)
+RSRC SRCV SRC 50
+XCIN SRC IN bench_cc
+XCOUT OUT OL bench_cc
+RLOAD OL 0 50
+.control
+set num_threads=1
+optran 0 1 1 0 0 0
+save v(READY) v(OL) v(SRCV) i(VBRD) v(VBRD)
+tran 0.01n 1200n 0 0.05n
+echo "t_end_ns = 1200"
+echo "src_amp_v = 0.004"
+set wr_singlescale
+set wr_vecnames
+wrdata burst.txt v(READY) v(OL) v(SRCV) i(VBRD) v(VBRD)
+.endc
+.end

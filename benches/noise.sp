@@ -1,0 +1,57 @@
+* noise: noise figure at 1 GHz from .noise at the awake operating point, the previous stage's 50 ohm
+* output AC-coupled through 100 pF at IN and the next stage's 50 ohm at OUT. The awake state is printed
+* first; verda.post noise prints nf_1g_db only when awake. Default solver (KLU breaks .noise).
+.include $ROOT/benches/bench_env.spice
+.include $ROOT/spice/verda_coil.spice
+.include $ROOT/spice/verda_gate_line.spice
+.include $ROOT/spice/verda_drain_line.spice
+.include $ROOT/spice/verda_wires.spice
+.include $ROOT/spice/verda.spice
+.param tr_sup=1n
+.include $ROOT/benches/dut_common.spice
+VCLK vclk 0 0
+VPD vpd 0 0
+VRST vrst 0 dc {vdd}
+VSRC SRCV 0 dc 0 ac 1
+RSRC SRCV SRC 50
+XCIN SRC IN bench_cc
+XCOUT OUT OL bench_cc
+RLOAD OL 0 50
+.include $ROOT/build/seq/seq_awake.spice
+* Enough direct iterations that the operating point converges from the nodeset, not by gmin
+* stepping, which starts again from zero and drops the awake state.
+.options itl1=1000
+.control
+set num_threads=1
+op
+let ready = v(READY)
+let kick = v(xdut.kick)
+let kickr = v(xdut.kickr)
+let pd_a = v(xdut.pda)
+let vgb = v(xdut.vgb)
+let vcas = v(xdut.vcas)
+let i_iref = i(VPIREF)
+let i_cell1 = @m.xdut.xgc1.xm2.msky130_fd_pr__nfet_01v8[id]
+let i_cell2 = @m.xdut.xgc2.xm2.msky130_fd_pr__nfet_01v8[id]
+let i_cell3 = @m.xdut.xgc3.xm2.msky130_fd_pr__nfet_01v8[id]
+let vdd_bench = v(VBL)
+let v_iref = v(IREF)
+echo "ready = $&ready"
+echo "kick = $&kick"
+echo "kickr = $&kickr"
+echo "pd_a = $&pd_a"
+echo "vgb = $&vgb"
+echo "vcas = $&vcas"
+echo "i_iref = $&i_iref"
+echo "i_cell1 = $&i_cell1"
+echo "i_cell2 = $&i_cell2"
+echo "i_cell3 = $&i_cell3"
+echo "vdd_bench = $&vdd_bench"
+echo "v_iref_pin = $&v_iref"
+noise v(OL) VSRC dec 20 0.5g 2g
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise_spectrum onoise_spectrum
+.endc
+.end

@@ -1,0 +1,140 @@
+// verda_seq: wake-up sequencer of the Verda distributed amplifier.
+//
+// Times the cold start after RST_N, the VCAS kick after each power-down and
+// READY, from the free-running 200 MHz CLK. Counts are fixed at synthesis:
+// change them here, in the parameter defaults, and nowhere else.
+//
+// Cold start (reset by RST_N only, never by PD):
+//   RST_N release -> 2-flop reset synchroniser -> KICKR high for N_CR cycles
+//   -> N_CS settle cycles -> cold_done. CLK runs until cold_done whatever PD is.
+// Wake (every flop below is held in asynchronous reset by PD or RST_N):
+//   PD release -> 2-flop reset synchroniser (D tied high) -> once cold_done,
+//   KICK high for N_K cycles -> READY N_S cycles after KICK falls -> the
+//   gated clock stops until the next PD or RST_N.
+//
+// The internal clock gclk is CLK through one static kit AND gate (u_cg); CLK
+// drives nothing else. Its enable is low while stop = (PD & cold_done) | stop_q,
+// where stop_q is ready_q retimed to the falling edge. Both enable terms from
+// flops (cold_done, stop_q) change only while CLK is low, so closing the gate
+// never cuts a clock pulse short. PD (and RST_N, through the resets) may cut
+// or open a pulse at any phase. Then every flop that sees it is in reset, is
+// entering reset (wake state cut by a rising PD; stop_q may take ready_q, but
+// PD already holds the gate shut), or holds D = Q (the finished cold start),
+// except the wake synchroniser's first stage, whose job that is.
+//
+// READY = ready_q & ~PD in one kit gate, so READY falls one gate delay after
+// PD. PDA is PD through one kit buffer.
+
+module verda_seq #(
+    parameter int N_K  = 4,    // KICK cycles: VCAS and cascode nodes charge (20 ns at 200 MHz)
+    parameter int N_S  = 10,   // cycles from KICK fall to READY: settle to 2% (<= 40 ns) + margin
+    parameter int N_CR = 30,   // cold start: KICKR cycles boosting the gate-bias replica
+    parameter int N_CS = 170   // cold start: settle cycles after KICKR, READY held low
+) (
+    input  logic CLK,    // 200 MHz, runs in power-down
+    input  logic PD,     // 1 = power down, asynchronous
+    input  logic RST_N,  // chip power-on reset, asynchronous, active low
+    output logic READY,  // 1 = amplifier settled
+    output logic KICK,   // boosts the VCAS stack after a wake
+    output logic KICKR,  // boosts the gate-bias replica during the cold start
+    output logic PDA,    // 1 = analog blocks powered down (PD through one buffer)
+    inout  wire  VPWR,   // kit cell supply, connected in the netlists
+    inout  wire  VGND    // kit cell ground, connected in the netlists
+);
+
+  localparam int N_C  = N_CR + N_CS;          // cold-start length in cycles
+  localparam int CW   = $clog2(N_C + 1);      // cold counter width
+  localparam int N_W  = N_K + N_S;            // wake length in cycles
+  localparam int WW   = $clog2(N_W + 1);      // wake counter width
+
+  logic       gclk;        // gated clock: the only clock of every flop
+  logic       cg_en;       // clock enable = ~stop
+  logic       cold_done;   // cold start finished (falling-edge flop)
+  logic       stop_q;      // ready_q retimed to the falling edge: stops gclk
+  logic       ready_q;
+  logic       kick_q;
+  logic       kickr_q;
+  logic       csync_1;     // RST_N release synchroniser, first stage
+  logic       wsync_1;     // PD / RST_N release synchroniser, first stage
+  logic [CW-1:0] ccnt;
+  logic [WW-1:0] wcnt;
+  logic       cold_run_n;  // synchroniser's second stage: releases the cold start
+  logic       wake_rst_n;  // raw: low while PD or RST_N is asserted
+  logic       wake_run_n;  // synchroniser's second stage: releases the wake path
+
+  // ---------------------------------------------------------------- clock gate
+  // Enable: ~((PD & cold_done) | stop_q) in one complex gate, so no glitch-prone
+  // mapping can stand between the raw PD and the clock gate. _1: drives one input.
+  sky130_fd_sc_hd__a21oi_1 u_cg_en (.A1(PD), .A2(cold_done), .B1(stop_q), .Y(cg_en));
+
+  // The one gate that CLK drives. CLK on B, the NMOS next to VGND: with the
+  // enable low the A device above it is off, so a toggling CLK charges no
+  // internal node from VPWR. _2: the gated clock fans out to all 21 flops
+  // (about 38 fF of clock pins in the tt Liberty, plus wire).
+  sky130_fd_sc_hd__and2_2 u_cg (.A(cg_en), .B(CLK), .X(gclk));
+
+  // ---------------------------------------------------------------- outputs
+  // READY = ready_q & ~PD: one gate from PD to READY. _1: READY drives logic inputs.
+  sky130_fd_sc_hd__and2b_1 u_ready (.A_N(PD), .B(ready_q), .X(READY));
+
+  // PDA: the power-down switches of the analog blocks, spread over the macro.
+  // _2 until their gate load is known.
+  sky130_fd_sc_hd__buf_2 u_pda (.A(PD), .X(PDA));
+
+  assign KICK  = kick_q;
+  assign KICKR = kickr_q;
+
+  // ---------------------------------------------------------------- cold start
+  always_ff @(posedge gclk or negedge RST_N)
+    if (!RST_N) {cold_run_n, csync_1} <= 2'b00;
+    else        {cold_run_n, csync_1} <= {csync_1, 1'b1};
+
+  // ccnt counts 0..N_C and holds there; KICKR is high while ccnt < N_CR, i.e.
+  // for exactly N_CR cycles. Once done, every cold flop has D = Q, so a clock
+  // pulse cut or opened by PD changes nothing here.
+  always_ff @(posedge gclk or negedge cold_run_n)
+    if (!cold_run_n) begin
+      ccnt    <= '0;
+      kickr_q <= 1'b0;
+    end else begin
+      if (ccnt != CW'(N_C)) ccnt <= ccnt + 1'b1;
+      kickr_q <= (ccnt < CW'(N_CR));
+    end
+
+  // Falling edge: cold_done changes while CLK is low, so it can close the
+  // clock gate (with PD high) without a runt. The wake path reads it half a
+  // cycle later.
+  always_ff @(negedge gclk or negedge cold_run_n)
+    if (!cold_run_n)            cold_done <= 1'b0;
+    else if (ccnt == CW'(N_C))  cold_done <= 1'b1;
+
+  // ---------------------------------------------------------------- wake path
+  assign wake_rst_n = RST_N & ~PD;
+
+  // Reset synchroniser, D tied high. Only wsync_1 can see the runt clock edge
+  // that a PD release during CLK high makes; wake_run_n and the state below are
+  // still in reset then.
+  always_ff @(posedge gclk or negedge wake_rst_n)
+    if (!wake_rst_n) {wake_run_n, wsync_1} <= 2'b00;
+    else             {wake_run_n, wsync_1} <= {wsync_1, 1'b1};
+
+  // wcnt counts 0..N_W once the cold start is done and holds there. KICK is
+  // high while wcnt < N_K (N_K cycles); READY rises at the edge where wcnt
+  // reaches N_W, N_S cycles after KICK falls.
+  always_ff @(posedge gclk or negedge wake_run_n)
+    if (!wake_run_n) begin
+      wcnt    <= '0;
+      kick_q  <= 1'b0;
+      ready_q <= 1'b0;
+    end else if (cold_done) begin
+      if (wcnt != WW'(N_W)) wcnt <= wcnt + 1'b1;
+      kick_q  <= (wcnt < WW'(N_K));
+      ready_q <= (wcnt == WW'(N_W));
+    end
+
+  // Half a cycle after READY rises, close the clock gate while CLK is low.
+  always_ff @(negedge gclk or negedge wake_run_n)
+    if (!wake_run_n) stop_q <= 1'b0;
+    else             stop_q <= ready_q;
+
+endmodule

@@ -1,0 +1,3 @@
+.subckt tpass a b
+R1 a b 50
+.ends

@@ -1,0 +1,110 @@
+"""Short tests of the bench post-processing (verda.post): the awake guard, the wake figures and the noise
+figure, on signals with known answers."""
+import math
+
+import numpy as np
+import pytest
+
+from verda import measure as m
+from verda import post
+
+VDD = 1.8
+
+
+def _state(**kw):
+    s = dict(ready=1.8, kick=0.0, kickr=0.0, pd_a=0.0, i_iref=100e-6,
+             i_cell1=4.8e-3, i_cell2=4.8e-3, i_cell3=4.8e-3)
+    s.update(kw)
+    return s
+
+
+def test_awake_passes_and_each_fault_is_named():
+    assert post.check_awake(_state(), VDD) == []
+    assert post.check_awake(_state(ready=0.0), VDD)
+    assert post.check_awake(_state(kick=1.8), VDD)
+    assert post.check_awake(_state(pd_a=1.8), VDD)
+    # a cell 3% off the others in either direction, first or last
+    assert post.check_awake(_state(i_cell1=4.8e-3 * 1.045), VDD)
+    assert post.check_awake(_state(i_cell3=4.8e-3 * 0.955), VDD)
+    assert post.check_awake(_state(i_cell2=4.8e-3 * 1.01), VDD) == []
+    # all three cells together off the replica's setting: 12% passes, 30% (or a cell at zero) does not
+    three = dict(i_cell1=4.8e-3 * 0.88, i_cell2=4.8e-3 * 0.88, i_cell3=4.8e-3 * 0.88)
+    assert post.check_awake(_state(**three), VDD) == []
+    low = dict(i_cell1=4.8e-3 * 0.7, i_cell2=4.8e-3 * 0.7, i_cell3=4.8e-3 * 0.7)
+    assert post.check_awake(_state(**low), VDD)
+    assert post.check_awake(_state(i_cell2=0.0), VDD)
+
+
+def _wake_signals(settle_taus, ready_delays):
+    """Two wakes after a cold start; cell current settles exponentially after each release."""
+    t = np.arange(0, 1200e-9, 0.05e-9)
+    rst = np.where(t > 10e-9, VDD, 0.0)
+    # PD: high until 20 ns (cold start release), sleep 400-500 ns, sleep 800-900 ns
+    pd = np.where((t < 20e-9) | ((t > 400e-9) & (t < 500e-9)) | ((t > 800e-9) & (t < 900e-9)), VDD, 0.0)
+    rel = [20e-9, 500e-9, 900e-9]
+    sleeps = [400e-9, 800e-9, 1200e-9]
+    cell = np.zeros_like(t)
+    ready = np.zeros_like(t)
+    for r, s, tau, dly in zip(rel, sleeps, settle_taus, ready_delays):
+        sel = (t >= r) & (t < s)
+        cell[sel] = 4.8e-3 * (1 - np.exp(-(t[sel] - r) / tau))
+        ready[(t >= r + dly) & (t < s)] = VDD
+    return t, ready, pd, rst, cell
+
+
+def test_wake_figures_known_answer():
+    taus = [20e-9, 10e-9, 15e-9]
+    dlys = [200e-9, 85e-9, 90e-9]
+    t, ready, pd, rst, cell = _wake_signals(taus, dlys)
+    vgb = np.full_like(t, 0.83)
+    f = post.wake_figures(t, ready, pd, rst, vgb, [cell, cell, cell], VDD, 3)
+    assert f["t_ready_ns"] == pytest.approx(90.0, abs=0.2)  # the worst of 85 and 90
+    settle = [tau * math.log(50) for tau in taus]
+    margins = [d - s for d, s in zip(dlys, settle)]
+    assert f["ready_margin_ns"] == pytest.approx(min(margins) * 1e9, abs=0.3)
+    assert f["vgb_excursion_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_wake_margin_worst_in_either_order():
+    t, ready, pd, rst, cell = _wake_signals([20e-9, 10e-9, 25e-9], [200e-9, 85e-9, 85e-9])
+    a = post.wake_figures(t, ready, pd, rst, np.zeros_like(t), [cell] * 3, VDD, 3)
+    t, ready, pd, rst, cell = _wake_signals([20e-9, 25e-9, 10e-9], [200e-9, 85e-9, 85e-9])
+    b = post.wake_figures(t, ready, pd, rst, np.zeros_like(t), [cell] * 3, VDD, 3)
+    assert a["ready_margin_ns"] == pytest.approx(b["ready_margin_ns"], abs=0.2)
+    assert a["ready_margin_ns"] == pytest.approx((85e-9 - 25e-9 * math.log(50)) * 1e9, abs=0.3)
+
+
+def test_ready_too_early_is_negative():
+    t, ready, pd, rst, cell = _wake_signals([20e-9, 30e-9, 10e-9], [200e-9, 50e-9, 85e-9])
+    f = post.wake_figures(t, ready, pd, rst, np.zeros_like(t), [cell] * 3, VDD, 3)
+    assert f["ready_margin_ns"] < 0
+
+
+def test_wake_missing_rise_fails():
+    t, ready, pd, rst, cell = _wake_signals([20e-9, 10e-9, 15e-9], [200e-9, 85e-9, 90e-9])
+    with pytest.raises(m.MeasureError):
+        post.wake_figures(t, ready, pd, rst, np.zeros_like(t), [cell] * 3, VDD, 4)
+
+
+def test_noise_figure_known_answer():
+    kt4r = 4 * post.K_BOLTZMANN * 300.0 * 50
+    # input-referred noise twice the source's own power -> 3.01 dB
+    assert post.noise_figure_db(math.sqrt(2 * kt4r), 50, 300 - 273.15) == pytest.approx(3.0103, abs=1e-3)
+    with pytest.raises(m.MeasureError):
+        post.noise_figure_db(-1.0, 50, 27)
+
+
+def test_final_is_the_pre_sleep_current():
+    # the second wake settles 5% below its pre-sleep current: it never gets within 2% of final
+    t, ready, pd, rst, cell = _wake_signals([20e-9, 10e-9, 15e-9], [200e-9, 85e-9, 90e-9])
+    sel = (t >= 500e-9) & (t < 800e-9)
+    cell = cell.copy()
+    cell[sel] *= 0.95
+    f = post.wake_figures(t, ready, pd, rst, np.zeros_like(t), [cell] * 3, VDD, 3)
+    # window of the second wake ends at the next PD rise (800 ns) less 0.5 ns; READY at 585 ns
+    assert f["ready_margin_ns"] == pytest.approx(585 - 799.5, abs=0.3)
+
+
+def test_open_end_settling():
+    t = np.linspace(0, 10e-9, 101)
+    assert m.last_outside(t, np.zeros(101), 1.0, 0.02, 0, 10e-9, open_end=True) == pytest.approx(10e-9)

@@ -1,0 +1,1 @@
+"""Verda: measurements of the benches' raw data, and (later) the model."""

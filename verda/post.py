@@ -1,0 +1,246 @@
+"""Post-processing of the Verda benches: `python3 -m verda.post BENCH`.
+
+Run by signoff after each run of a deck, in the project's root, with SIGNOFF_DIR set to the run's folder.
+Reads what the deck wrote there (run.log and wrdata files) and prints the bench's figures as
+'name = number'. Any missing or garbled input, or a circuit not in the state the bench requires, ends
+with a message and a non-zero exit, and no figure is printed.
+"""
+import os
+import sys
+
+import numpy as np
+
+from . import measure as m
+
+# Each cell carries 48 times the replica's current (48 fingers against one; verda_bias, verda_gc).
+MIRROR_RATIO = 48.0
+AWAKE_TOL = 0.02
+SETTING_TOL = 0.25
+
+
+def _dir():
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise m.MeasureError("SIGNOFF_DIR is not set")
+    return d
+
+
+def check_awake(vals, vdd):
+    """The operating point of a small-signal bench must be the awake amplifier (design review R5).
+
+    vals holds the op's ready, kick, kickr, pd_a (volts), i_iref and i_cell1..3 (amperes). Awake means:
+    READY high; KICK, KICKR and PDA low; each cell within 2% of the cells' mean awake current; and that
+    mean within 25% of the replica's setting, 48 x IREF. The 2% is held between the cells; against the
+    setting the check only tells that the cells are on, since the mirror's own ratio error is +3% at
+    ff_hot and the one-finger replica's mismatch moves it by up to 11% in 30 samples at tt.
+    Returns the list of reasons it is not awake (empty when awake).
+    """
+    why = []
+    if vals["ready"] < 0.9 * vdd:
+        why.append(f"READY is {vals['ready']:.3f} V, not high")
+    for k in ("kick", "kickr", "pd_a"):
+        if vals[k] > 0.1 * vdd:
+            why.append(f"{k} is {vals[k]:.3f} V, not low")
+    cells = [vals[c] for c in ("i_cell1", "i_cell2", "i_cell3")]
+    mean = sum(cells) / 3
+    want = MIRROR_RATIO * vals["i_iref"]
+    if abs(mean - want) > SETTING_TOL * want:
+        why.append(f"the cells' mean current {mean*1e3:.3f} mA is not within 25% of 48 x IREF = {want*1e3:.3f} mA")
+    for k, c in enumerate(cells, 1):
+        if abs(c - mean) > AWAKE_TOL * abs(mean):
+            why.append(f"i_cell{k} is {c*1e3:.3f} mA, not within 2% of the cells' mean {mean*1e3:.3f} mA")
+    return why
+
+
+STATE = ["ready", "kick", "kickr", "pd_a", "vgb", "vcas", "i_iref", "i_cell1", "i_cell2", "i_cell3", "vdd_bench"]
+
+
+def post_sp(d):
+    vals = m.read_log_values(os.path.join(d, "run.log"), STATE)
+    why = check_awake(vals, vals["vdd_bench"])
+    if why:
+        raise m.MeasureError("not awake at the operating point: " + "; ".join(why))
+    f, s = m.read_wrdata(os.path.join(d, "sp.txt"))
+    for k in ("S_1_1", "S_1_2", "S_2_1", "S_2_2"):
+        if k not in s:
+            raise m.MeasureError(f"sp.txt has no {k}")
+    s11, s12, s21, s22 = s["S_1_1"], s["S_1_2"], s["S_2_1"], s["S_2_2"]
+    rl, frl = m.return_loss_min(f, s11, 0.1e9, 2.5e9)
+    mu, fmu = m.mu_min(f, s11, s12, s21, s22, 0.1e9, 20e9)
+    out = {
+        "s21_1g_db": m.s21_db_at(f, s21, 1e9),
+        "bw3db_ghz": m.bw3db(f, s21, 1e9) / 1e9,
+        "rej_8g_db": m.rejection_db(f, s21, 1e9, 8e9),
+        "rl_min_db": rl,
+        "rl_min_at_ghz": frl / 1e9,
+        "mu_min": mu,
+        "mu_min_at_ghz": fmu / 1e9,
+        "s21_3g_db": m.s21_db_at(f, s21, 3e9),
+    }
+    return out
+
+
+def _tran(d, fname, ncols):
+    t, cols = m.read_wrdata(os.path.join(d, fname))
+    vecs = list(cols.values())
+    if len(vecs) != ncols:
+        raise m.MeasureError(f"{fname}: {len(vecs)} vectors, expected {ncols}")
+    return t, [np.real(v) for v in vecs]
+
+
+def wake_figures(t, ready, pd, rst_n, vgb, cells, vdd, n_expected):
+    """Figures of one wake transient.
+
+    ready, pd, rst_n: the macro's pins; cells: the three cell currents. A READY rise is paired with the
+    last PD or RST_N event before it; its settling window runs from that event to the next PD rise (or the
+    end). Each cell's final value is its steady current before the sleep that this wake ends: its mean
+    over the 10 ns before the first PD rise after the previous READY rise (design review R8). The cold
+    start's READY rise has no earlier awake state: its final value is the mean over the last 10 ns of
+    its own window. A current still outside 2% at its window's end counts as settling at that end.
+    The first READY rise (the cold start's) counts for the margin, not for t_ready.
+    """
+    half = vdd / 2
+    r_up = m.crossings(t, ready, half, True)
+    r_dn = m.crossings(t, ready, half, False)
+    pd_up = m.crossings(t, pd, half, True)
+    pd_dn = m.crossings(t, pd, half, False)
+    rst_up = m.crossings(t, rst_n, half, True)
+    if len(r_up) != n_expected:
+        raise m.MeasureError(f"READY rose {len(r_up)} times, expected {n_expected}")
+    if not rst_up:
+        raise m.MeasureError("RST_N never released")
+    # READY may only fall because PD rose (within 5 ns).
+    for tf in r_dn:
+        if not any(0 <= tf - tp <= 5e-9 for tp in pd_up):
+            raise m.MeasureError(f"READY fell at {tf*1e9:.2f} ns with PD low")
+    t_ready, margins, vgb_exc = [], [], []
+    for k, tr in enumerate(r_up):
+        events = [x for x in pd_dn + pd_up + rst_up if x < tr]
+        t0 = max(events)
+        if k == 0 and tr < rst_up[0]:
+            raise m.MeasureError("READY rose before the cold start")
+        nxt = [x for x in pd_up if x > tr]
+        t1 = (min(nxt) - 0.5e-9) if nxt else float(t[-1])
+        if t1 - tr < 20e-9:
+            raise m.MeasureError(f"READY rise at {tr*1e9:.1f} ns has under 20 ns of steady window")
+        if k == 0:
+            f0, f1 = t1 - 10e-9, t1
+        else:
+            sleep = min(x for x in pd_up if x > r_up[k - 1])
+            f0, f1 = sleep - 10.5e-9, sleep - 0.5e-9
+        last = t0
+        for c in cells:
+            fin = m.mean_between(t, c, f0, f1)
+            last = max(last, m.last_outside(t, c, fin, 0.02, t0, t1, open_end=True))
+        margins.append(tr - last)
+        if k > 0:
+            rel = [x for x in pd_dn if x < tr]
+            t_ready.append(tr - max(rel))
+            sel = (t >= t0) & (t <= tr)
+            v0 = float(np.interp(t0, t, vgb))
+            vgb_exc.append(float(np.max(np.abs(vgb[sel] - v0))))
+    if not t_ready:
+        raise m.MeasureError("no wake after the cold start")
+    return {
+        "t_ready_ns": max(t_ready) * 1e9,
+        "ready_margin_ns": min(margins) * 1e9,
+        "ready_margin_cold_ns": margins[0] * 1e9,
+        "vgb_excursion_mv": max(vgb_exc) * 1e3,
+    }
+
+
+def post_wake(d):
+    vals = m.read_log_values(os.path.join(d, "run.log"), ["n_ready_expected"])
+    t, (ready, pd, rst_n, vgb, vcas, viref, vrefs, i1, i2, i3) = _tran(d, "wake.txt", 10)
+    vdd = float(vrefs[-1])
+    out = wake_figures(t, ready, pd, rst_n, vgb, [i1, i2, i3], vdd, int(vals["n_ready_expected"]))
+    # IREF pin awake (just before the first sleep after the cold start) and asleep (end of that sleep).
+    pd_up = [x for x in m.crossings(t, pd, vdd / 2, True) if x > m.crossings(t, ready, vdd / 2, True)[0]]
+    pd_dn = [x for x in m.crossings(t, pd, vdd / 2, False) if x > pd_up[0]]
+    v_awake = float(np.interp(pd_up[0] - 1e-9, t, viref))
+    v_sleep = float(np.interp(pd_dn[0] - 1e-9, t, viref))
+    out["v_iref_awake_v"] = v_awake
+    out["v_iref_sleep_v"] = v_sleep
+    out["iref_headroom_v"] = vdd - max(v_awake, v_sleep)
+    return out
+
+
+K_BOLTZMANN = 1.380649e-23
+
+
+def noise_figure_db(inoise_v_rthz, r_source, temp_c):
+    """Noise figure from the input-referred noise density of a .noise run (source resistor included)."""
+    if r_source <= 0 or not np.isfinite(inoise_v_rthz) or inoise_v_rthz <= 0:
+        raise m.MeasureError("noise figure needs a positive input noise and source resistance")
+    return 10 * np.log10(inoise_v_rthz ** 2 / (4 * K_BOLTZMANN * (temp_c + 273.15) * r_source))
+
+
+def post_pwr(d):
+    vals = m.read_log_values(os.path.join(d, "run.log"), STATE + ["p_vdd_w"])
+    why = check_awake(vals, vals["vdd_bench"])
+    if why:
+        raise m.MeasureError("not awake at the operating point: " + "; ".join(why))
+    return {"p_active_mw": vals["p_vdd_w"] * 1e3}
+
+
+def post_noise(d):
+    vals = m.read_log_values(os.path.join(d, "run.log"), STATE)
+    why = check_awake(vals, vals["vdd_bench"])
+    if why:
+        raise m.MeasureError("not awake at the operating point: " + "; ".join(why))
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if temp is None:
+        raise m.MeasureError("SIGNOFF_TEMP is not set")
+    f, c = m.read_wrdata(os.path.join(d, "noise.txt"))
+    inoise = np.real(list(c.values())[0])
+    return {"nf_1g_db": noise_figure_db(m.value_at(f, inoise, 1e9), 50.0, float(temp))}
+
+
+def post_burst(d):
+    t, (ready, vout, vsrc, ibrd, vbrd) = _tran(d, "burst.txt", 5)
+    vals = m.read_log_values(os.path.join(d, "run.log"), ["src_amp_v"])
+    vdd = float(vbrd[-1])
+    r_up = m.crossings(t, ready, vdd / 2, True)
+    if len(r_up) != 1:
+        raise m.MeasureError(f"READY rose {len(r_up)} times, expected once")
+    t0, t1 = r_up[0], r_up[0] + 20e-9
+    amp = m.tone_amplitude(t, vout, 1e9, t0, t1)
+    # Available voltage into a matched 50 ohm load is half the source's open-circuit amplitude.
+    gain = 20 * np.log10(amp / (vals["src_amp_v"] / 2))
+    p = m.mean_between(t, -ibrd * vbrd, t0, t1)
+    return {"gain_db": gain, "p_active_mw": p * 1e3, "t_ready_cold_ns": r_up[0] * 1e9}
+
+
+def post_pd(d):
+    t, (ready, viref, vgb, ibrd, vbrd) = _tran(d, "pd.txt", 5)
+    vdd = float(vbrd[-1])
+    if m.crossings(t, ready, vdd / 2, True):
+        raise m.MeasureError("READY rose with PD held high")
+    t1 = float(t[-1])
+    idd = m.mean_between(t, -ibrd, t1 - 100e-9, t1)
+    return {"idd_pd_ua": idd * 1e6, "v_iref_pd_v": float(viref[-1]), "vgb_pd_v": float(vgb[-1])}
+
+
+BENCHES = {"sp": post_sp, "wake": post_wake, "noise": post_noise,
+           "burst": post_burst, "pwr": post_pwr, "pd": post_pd}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m verda.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figs = BENCHES[argv[1]](_dir())
+    except m.MeasureError as e:
+        print(f"verda.post {argv[1]}: {e}", file=sys.stderr)
+        return 1
+    for k, v in figs.items():
+        if not np.isfinite(v):
+            print(f"verda.post {argv[1]}: {k} is not finite", file=sys.stderr)
+            return 1
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,70 @@
+# Verda
+
+Verda is a three-stage CMOS distributed amplifier hard macro on SKY130: the burst-mode post-amplifier
+after the transimpedance stage of an optical-link receiver. It gives at least 7 dB to 3 GHz. Its gate
+and drain lines are identical seventh-order, 0.1 dB Chebyshev low-pass ladders (4 GHz, 50 ohm) instead
+of constant-k sections, so the stop band falls fast; it powers down between bursts and wakes in under
+100 ns, raising READY once every cell current has settled.
+
+## Block diagram
+
+```
+            VDD ──┬───────────────┬──────────────────────────────┐
+                  │ R_TD 50       │                              │ L_FEED 100n, 2 ohm (off-core)
+   drain line:  [term]─L1─D2──L3──D4──L5──D6──L7──────────────────┴── OUT (50 ohm load)
+                         │        │        │
+                        gc1      gc2      gc3      gain cells: cascode nfet_01v8 (48 x 5 um / 0.15 um)
+                         │        │        │
+   gate line:  IN ──L1──G2──L3──G4──L5──G6──L7──[R_TG 40]── VGB
+                                                            │
+   IREF ──► [verda_bias: replica, VCAS stack, PD switches,  ├── VGB  (C_GB 153 pF)
+             kicks]  ▲ PDA  ▲ KICK  ▲ KICKR                 └── VCAS (C_CAS 10 pF, to the cascode gates)
+   CLK, PD, RST_N ─► [verda_seq, 59 sky130_fd_sc_hd cells] ──► READY
+```
+Coils: L1 = L7 = 2.35 nH, L3 = L5 = 4.17 nH, Q of 8 at 3 GHz, lumped models outside the drawn core.
+Each shunt node (1.132, 1.252, 1.132 pF) is the cell's own capacitance plus a cap_mim_m3_1 trim plus
+wire.
+
+## Results
+
+Schematic (xschem leaf cells with junction areas, SPICE above, wire-load estimates; no layout yet), from
+`signoff sim signoff/verda.toml BENCH --corner C --samples 0`, one run per bench and corner, this
+revision. Rows are those of the specification (locked in `signoff/verda.limits.toml`); "tt" is 1.8 V,
+27 C; the worst is over tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
+
+RESULTS_TABLE
+
+Not measured yet (pending): the model's agreement and group delay (the model is not built), the
+sequencer's sign-off bench and OpenROAD flow, mismatch at ss_cold and ff_hot, layout. The mismatch rows
+at tt run inside `make test`; their figures are in the sign-off report, not in this table. The list of
+what is unmet or not built is `signoff/pending`, which CI prints.
+
+## Commands
+
+- `make typical`: the main job: builds every netlist and runs every bench once at the typical corner on
+  the whole amplifier (sequencer as transistors), printing its figures.
+- `make test`: the tests: measurement unit tests (pytest), the sequencer's Icarus bench on the RTL and
+  the gate-level netlist, and the whole sign-off run `signoff run signoff/verda.toml`. CI (`.ci/run`)
+  runs this from a clean clone.
+
+The project needs `signoff`, the sign-off tool of this workplace (`signoff help`): it runs the benches
+at every corner and with fixed-seed mismatch and judges every row. Only a last line of SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that all that failed is listed in `signoff/pending`. Today the run ends
+SIGNOFF OPEN. It also needs ngspice 45, xschem, Yosys, Icarus Verilog, Python 3 with numpy, and the
+sky130A kit under $PDK_ROOT.
+
+## Layout of the repository
+
+| folder | what |
+|---|---|
+| xschem/ | leaf cells: verda_gc, verda_bias, verda_decap, verda_term_g, verda_term_d, verda_trim_g, verda_trim_d |
+| spice/ | hand-written SPICE above the leaves: coil model, gate and drain lines, wire loads, top `verda` |
+| rtl/, syn/, mk/ | the wake-up sequencer in SystemVerilog, its Yosys script, its Makefile part |
+| benches/ | ngspice decks: sp, noise, burst, pd, wake, wakestep and the bench environment |
+| verda/ | Python: the benches' measurements (`verda.measure`) and post-processing (`verda.post`) |
+| tools/ | generators of build files (the sequencer's awake-state nodeset) |
+| tests/ | unit tests, the sequencer's Icarus bench (tests/rtl), block benches (tests/cases) |
+| signoff/ | sign-off configuration, the locked limits, the pending list |
+| docs/ | datasheet, design notes, review table |
+
+CI time: see docs/review.md (R10).
