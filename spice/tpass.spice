@@ -1,3 +1,0 @@
-.subckt tpass a b
-R1 a b 50
-.ends
