@@ -29,15 +29,40 @@ wire.
 
 Schematic (xschem leaf cells with junction areas, SPICE above, wire-load estimates; no layout yet), from
 `signoff sim signoff/verda.toml BENCH --corner C --samples 0`, one run per bench and corner, this
-revision. Rows are those of the specification (locked in `signoff/verda.limits.toml`); "tt" is 1.8 V,
+revision, and the same figures again in CI's whole `signoff run` of this revision (which ended SIGNOFF
+OPEN, all failures listed). Rows are those of the specification (locked in `signoff/verda.limits.toml`); "tt" is 1.8 V,
 27 C; the worst is over tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
 
-RESULTS_TABLE
+| row | limit | tt | worst of four corners | bench (run) | status |
+|---|---|---|---|---|---|
+| s21_1g: S21 at 1 GHz | >= 7 dB | 11.21 dB | 9.39 dB (ff_hot) | sp | met |
+| bw_3db: -3 dB bandwidth vs 1 GHz | >= 3 GHz | 4.47 GHz | 4.21 GHz (ss_hot) | sp | met |
+| stopband_8g: S21(1 GHz) - S21(8 GHz) | >= 20 dB | 60.3 dB | 55.3 dB (ff_hot) | sp | met |
+| s11_band: worst return loss 0.1 to 2.5 GHz | >= 10 dB | 12.32 dB | 10.76 dB (ff_hot) | sp | met |
+| stability: mu, 0.1 to 20 GHz | >= 1 | 1.0067 | 1.0066 | sp | met (thin, at 20 GHz) |
+| ready_after_settle: READY minus last cell outside 2% | >= 0 ns | 59.3 ns | 46.0 ns (ff_hot) | wake | met |
+| ready_time: READY after PD release | <= 100 ns | 80.6 ns | 81.1 ns (ss_cold) | wake | met |
+| power_active (tt only) | <= 55 mW | 26.75 mW | | pwr (sp deck, awake op) | met |
+| idd_powered_down (ff_hot only) | <= 5 uA | 0.025 uA | 0.131 uA (ff_hot) | pd | met |
+| function_typical: 1 GHz tone after READY (tt) | >= 7 dB | 11.13 dB | | burst | met |
+| function: the same at every corner | >= 7 dB | 11.13 dB | 9.34 dB (ff_hot) | burst | met |
+| s21_1g_mismatch: 30 samples at tt | >= 7 dB | worst sample 10.59 dB | | sp (CI's signoff run) | met |
+| ready_mismatch: 20 samples at tt | >= 0 ns | worst sample 57.4 ns | | wake (CI's signoff run) | met |
+| model_agreement | <= 0.5 dB | | | model | not built (pending) |
+| logic_bench, logic_reset | 0 | | | seq | not built as sign-off benches (pending); the Icarus bench passes 152 of 152 |
+| logic_routed, logic_slack_slow, logic_slack_fast | 0, >= 0 ns | | | flow | not built (pending) |
+| noise_figure (stretch) | <= 7 dB | 5.06 dB | 5.57 dB (ff_hot) | noise | met |
+| group_delay_spread (stretch) | <= 100 ps | | | model | not built |
+| own: vgb_still_on_wake (R1) | <= 0.5 mV | 0.44 mV | 0.53 mV (ff_hot) | wake | missed at ff_hot (pending) |
+| own: ready_after_dc_step (second review S2; tt) | >= 0 ns | <= -39 ns | | wakestep | missed (pending, open) |
 
 Not measured yet (pending): the model's agreement and group delay (the model is not built), the
-sequencer's sign-off bench and OpenROAD flow, mismatch at ss_cold and ff_hot, layout. The mismatch rows
-at tt run inside `make test`; their figures are in the sign-off report, not in this table. The list of
-what is unmet or not built is `signoff/pending`, which CI prints.
+sequencer's sign-off bench and OpenROAD flow, mismatch at ss_cold and ff_hot, layout. The list of what
+is unmet or not built is `signoff/pending`, which CI prints.
+
+![S-parameters at tt](docs/img/s_parameters.png)
+
+S-parameters at tt on the schematic (sp bench); more in docs/datasheet.md.
 
 ## Commands
 
@@ -67,4 +92,5 @@ sky130A kit under $PDK_ROOT.
 | signoff/ | sign-off configuration, the locked limits, the pending list |
 | docs/ | datasheet, design notes, review table |
 
-CI time: see docs/review.md (R10).
+CI time: `make test` took 2042 s (34 minutes) on 8 cores in a clean clone, against an aim of 30;
+see docs/review.md (R10).

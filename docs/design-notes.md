@@ -45,4 +45,59 @@ schematic (xschem leaf cells netlisted, SPICE above) unless a note says otherwis
 - Cause: the bench's 200 MHz clock runs throughout (it must: CLK runs in power-down), so every 2.5 ns
   has an edge, and each point costs about 5 Newton iterations of 3 ms (900 kit transistors of the
   sequencer and the bench's gates; KLU and gear gave no gain: 83 and 89 s against 91 s for 300 ns).
-- Fix: see the CI time section of docs/review.md.
+- Fix: the wake bench's windows were cut to what each case needs (sleeps of 40 ns, 1.975 us in all:
+  8.4 minutes at tt); burst and pd end 100 to 200 ns after the cold start. The cold start itself
+  (200 cycles) stays: the bias needs up to 535 ns of it at ff_hot (bias block bench). See R10 in
+  docs/review.md for the whole CI.
+
+## The awake guard failed in mismatch samples
+- Failed: sp at tt with 30 mismatch samples: 6, then 2, then 4 samples printed READY low at the operating
+  point, and one sample's cells sat 11% under 48 x IREF.
+- Cause: (1) a kit dfrtn keeps its state in its master latch while the clock is stopped low, and only
+  the slave had a nodeset; (2) the counters were left free, so some flops' D differed from Q; (3) where
+  the direct operating point did not converge in 100 iterations, ngspice's gmin stepping started again
+  from zero and dropped every nodeset; (4) the one-finger replica's mismatch moves all three cells
+  together by up to 11%, and the mirror's own ratio error is +3% at ff_hot (4.93 mA against 4.78).
+- Fix: tools/seq_nodeset.py sets both latches of every named register and the counters at the values
+  they hold once awake (read from the RTL's parameters); the small-signal decks allow 1000 direct
+  iterations (`.options itl1=1000`); the guard holds each cell within 2% of the cells' mean and the
+  mean within 25% of 48 x IREF (a check that the cells are on, not of the mirror's accuracy).
+  Result: all 30 samples awake.
+
+## Final current of a wake taken after the wake
+- Failed: the first wake figures took each cell's final value from the steady current after READY;
+  design review R8 asks for the steady current before the sleep. The two agree in an ordinary wake but
+  not when VGB has been pushed (the DC-step case), where the late value hid part of the error.
+- Fix: verda.post takes the mean over the 10 ns before the sleep that each wake ends; a current still
+  outside 2% at its window's end counts as settling at that end, so the margin is a bound, not a
+  crash. Tests with known answers for both in tests/test_post.py.
+
+## Gate bias: replica cascode and mirrors (bias block bench)
+- Failed: a thin-oxide cascode on the replica (even lvt, 80 um) left the replica's M1 only 0.2 to 0.3 V
+  of VDS with the IREF pin held at 1.0 V or less, so the replica did not copy the cells' M1 (0.42 V).
+- Cause: the pin sits at VGB (low-voltage cascode), and nothing from VDD may bias the replica in
+  power-down.
+- Fix: the replica's cascode is a native nfet_03v3_nvt (7 x 0.9 um) gated from the pin: M1r gets 0.41 to
+  0.44 V at every corner on IREF alone, the pin stays at 0.89 V at ss_cold.
+- Failed: the PMOS copy mirror of the VCAS stack at L = 0.35 um was off its ratio by 39 to 73%.
+  Fix: L = 1 um.
+- Failed: VCAS jumped 53 mV when KICK fell. Cause: the kick branch's source node held charge.
+  Fix: the kick source node is pulled to VSS when KICK falls.
+
+## VGB moves 0.53 mV in a wake at ff_hot
+- Failed: wake bench at ff_hot: VGB's excursion 0.533 mV against the 0.5 mV of design review R1 (0.44 mV
+  at the other corners). The cells still settle 46 ns before READY there.
+- Cause: mostly the charge of the cells' own gate capacitance as they turn on, on C_GB (153 pF drawn,
+  135 pF at cap low) and the 100 pF coupling capacitor.
+- Fix: not yet; listed in signoff/pending as the project's row `vgb_still_on_wake`. A larger C_GB or a
+  charge-cancelling device on PDA (as the bias already has for its own switches) are the candidates.
+
+## A DC step of the previous stage at wake (second review, case 2)
+- Failed: with the previous stage's output DC stepping 100 mV at PD's release, VGB moves about 35 mV
+  and the cells are 26 to 36% off at READY (block bench; wakestep bench at tt: margin at most -39 ns).
+- Cause: only the 100 uA replica restores VGB, with a time constant of about 235 pF x 1 kohm.
+- Attempt: a boost of the replica on every kick (block bench only): still 5.7% (tt) and 11.9% (ff_hot)
+  off with the step, and in plain wakes the boost's own ratio error moved VGB by 2.7 to 10 mV, far over
+  the 0.5 mV of R1. Dropped.
+- Status: open, listed (row `ready_after_dc_step`); the datasheet states that the previous stage's output
+  DC may move by at most 5 mV across sleep and wake (1.83% at ss_cold with 5 mV, block bench).
