@@ -11,13 +11,13 @@ import os
 import sys
 
 import matplotlib
-import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from verda import measure as m  # noqa: E402
+from verda import post  # noqa: E402
 
 
 def main(argv):
@@ -40,9 +40,8 @@ def main(argv):
     fig.tight_layout()
     fig.savefig(os.path.join(out, "s_parameters.png"))
 
-    t, c = m.read_wrdata(os.path.join(wake_dir, "wake.txt"))
-    v = [np.real(x) for x in c.values()]
-    ready, pd, i1, i2, i3 = v[0], v[1], v[7], v[8], v[9]
+    # the wake bench's own reader: it checks the file holds the ten vectors the deck writes
+    t, (ready, pd, _rst, _vgb, _vcas, _viref, _vrefs, i1, i2, i3) = post._tran(wake_dir, "wake.txt", 10)
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.2), dpi=100, sharex=True)
     a1.plot(t * 1e9, pd, label="PD")
     a1.plot(t * 1e9, ready, label="READY")

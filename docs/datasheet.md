@@ -41,7 +41,7 @@ Port conditions: the previous stage's output DC must move by no more than 5 mV a
 | READY after PD release, worst (ns) | <= 100 | 80.6 | 81.1 | 81.0 | 80.5 | wake |
 | READY minus last cell outside 2% (ns) | >= 0 | 59.3 | 56.3 | 57.1 | 46.0 | wake |
 | VGB excursion in a wake (mV) | <= 0.5 (own) | 0.44 | 0.44 | 0.44 | 0.53 | wake |
-| active power (mW) | <= 55 at tt | 26.75 | 23.97 | 24.10 | | pwr (op, awake) |
+| active power (mW) | <= 55 at tt | 26.75 | 23.97 | 24.10 | | pwr at tt; elsewhere the sp deck's awake op (p_vdd_w) |
 | powered-down VDD current (uA) | <= 5 at ff_hot | 0.025 | | | 0.131 | pd |
 
 The ff_hot S21 at 3 GHz and the power at ff_hot (30.5 mW from the burst bench) are in the run logs;
