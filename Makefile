@@ -25,6 +25,7 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
 
 include mk/seq.mk
+include mk/layout.mk
 
 # The sequencer's awake state for the small-signal benches' operating point (generated).
 build/seq/seq_awake.spice: build/seq/verda_seq.spice rtl/verda_seq.sv tools/seq_nodeset.py

@@ -29,7 +29,13 @@ XI2 N VSS VSS VBL VBL Y sky130_fd_sc_hd__inv_2
 XB A VSS VSS VBL VBL Y sky130_fd_sc_hd__buf_2
 .ends bench_load
 
-* A 100 pF coupling capacitor of kit MIM: 55 units of 30 x 30 um at 1.818 pF each (tt).
-.subckt bench_cc A B
-XC A B sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=55 m=55
-.ends bench_cc
+* The couplings the macro asks of the system, as kit MIM of 30 x 30 um units (1.818 pF each at tt).
+* Input: 150 pF, about C_GB, so the gate line's termination and the coupling cancel at low frequency.
+.subckt bench_cin A B
+XC A B sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=83 m=83
+.ends bench_cin
+
+* Output: 1 nF into the next stage's 50 ohm, a corner near 1.6 MHz.
+.subckt bench_cout A B
+XC A B sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=550 m=550
+.ends bench_cout

@@ -1,6 +1,6 @@
 * burst: the whole macro doing its job. Supplies ramp from 0, RST_N is released with PD low, the
 * sequencer runs the cold start and the wake, READY rises, and a 1 GHz tone from the previous stage's
-* 50 ohm output (2 mV from a 4 mV source, small signal), AC-coupled through 100 pF, must come out 7 dB
+* 50 ohm output (2 mV from a 4 mV source, small signal), AC-coupled through the coupling, must come out 7 dB
 * up into the next stage's 50 ohm in the 20 ns after READY. verda.post burst prints gain_db (the tone's
 * amplitude at the 50 ohm load over the 2 mV available from the source) and p_active_mw (VDD power,
 * package included, averaged over the same 20 ns).
@@ -18,8 +18,8 @@ VPD vpd 0 0
 * The tone runs from the start so the coupling capacitor is charged long before READY.
 VSRC SRCV 0 SIN(0 4m 1g)
 RSRC SRCV SRC 50
-XCIN SRC IN bench_cc
-XCOUT OUT OL bench_cc
+XCIN SRC IN bench_cin
+XCOUT OUT OL bench_cout
 RLOAD OL 0 50
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 * noise: noise figure at 1 GHz from .noise at the awake operating point, the previous stage's 50 ohm
-* output AC-coupled through 100 pF at IN and the next stage's 50 ohm at OUT. The awake state is printed
+* output AC-coupled through the coupling at IN and the next stage's 50 ohm at OUT. The awake state is printed
 * first; verda.post noise prints nf_1g_db only when awake. Default solver (KLU breaks .noise).
 .include $ROOT/benches/bench_env.spice
 .include $ROOT/spice/verda_coil.spice
@@ -14,9 +14,10 @@ VPD vpd 0 0
 VRST vrst 0 dc {vdd}
 VSRC SRCV 0 dc 0 ac 1
 RSRC SRCV SRC 50
-XCIN SRC IN bench_cc
-XCOUT OUT OL bench_cc
-RLOAD OL 0 50
+XCIN SRC IN bench_cin
+XCOUT OUT OL bench_cout
+* The load is noiseless: the figure is the amplifier's own.
+RLOAD OL 0 50 noisy=0
 .include $ROOT/build/seq/seq_awake.spice
 * Enough direct iterations that the operating point converges from the nodeset, not by gmin
 * stepping, which starts again from zero and drops the awake state.
@@ -31,9 +32,10 @@ let pd_a = v(xdut.pda)
 let vgb = v(xdut.vgb)
 let vcas = v(xdut.vcas)
 let i_iref = i(VPIREF)
-let i_cell1 = @m.xdut.xgc1.xm2.msky130_fd_pr__nfet_01v8[id]
-let i_cell2 = @m.xdut.xgc2.xm2.msky130_fd_pr__nfet_01v8[id]
-let i_cell3 = @m.xdut.xgc3.xm2.msky130_fd_pr__nfet_01v8[id]
+* cell currents from the drain line's coils, which extraction keeps
+let i_cell1 = i(l.xdut.xdl.xl1.l1) - i(l.xdut.xdl.xl3.l1)
+let i_cell2 = i(l.xdut.xdl.xl3.l1) - i(l.xdut.xdl.xl5.l1)
+let i_cell3 = i(l.xdut.xdl.xl5.l1) - i(l.xdut.xdl.xl7.l1)
 let vdd_bench = v(VBL)
 let v_iref = v(IREF)
 echo "ready = $&ready"

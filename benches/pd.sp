@@ -14,8 +14,8 @@ VCLK vclk 0 PULSE(0 {vdd} 0 0.1n 0.1n 2.4n 5n)
 VRST vrst 0 PWL(0 0 30n 0 30.1n {vdd})
 VPD vpd 0 PWL(0 {vdd} 1n {vdd})
 RSRC SRC 0 50
-XCIN SRC IN bench_cc
-XCOUT OUT OL bench_cc
+XCIN SRC IN bench_cin
+XCOUT OUT OL bench_cout
 RLOAD OL 0 50
 .control
 set num_threads=1

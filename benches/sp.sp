@@ -31,9 +31,10 @@ let pd_a = v(xdut.pda)
 let vgb = v(xdut.vgb)
 let vcas = v(xdut.vcas)
 let i_iref = i(VPIREF)
-let i_cell1 = @m.xdut.xgc1.xm2.msky130_fd_pr__nfet_01v8[id]
-let i_cell2 = @m.xdut.xgc2.xm2.msky130_fd_pr__nfet_01v8[id]
-let i_cell3 = @m.xdut.xgc3.xm2.msky130_fd_pr__nfet_01v8[id]
+* cell currents from the drain line's coils, which extraction keeps
+let i_cell1 = i(l.xdut.xdl.xl1.l1) - i(l.xdut.xdl.xl3.l1)
+let i_cell2 = i(l.xdut.xdl.xl3.l1) - i(l.xdut.xdl.xl5.l1)
+let i_cell3 = i(l.xdut.xdl.xl5.l1) - i(l.xdut.xdl.xl7.l1)
 let vdd_bench = v(VBL)
 let v_iref = v(IREF)
 let p_vdd = -i(VBRD)*v(VBRD)

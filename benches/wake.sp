@@ -31,25 +31,25 @@ VPD vpd 0 PWL(0 {vdd} 230n {vdd} 230.1n 0 400n 0 400.1n {vdd} 440n {vdd} 440.1n 
 + 1480n 0 1480.1n {vdd} 1521.1n {vdd} 1521.2n 0
 + 1640n 0 1640.1n {vdd} 1642n {vdd} 1642.1n 0
 + 1760n 0 1760.1n {vdd} 1800n {vdd} 1800.1n 0 1810n 0 1810.1n {vdd} 1850n {vdd} 1850.1n 0)
-* Signal input: the previous stage's 50 ohm output, quiet, AC-coupled through 100 pF of kit MIM.
+* Signal input: the previous stage's 50 ohm output, quiet, AC-coupled through the coupling of kit MIM.
 RSRC SRC 0 50
-XCIN SRC IN bench_cc
-* Output: the next stage's 50 ohm input through 100 pF.
-XCOUT OUT OL bench_cc
+XCIN SRC IN bench_cin
+* Output: the next stage's 50 ohm input through the coupling.
+XCOUT OUT OL bench_cout
 RLOAD OL 0 50
 .control
 set num_threads=1
 optran 0 1 1 0 0 0
 save v(READY) v(PD) v(RST_N) v(xdut.vgb) v(xdut.vcas) v(xdut.kick) v(xdut.pda) v(IREF) v(VREFS)
-+ @m.xdut.xgc1.xm2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xgc2.xm2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xgc3.xm2.msky130_fd_pr__nfet_01v8[id]
++ i(l.xdut.xdl.xl1.l1) i(l.xdut.xdl.xl3.l1)
++ i(l.xdut.xdl.xl5.l1) i(l.xdut.xdl.xl7.l1)
 tran 0.02n 1975n 0 0.2n
 echo "n_ready_expected = 6"
 echo "t_end_ns = 1975"
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(READY) v(PD) v(RST_N) v(xdut.vgb) v(xdut.vcas) v(IREF) v(VREFS)
-+ @m.xdut.xgc1.xm2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xgc2.xm2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xgc3.xm2.msky130_fd_pr__nfet_01v8[id]
++ i(l.xdut.xdl.xl1.l1) i(l.xdut.xdl.xl3.l1)
++ i(l.xdut.xdl.xl5.l1) i(l.xdut.xdl.xl7.l1)
 .endc
 .end

@@ -18,23 +18,23 @@ VPD vpd 0 PWL(0 0 1160n 0 1160.1n {vdd} 1200n {vdd} 1200.1n 0)
 * The previous stage: 50 ohm, its DC stepping 100 mV in 1 ns at the release.
 VSTEP SRCV 0 PWL(0 0 1200n 0 1201n 0.1)
 RSRC SRCV SRC 50
-XCIN SRC IN bench_cc
-* Output: the next stage's 50 ohm input through 100 pF.
-XCOUT OUT OL bench_cc
+XCIN SRC IN bench_cin
+* Output: the next stage's 50 ohm input through the coupling.
+XCOUT OUT OL bench_cout
 RLOAD OL 0 50
 .control
 set num_threads=1
 optran 0 1 1 0 0 0
 save v(READY) v(PD) v(RST_N) v(xdut.vgb) v(xdut.vcas) v(xdut.kick) v(xdut.pda) v(IREF) v(VREFS)
-+ @m.xdut.xgc1.xm2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xgc2.xm2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xgc3.xm2.msky130_fd_pr__nfet_01v8[id]
++ i(l.xdut.xdl.xl1.l1) i(l.xdut.xdl.xl3.l1)
++ i(l.xdut.xdl.xl5.l1) i(l.xdut.xdl.xl7.l1)
 tran 0.02n 1320n 0 0.2n
 echo "n_ready_expected = 2"
 echo "t_end_ns = 1320"
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(READY) v(PD) v(RST_N) v(xdut.vgb) v(xdut.vcas) v(IREF) v(VREFS)
-+ @m.xdut.xgc1.xm2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xgc2.xm2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xgc3.xm2.msky130_fd_pr__nfet_01v8[id]
++ i(l.xdut.xdl.xl1.l1) i(l.xdut.xdl.xl3.l1)
++ i(l.xdut.xdl.xl5.l1) i(l.xdut.xdl.xl7.l1)
 .endc
 .end

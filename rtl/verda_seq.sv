@@ -13,7 +13,8 @@
 //   gated clock stops until the next PD or RST_N.
 //
 // The internal clock gclk is CLK through one static kit AND gate (u_cg); CLK
-// drives nothing else. Its enable is low while stop = (PD & cold_done) | stop_q,
+// drives nothing else. Its enable is low while RST_N is low and while
+// stop = (PD & cold_done) | stop_q,
 // where stop_q is ready_q retimed to the falling edge. Both enable terms from
 // flops (cold_done, stop_q) change only while CLK is low, so closing the gate
 // never cuts a clock pulse short. PD (and RST_N, through the resets) may cut
@@ -49,6 +50,7 @@ module verda_seq #(
 
   logic       gclk;        // gated clock: the only clock of every flop
   logic       cg_en;       // clock enable = ~stop
+  logic       rst_held;    // RST_N asserted
   logic       cold_done;   // cold start finished (falling-edge flop)
   logic       stop_q;      // ready_q retimed to the falling edge: stops gclk
   logic       ready_q;
@@ -63,9 +65,12 @@ module verda_seq #(
   logic       wake_run_n;  // synchroniser's second stage: releases the wake path
 
   // ---------------------------------------------------------------- clock gate
-  // Enable: ~((PD & cold_done) | stop_q) in one complex gate, so no glitch-prone
-  // mapping can stand between the raw PD and the clock gate. _1: drives one input.
-  sky130_fd_sc_hd__a21oi_1 u_cg_en (.A1(PD), .A2(cold_done), .B1(stop_q), .Y(cg_en));
+  // Enable: ~((PD & cold_done) | stop_q | ~RST_N) in one complex gate, so no
+  // glitch-prone mapping can stand between the raw PD and the clock gate. With
+  // RST_N low every flop is in reset and the clock must not reach them either:
+  // it would cost tens of uA of flop clock power with PD high.
+  sky130_fd_sc_hd__inv_1    u_rst_inv (.A(RST_N), .Y(rst_held));
+  sky130_fd_sc_hd__a211oi_1 u_cg_en (.A1(PD), .A2(cold_done), .B1(stop_q), .C1(rst_held), .Y(cg_en));
 
   // The one gate that CLK drives. CLK on B, the NMOS next to VGND: with the
   // enable low the A device above it is off, so a toggling CLK charges no

@@ -12,9 +12,9 @@ XGL IN G2 G4 G6 VGB VSS verda_gate_line
 * Drain line: VDD -> R_TD -> D2 -> D4 -> D6 -> OUT
 XDL OUT D2 D4 D6 VDD VSS verda_drain_line
 * Gain cells: cell k takes gate node Gk and drives drain node Dk (equal delay on every path).
-XGC1 G2 D2 VCAS VSS verda_gc
-XGC2 G4 D4 VCAS VSS verda_gc
-XGC3 G6 D6 VCAS VSS verda_gc
+XGC1 G2 D2 VCAS1 VSS verda_gc
+XGC2 G4 D4 VCAS2 VSS verda_gc
+XGC3 G6 D6 VCAS3 VSS verda_gc
 * Bias: the replica sets VGB from IREF; the VCAS stack, power-down switches and kicks.
 XBIAS IREF VGB VCAS PDA KICK KICKR VDD VSS verda_bias
 * Decoupling: C_GB on VGB, C_CAS on VCAS, damped C_DD on VDD.
@@ -22,9 +22,10 @@ XDEC VGB VCAS VDD VSS verda_decap
 * Wake-up sequencer, kit standard cells on the macro's supply.
 XSEQ CLK PD RST_N READY KICK KICKR PDA VDD VSS verda_seq
 * Wire-load estimates (schematic only).
-XW G2 G4 G6 D2 D4 D6 VGB VCAS VSS verda_wires
-* Off-core feed coil: 100 nH with 2 ohm, the drains' DC path from VDD to OUT; at 1 GHz it is 630 ohm,
-* far above the line's 50 ohm.
-LFEED VDD FEEDM 100n
+XW G2 G4 G6 D2 D4 D6 VGB VCAS VCAS1 VCAS2 VCAS3 VSS verda_wires
+* Off-core feed coil, 2.2 uH with 2 ohm. Its reactance must stay well above the 25 ohm at OUT down to
+* 10 MHz for the low-frequency response; the price is a 90 ns L/R that the drain current's step at wake
+* must ramp through, supplied meanwhile by R_TD and the output coupling.
+LFEED VDD FEEDM 2.2u
 RFEED FEEDM OUT 2
 .ends verda

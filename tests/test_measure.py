@@ -139,3 +139,27 @@ def test_wrdata_complex_named_twice(tmp_path):
     f, c = m.read_wrdata(p)
     assert c["S_2_1"][0] == pytest.approx(-2.4 - 0.5j)
     assert c["S_1_1"][1] == pytest.approx(0.3)
+
+
+def test_flatness_known_answer_and_sign():
+    f = np.logspace(6, 10, 401)
+    # flat at 0 dB with a +2 dB bump at 100 MHz and a -1 dB dip at 2 GHz: the bump is the worst
+    g = 2.0 * np.exp(-((np.log10(f) - 8.0) / 0.1) ** 2) - 1.0 * np.exp(-((np.log10(f) - np.log10(2e9)) / 0.1) ** 2)
+    s21 = 10 ** (g / 20)
+    dev, at = m.flatness_db(f, s21, 1e9, 10e6, 3e9)
+    assert dev == pytest.approx(2.0, abs=0.02)
+    assert at == pytest.approx(1e8, rel=0.05)
+    # the same with the signs swapped: the dip is the worst, and it stays negative
+    dev, at = m.flatness_db(f, 10 ** (-g / 20), 1e9, 10e6, 3e9)
+    assert dev == pytest.approx(-2.0, abs=0.02)
+    # a larger dip than bump: the dip wins whichever comes first
+    g2 = 1.0 * np.exp(-((np.log10(f) - 8.0) / 0.1) ** 2) - 3.0 * np.exp(-((np.log10(f) - np.log10(2e9)) / 0.1) ** 2)
+    dev, at = m.flatness_db(f, 10 ** (g2 / 20), 1e9, 10e6, 3e9)
+    assert dev == pytest.approx(-3.0, abs=0.05)
+    assert at == pytest.approx(2e9, rel=0.05)
+
+
+def test_flatness_band_must_be_covered():
+    f = np.logspace(7.5, 10, 101)
+    with pytest.raises(m.MeasureError):
+        m.flatness_db(f, np.ones_like(f), 1e9, 10e6, 3e9)

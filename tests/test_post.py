@@ -23,10 +23,12 @@ def test_awake_passes_and_each_fault_is_named():
     assert post.check_awake(_state(ready=0.0), VDD)
     assert post.check_awake(_state(kick=1.8), VDD)
     assert post.check_awake(_state(pd_a=1.8), VDD)
-    # a cell 3% off the others in either direction, first or last
-    assert post.check_awake(_state(i_cell1=4.8e-3 * 1.045), VDD)
-    assert post.check_awake(_state(i_cell3=4.8e-3 * 0.955), VDD)
-    assert post.check_awake(_state(i_cell2=4.8e-3 * 1.01), VDD) == []
+    # a cell 15% off the others in either direction, first or last
+    assert post.check_awake(_state(i_cell1=4.8e-3 * 1.16), VDD)
+    assert post.check_awake(_state(i_cell3=4.8e-3 * 0.85), VDD)
+    # a mismatch sample's 2.3% spread is still awake
+    assert post.check_awake(_state(i_cell2=4.8e-3 * 1.023), VDD) == []
+    assert post.check_awake(_state(i_cell1=4.8e-3 * 0.977), VDD) == []
     # all three cells together off the replica's setting: 12% passes, 30% (or a cell at zero) does not
     three = dict(i_cell1=4.8e-3 * 0.88, i_cell2=4.8e-3 * 0.88, i_cell3=4.8e-3 * 0.88)
     assert post.check_awake(_state(**three), VDD) == []
@@ -87,11 +89,29 @@ def test_wake_missing_rise_fails():
 
 
 def test_noise_figure_known_answer():
-    kt4r = 4 * post.K_BOLTZMANN * 300.0 * 50
-    # input-referred noise twice the source's own power -> 3.01 dB
-    assert post.noise_figure_db(math.sqrt(2 * kt4r), 50, 300 - 273.15) == pytest.approx(3.0103, abs=1e-3)
+    # input-referred noise twice the source's own power: 3.01 dB when the circuit sits at 290 K
+    kt4r = 4 * post.K_BOLTZMANN * 290.0 * 50
+    assert post.noise_figure_db(math.sqrt(2 * kt4r), 50, 290 - 273.15) == pytest.approx(3.0103, abs=1e-3)
+    # the same ratio at 85 C: the added noise is referred to a 290 K source, F = 1 + 358.15 / 290
+    kt4r = 4 * post.K_BOLTZMANN * 358.15 * 50
+    assert post.noise_figure_db(math.sqrt(2 * kt4r), 50, 85) == pytest.approx(3.4926, abs=1e-3)
+    # and at -40 C it reads lower than the ratio itself
+    kt4r = 4 * post.K_BOLTZMANN * 233.15 * 50
+    assert post.noise_figure_db(math.sqrt(2 * kt4r), 50, -40) == pytest.approx(2.5623, abs=1e-3)
     with pytest.raises(m.MeasureError):
         post.noise_figure_db(-1.0, 50, 27)
+    with pytest.raises(m.MeasureError):
+        post.noise_figure_db(1e-9, 0, 27)
+
+
+def test_cells_from_coils_known_answer():
+    # 6 mA from the termination, 8.4 mA from the feed at OUT; cells take 4, 5 and 5.4 mA
+    i_l1, i_l3, i_l5, i_l7 = 6e-3, 2e-3, -3e-3, -8.4e-3
+    c = post.cells_from_coils(i_l1, i_l3, i_l5, i_l7)
+    assert [float(x) for x in c] == pytest.approx([4e-3, 5e-3, 5.4e-3])
+    # a coil current of the wrong sign shows as a wrong cell, not a right one
+    c = post.cells_from_coils(-i_l1, i_l3, i_l5, i_l7)
+    assert float(c[0]) == pytest.approx(-8e-3)
 
 
 def test_final_is_the_pre_sleep_current():

@@ -138,6 +138,23 @@ def return_loss_min(f, s11, f_lo, f_hi):
     return float(rl[k]), float(f[sel][k])
 
 
+def flatness_db(f, s21, fref, f_lo, f_hi):
+    """Largest deviation of |S21| in dB from its value at fref over [f_lo, f_hi], with its sign and where.
+
+    Returns (deviation, frequency); the deviation keeps its sign, and the worst is the largest in size.
+    """
+    f = _check_freq(f, s21)
+    if f[0] > f_lo * (1 + 1e-9) or f[-1] < f_hi * (1 - 1e-9):
+        raise MeasureError("the sweep does not cover the flatness band")
+    ref = value_at(f, db(s21), fref)
+    sel = (f >= f_lo * (1 - 1e-9)) & (f <= f_hi * (1 + 1e-9))
+    if np.count_nonzero(sel) < 2:
+        raise MeasureError("fewer than two points in the flatness band")
+    dev = db(np.asarray(s21)[sel]) - ref
+    k = int(np.argmax(np.abs(dev)))
+    return float(dev[k]), float(f[sel][k])
+
+
 def mu_factor(s11, s12, s21, s22):
     """Edwards-Sinsky mu: (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|), D = S11 S22 - S12 S21."""
     s11, s12, s21, s22 = (np.asarray(x, dtype=complex) for x in (s11, s12, s21, s22))

@@ -96,7 +96,9 @@ module tb_verda_seq;
     n_g_rise++;
     if (READY === 1'b1) n_g_ready++;
   end
+  int  n_g_rst = 0;     // any edge while RST_N = 0
   always @(gclk) begin
+    if (RST_N === 1'b0) n_g_rst++;
     if (PD === 1'b1 && cold_over() && $realtime > t_pd_r + TOL) n_g_pd++;
     if (READY === 1'b1 && $realtime > t_rdy_r + T) n_g_idle++;
   end
@@ -160,8 +162,14 @@ module tb_verda_seq;
     e0 = tr - ph;                      // CLK edge before the release
     e3 = e0 + 3 * T + D;
     check(n_kickr_r == 1, $sformatf("%s: one KICKR pulse (got %0d)", tag, n_kickr_r));
-    check(near(t_kickr_r, e3),
-          $sformatf("%s: KICKR at %0.3f, expected %0.3f", tag, t_kickr_r, e3));
+    // The clock gate opens with RST_N, so a release during CLK high makes a
+    // runt that the synchroniser's first stage may take.
+    if (ph >= T / 2)
+      check(near(t_kickr_r, e3),
+            $sformatf("%s: KICKR at %0.3f, expected %0.3f", tag, t_kickr_r, e3));
+    else
+      check(near(t_kickr_r, e3) || near(t_kickr_r, e3 - T),
+            $sformatf("%s: KICKR at %0.3f, expected %0.3f or %0.3f", tag, t_kickr_r, e3 - T, e3));
     check(near(t_kickr_f - t_kickr_r, N_CR * T),
           $sformatf("%s: KICKR high %0.3f ns, expected %0.1f", tag, t_kickr_f - t_kickr_r, N_CR * T));
     check(n_kick_r == 1 && near(t_kick_r - t_kickr_f, N_CS * T),
@@ -230,7 +238,9 @@ module tb_verda_seq;
     #(2 * D + TOL);
     check(READY === 1'b0 && KICK === 1'b0 && KICKR === 1'b0,
           $sformatf("RST_N low: READY=%b KICK=%b KICKR=%b", READY, KICK, KICKR));
-    #(10.0); PD = 1'b1; #(20.0);
+    #(10.0); PD = 1'b1;
+    g0 = n_g_rst; #(20.0 + 20 * T);
+    check(n_g_rst == g0, $sformatf("gated clock still with RST_N low and PD = 1 (%0d edges)", n_g_rst - g0));
     ph = 3.6;
     to_phase(ph); clear_counts(); RST_N = 1'b1; tr = $realtime;
     g0 = n_g_rise;
@@ -342,6 +352,7 @@ module tb_verda_seq;
     check(n_g_ready == 0, $sformatf("%0d gated clock rising edges while READY = 1", n_g_ready));
     check(n_g_idle == 0,  $sformatf("%0d gated clock edges from one cycle after READY", n_g_idle));
     check(n_pda_bad == 0, $sformatf("PDA differed from PD %0d times", n_pda_bad));
+    check(n_g_rst == 0,   $sformatf("%0d gated clock edges while RST_N = 0", n_g_rst));
 
     $display("%0d passed, %0d failed", n_pass, n_fail);
     if (n_fail != 0) $stop(0);

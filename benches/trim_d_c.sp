@@ -1,0 +1,8 @@
+* trim_d_c: the drain line's trims at 1 GHz
+
+.subckt trims n2 n4 n6 vss
+X1 n2 n4 n6 vss verda_trim_d
+.ends
+
+.include trim_c.sp
+.end
