@@ -11,12 +11,16 @@ CONFIG   := signoff/verda.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := verda_gc verda_bias verda_decap verda_term_g verda_term_d verda_trim_g verda_trim_d
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN    := verda_gc verda_decap verda_term_g verda_term_d verda_trim_g verda_trim_d
+LAYOUTS  := $(DRAWN:%=build/mag/%.mag)
 BENCHES  := sp noise pwr pd burst wake wakestep
 
-.PHONY: all netlists typical test pytest signoff clean zvdd mismatch-corners
-all: netlists seq build/seq/seq_awake.spice
+.PHONY: all netlists layouts typical test pytest signoff clean zvdd mismatch-corners
+all: netlists layouts seq build/seq/seq_awake.spice
 
 netlists: $(NETLISTS)
+
+layouts: $(LAYOUTS)
 
 # Each xschem leaf cell becomes a SPICE subcircuit (generated, not committed).
 build/xschem/%.spice: xschem/%.sch
@@ -37,8 +41,10 @@ typical: all
 pytest:
 	python3 -m pytest -q tests
 
+# The macro's configuration, then each drawn block's own.
 signoff: all
 	signoff run $(CONFIG)
+	@for c in $(DRAWN); do signoff run signoff/$$c.toml || exit 1; done
 
 test: all pytest seq-test signoff
 

@@ -128,3 +128,53 @@ def test_final_is_the_pre_sleep_current():
 def test_open_end_settling():
     t = np.linspace(0, 10e-9, 101)
     assert m.last_outside(t, np.zeros(101), 1.0, 0.02, 0, 10e-9, open_end=True) == pytest.approx(10e-9)
+
+
+def _pd_signals(i_reset, i_done, release=300e-9, t_end=1000e-9):
+    t = np.linspace(0, t_end, 10001)
+    rst = np.where(t < release, 0.0, VDD)
+    idd = np.where(t < release, i_reset, i_done)
+    return t, np.zeros_like(t), rst, idd
+
+
+def test_pd_worst_window_in_either_order():
+    t, ready, rst, idd = _pd_signals(3e-6, 0.2e-6)
+    f = post.pd_figures(t, ready, rst, idd, VDD)
+    assert f["idd_pd_ua"] == pytest.approx(3.0, rel=1e-3)
+    assert f["idd_pd_cold_done_ua"] == pytest.approx(0.2, rel=1e-3)
+    t, ready, rst, idd = _pd_signals(0.2e-6, 3e-6)
+    assert post.pd_figures(t, ready, rst, idd, VDD)["idd_pd_ua"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_pd_refuses_a_ready_rise_or_a_missing_release():
+    t, ready, rst, idd = _pd_signals(1e-6, 1e-6)
+    with pytest.raises(m.MeasureError):
+        post.pd_figures(t, np.where(t > 900e-9, VDD, 0.0), rst, idd, VDD)
+    with pytest.raises(m.MeasureError):
+        post.pd_figures(t, ready, np.zeros_like(t), idd, VDD)
+
+
+def _nodes(**kw):
+    v = {"cg2_pf": 1.132, "cg4_pf": 1.252, "cg6_pf": 1.132, "cd2_pf": 1.132, "cd4_pf": 1.252, "cd6_pf": 1.132}
+    v.update(kw)
+    return v
+
+
+def test_nodes_known_answer_and_worst_in_either_line():
+    f = post.node_figures(_nodes())
+    assert f["node_err_pct"] == pytest.approx(0.0, abs=1e-9)
+    f = post.node_figures(_nodes(cg4_pf=1.252 * 1.05))
+    assert f["node_err_pct"] == pytest.approx(5.0, rel=1e-6)
+    assert f["line_diff_pct"] == pytest.approx(5.0, rel=1e-6)
+    # a low drain node and a smaller high gate node: the low one is the worst
+    f = post.node_figures(_nodes(cd2_pf=1.132 * 0.96, cg6_pf=1.132 * 1.02))
+    assert f["node_err_pct"] == pytest.approx(4.0, rel=1e-6)
+    f = post.node_figures(_nodes(cg2_pf=1.132 * 0.96, cd6_pf=1.132 * 1.02))
+    assert f["node_err_pct"] == pytest.approx(4.0, rel=1e-6)
+
+
+def test_nodes_refuse_a_missing_or_negative_node():
+    with pytest.raises(m.MeasureError):
+        post.node_figures(_nodes(cd4_pf=-1.0))
+    with pytest.raises(KeyError):
+        post.node_figures({"cg2_pf": 1.0})

@@ -100,6 +100,33 @@ def post_lf(d):
     }
 
 
+LADDER_PF = {"2": 1.132, "4": 1.252, "6": 1.132}
+NODE_PARTS = ["cell_g_pf", "cell_d_pf", "route_pf"] + [f"t{line}{k}_pf" for line in "gd" for k in "246"]
+
+
+def node_figures(vals):
+    """Worst departure of a shunt node from its ladder value, and worst gate-to-drain difference, in %."""
+    err, diff = 0.0, 0.0
+    for k, want in LADDER_PF.items():
+        g, d = vals[f"cg{k}_pf"], vals[f"cd{k}_pf"]
+        if not (g > 0 and d > 0):
+            raise m.MeasureError(f"node {k}: a capacitance is not positive ({g}, {d} pF)")
+        err = max(err, abs(g - want) / want, abs(d - want) / want)
+        diff = max(diff, abs(g - d) / want)
+    return {"node_err_pct": 100 * err, "line_diff_pct": 100 * diff}
+
+
+def post_nodes(d):
+    p = m.read_log_values(os.path.join(d, "run.log"), NODE_PARTS)
+    vals = {}
+    for k in LADDER_PF:
+        vals[f"cg{k}_pf"] = p["cell_g_pf"] + p[f"tg{k}_pf"] + p["route_pf"]
+        vals[f"cd{k}_pf"] = p["cell_d_pf"] + p[f"td{k}_pf"] + p["route_pf"]
+    out = dict(vals)
+    out.update(node_figures(vals))
+    return out
+
+
 def _tran(d, fname, ncols):
     t, cols = m.read_wrdata(os.path.join(d, fname))
     vecs = list(cols.values())
@@ -254,17 +281,34 @@ def post_burst(d):
     return {"gain_db": gain, "p_active_mw": p * 1e3, "t_ready_cold_ns": r_up[0] * 1e9}
 
 
-def post_pd(d):
-    t, (ready, viref, vgb, ibrd, vbrd) = _tran(d, "pd.txt", 5)
-    vdd = float(vbrd[-1])
+def pd_figures(t, ready, rst_n, idd, vdd):
+    """Powered-down VDD current: the mean over the 100 ns before RST_N's release (reset held, PD high)
+    and over the last 100 ns (cold start done, PD high). idd_pd_ua is the larger of the two."""
     if m.crossings(t, ready, vdd / 2, True):
         raise m.MeasureError("READY rose with PD held high")
+    rel = m.crossings(t, rst_n, vdd / 2, True)
+    if len(rel) != 1:
+        raise m.MeasureError(f"RST_N released {len(rel)} times, expected once")
+    if rel[0] - 100e-9 < 100e-9:
+        raise m.MeasureError("RST_N released before the supplies had 100 ns to settle")
+    in_reset = m.mean_between(t, idd, rel[0] - 100e-9, rel[0])
     t1 = float(t[-1])
-    idd = m.mean_between(t, -ibrd, t1 - 100e-9, t1)
-    return {"idd_pd_ua": idd * 1e6, "v_iref_pd_v": float(viref[-1]), "vgb_pd_v": float(vgb[-1])}
+    if t1 - 100e-9 < rel[0] + 400e-9:
+        raise m.MeasureError("the run ends too soon after RST_N's release for a finished cold start")
+    after_cold = m.mean_between(t, idd, t1 - 100e-9, t1)
+    return {"idd_pd_ua": max(in_reset, after_cold) * 1e6, "idd_pd_reset_ua": in_reset * 1e6,
+            "idd_pd_cold_done_ua": after_cold * 1e6}
 
 
-BENCHES = {"sp": post_sp, "lf": post_lf, "wake": post_wake, "noise": post_noise,
+def post_pd(d):
+    t, (ready, viref, vgb, ibrd, vbrd, rst_n) = _tran(d, "pd.txt", 6)
+    vdd = float(vbrd[-1])
+    out = pd_figures(t, ready, rst_n, -ibrd, vdd)
+    out.update({"v_iref_pd_v": float(viref[-1]), "vgb_pd_v": float(vgb[-1])})
+    return out
+
+
+BENCHES = {"sp": post_sp, "lf": post_lf, "nodes": post_nodes, "wake": post_wake, "noise": post_noise,
            "burst": post_burst, "pwr": post_pwr, "pd": post_pd}
 
 
