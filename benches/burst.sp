@@ -1,9 +1,4 @@
-* burst: the whole macro doing its job. Supplies ramp from 0, RST_N is released with PD low, the
-* sequencer runs the cold start and the wake, READY rises, and a 1 GHz tone from the previous stage's
-* 50 ohm output (2 mV from a 4 mV source, small signal), AC-coupled through the coupling, must come out 7 dB
-* up into the next stage's 50 ohm in the 20 ns after READY. verda.post burst prints gain_db (the tone's
-* amplitude at the 50 ohm load over the 2 mV available from the source) and p_active_mw (VDD power,
-* package included, averaged over the same 20 ns).
+* burst: the macro wakes and amplifies a 1 GHz tone after READY
 .include $ROOT/benches/bench_env.spice
 .include $ROOT/spice/verda_coil.spice
 .include $ROOT/spice/verda_gate_line.spice

@@ -1,6 +1,4 @@
-* noise: noise figure at 1 GHz from .noise at the awake operating point, the previous stage's 50 ohm
-* output AC-coupled through the coupling at IN and the next stage's 50 ohm at OUT. The awake state is printed
-* first; verda.post noise prints nf_1g_db only when awake. Default solver (KLU breaks .noise).
+* noise: noise figure at 1 GHz at the awake operating point
 .include $ROOT/benches/bench_env.spice
 .include $ROOT/spice/verda_coil.spice
 .include $ROOT/spice/verda_gate_line.spice

@@ -1,5 +1,4 @@
-* sp: S-parameters of Verda between 50 ohm ports (the test set's bias tees at IN and OUT), at the awake
-* operating point. Prints the awake state first; verda.post prints no figure unless it is awake (R5).
+* sp: S-parameters at the awake operating point, test-set bias tees at both ports
 .include $ROOT/benches/bench_env.spice
 .include $ROOT/spice/verda_coil.spice
 .include $ROOT/spice/verda_gate_line.spice

@@ -1,11 +1,4 @@
-* wake: the wake-up of the whole macro, sequencer as transistors, in one transient from the supplies' ramp.
-* RST_N is released with PD high (cold start), PD is released 200 ns later and pulsed during the cold start,
-* so READY's first rise is the cold start's end. Then five wakes: PD released 0.1 ns before and after the
-* synchroniser's sampling edge, during CLK high, a 2 ns PD pulse, and PD asserted again during the kick.
-* Each cell's final current is its steady current before the next sleep. verda.post wake prints
-* t_ready_ns (worst READY rise after PD release, wakes after the cold start), ready_margin_ns (worst READY
-* rise minus the last moment any cell current is outside 2% of final, cold start included), VGB's
-* excursion in each wake, and the IREF pin's voltage and headroom.
+* wake: cold start and five wakes of the whole macro, sequencer as transistors
 .include $ROOT/benches/bench_env.spice
 .include $ROOT/spice/verda_coil.spice
 .include $ROOT/spice/verda_gate_line.spice

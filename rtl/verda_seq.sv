@@ -1,30 +1,9 @@
-// verda_seq: wake-up sequencer of the Verda distributed amplifier.
-//
-// Times the cold start after RST_N, the VCAS kick after each power-down and
-// READY, from the free-running 200 MHz CLK. Counts are fixed at synthesis:
-// change them here, in the parameter defaults, and nowhere else.
-//
-// Cold start (reset by RST_N only, never by PD):
-//   RST_N release -> 2-flop reset synchroniser -> KICKR high for N_CR cycles
-//   -> N_CS settle cycles -> cold_done. CLK runs until cold_done whatever PD is.
-// Wake (every flop below is held in asynchronous reset by PD or RST_N):
-//   PD release -> 2-flop reset synchroniser (D tied high) -> once cold_done,
-//   KICK high for N_K cycles -> READY N_S cycles after KICK falls -> the
-//   gated clock stops until the next PD or RST_N.
-//
-// The internal clock gclk is CLK through one static kit AND gate (u_cg); CLK
-// drives nothing else. Its enable is low while RST_N is low and while
-// stop = (PD & cold_done) | stop_q,
-// where stop_q is ready_q retimed to the falling edge. Both enable terms from
-// flops (cold_done, stop_q) change only while CLK is low, so closing the gate
-// never cuts a clock pulse short. PD (and RST_N, through the resets) may cut
-// or open a pulse at any phase. Then every flop that sees it is in reset, is
-// entering reset (wake state cut by a rising PD; stop_q may take ready_q, but
-// PD already holds the gate shut), or holds D = Q (the finished cold start),
-// except the wake synchroniser's first stage, whose job that is.
-//
-// READY = ready_q & ~PD in one kit gate, so READY falls one gate delay after
-// PD. PDA is PD through one kit buffer.
+// Wake-up sequencer of the Verda amplifier. After RST_N it runs a cold start
+// (KICKR, then a long settle count) that PD never clears; after each PD release
+// a two-flop reset synchroniser starts KICK for N_K cycles and raises READY
+// N_S cycles after KICK falls. CLK reaches the flops through one static kit AND
+// gate, which is closed while RST_N is low, in power-down once the cold start is
+// done, and once READY is high, so no clock runs while the amplifier works.
 
 module verda_seq #(
     parameter int N_K  = 4,    // KICK cycles: VCAS and cascode nodes charge (20 ns at 200 MHz)
