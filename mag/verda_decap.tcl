@@ -1,23 +1,30 @@
 # verda_decap: C_GB on VGB, C_CAS on VCAS, and C_DD damped by R_DD on VDD
 set gb_units 84
-set gb_rows 7
 set gb_side 30
 set cas_units 6
-set cas_rows 2
 set cas_side 28.72
 set dd_units 81
-set dd_rows 9
 set dd_side 30
+set rows 9
 set rdd_units 4
 set rdd_width 50
 set rdd_length 9.42
-set bus 10
-set gap 3
-set bar 4
+
+# Spacings in um
+set plate_gap 0.84
+set surround 0.2
+set contact_inset 0.2
+set rdd_gap 1.6
+set bar 5
 
 load verda_decap
 snap internal
 set um 200
+
+proc grid {value} {
+    global um
+    return [expr {round($value * $um)}]
+}
 
 proc bounds {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
@@ -27,82 +34,34 @@ proc bounds {layer x1 y1 x2 y2} {
     return $found
 }
 
-# One MIM array with its bottom plates joined on metal3 and its top plates on a metal4 bus above it
-# Each column's top plates are strapped on metal4 over its whole width up to the bus, since the
-# generator joins the rows through 0.5 um strips only. Returns the metal3 outline and the bus.
-proc mim_array {name side columns rows x y {bus_low ""}} {
-    global um bus
-    box values $x $y $x $y
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side nx $columns ny $rows \
-        tconnect 1 bconnect 0
-    select cell $name
-    move to $x $y
-    lassign [select bbox] x1 y1 x2 y2
-    flatten -doinplace $name
-    select clear
-    lassign [bounds metal3 $x1 $y1 $x2 $y2] mx1 my1 mx2 my2
-
-    set step [expr {($x2 - $x1) / $columns}]
-    set plates {}
-    set edges {}
-    for {set i 0} {$i < $columns} {incr i} {
-        set sx1 [expr {$x1 + $i * $step}]
-        set sx2 [expr {$sx1 + $step}]
-        lappend plates [bounds mimcapcontact $sx1 $y1 $sx2 $y2]
-        lappend edges [bounds metal3 $sx1 $y1 $sx2 $y2]
-    }
-    set step [expr {($y2 - $y1) / $rows}]
-    set levels {}
-    for {set j 0} {$j < $rows} {incr j} {
-        set sy1 [expr {$y1 + $j * $step}]
-        lappend levels [bounds metal3 $x1 $sy1 $x2 [expr {$sy1 + $step}]]
-    }
-
-    for {set i 1} {$i < $columns} {incr i} {
-        box values [lindex $edges [expr {$i - 1}] 2] $my1 [lindex $edges $i 0] $my2
-        paint metal3
-    }
-    for {set j 1} {$j < $rows} {incr j} {
-        box values $mx1 [lindex $levels [expr {$j - 1}] 3] $mx2 [lindex $levels $j 1]
-        paint metal3
-    }
-
-    if {$bus_low eq ""} {
-        set bus_low [expr {$my2 + 2 * $um}]
-    }
-    set bus_high [expr {$bus_low + $bus * $um}]
-    box values $mx1 $bus_low $mx2 $bus_high
-    paint metal4
-    foreach plate $plates {
-        lassign $plate px1 py1 px2 py2
-        box values $px1 $py1 $px2 $bus_high
-        paint metal4
-    }
-    return [list $mx1 $my1 $mx2 $my2 $bus_low $bus_high]
-}
-
-# A MIM bank of any count: full columns, then one short column beside them on the same bus
-proc mim_bank {name side units rows x y} {
-    global um
-    set columns [expr {$units / $rows}]
-    set rest [expr {$units % $rows}]
-    lassign [mim_array $name $side $columns $rows $x $y] mx1 my1 mx2 my2 low high
-    if {$rest > 0} {
-        set shortx [expr {$mx2 + 1.2 * $um}]
-        lassign [mim_array ${name}R $side 1 $rest $shortx $y $low] rx1 ry1 rx2 ry2
-        box values $mx2 $ry1 $rx1 $ry2
-        paint metal3
-        box values $mx1 $low $rx2 $high
-        paint metal4
-        set mx2 $rx2
-    }
-    return [list $mx1 $my1 $mx2 $my2 $low $high]
-}
-
-# Metal stack from metal1 to metal4 over one row of resistor heads
-proc head_stack {x1 y1 x2 y2} {
+proc paint_box {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
-    foreach layer {metal1 metal2 metal3 metal4} {
+    paint $layer
+}
+
+# One MIM unit, its top plate contacted over all but the rim
+proc mim_unit {x y side} {
+    global contact_inset
+    set size [grid $side]
+    paint_box mimcap $x $y [expr {$x + $size}] [expr {$y + $size}]
+    box grow c [expr {-[grid $contact_inset]}]
+    paint mimcc
+}
+
+# A column of units from y upwards, returning its top
+proc mim_column {x y side count} {
+    global plate_gap
+    set pitch [expr {[grid $side] + [grid $plate_gap]}]
+    for {set j 0} {$j < $count} {incr j} {
+        mim_unit $x [expr {$y + $j * $pitch}] $side
+    }
+    return [expr {$y + ($count - 1) * $pitch + [grid $side]}]
+}
+
+# Metal stack from metal1 to metal4 over one column of resistor heads
+proc head_stack {x1 y1 x2 y2} {
+    paint_box metal1 $x1 $y1 $x2 $y2
+    foreach layer {metal2 metal3 metal4} {
         paint $layer
     }
     box values [expr {$x1 + 20}] [expr {$y1 + 20}] [expr {$x2 - 20}] [expr {$y2 - 20}]
@@ -111,53 +70,88 @@ proc head_stack {x1 y1 x2 y2} {
     }
 }
 
-# C_GB, with C_CAS above its bus
-lassign [mim_bank CGB $gb_side $gb_units $gb_rows 0 0] gx1 gy1 gx2 gy2 gb_low gb_high
-box values $gx1 $gb_low $gx2 $gb_high
+# Unit grid
+# All bottom plates are VSS, so every unit sits on one metal3 sheet and neighbours need only the
+# plate-to-plate space of a shared bottom plate (0.84 um), not the 1.2 um between separate ones.
+set pitch [expr {[grid $gb_side] + [grid $plate_gap]}]
+set gb_columns [expr {$gb_units / $rows}]
+set gb_rest [expr {$gb_units % $rows}]
+set dd_columns [expr {$dd_units / $rows}]
+set x0 [grid $surround]
+set y0 [expr {[grid $bar] + [grid 1.2]}]
+set top [expr {$y0 + ($rows - 1) * $pitch + [grid $gb_side]}]
+
+# C_GB: full columns, then a short column that C_CAS completes
+for {set i 0} {$i < $gb_columns} {incr i} {
+    mim_column [expr {$x0 + $i * $pitch}] $y0 $gb_side $rows
+}
+set shared [expr {$x0 + $gb_columns * $pitch}]
+set gb_rest_top [mim_column $shared $y0 $gb_side $gb_rest]
+paint_box metal4 $x0 $y0 [expr {$shared - [grid $plate_gap]}] $top
+paint_box metal4 $x0 $y0 [expr {$shared + [grid $gb_side]}] $gb_rest_top
+box values $x0 $y0 [expr {$x0 + [grid $gb_side]}] [expr {$y0 + [grid $gb_side]}]
 label VGB c metal4
 port make
 
-set casy [expr {$gb_high + $gap * $um}]
-lassign [mim_bank CCAS $cas_side $cas_units $cas_rows $gx1 $casy] cx1 cy1 cx2 cy2 cas_low cas_high
-box values $cx1 $cas_low $cx2 $cas_high
+# C_CAS
+set cas_y [expr {$gb_rest_top + [grid $plate_gap]}]
+set cas_top [mim_column $shared $cas_y $cas_side $cas_units]
+if {$cas_top > $top} {
+    error "C_CAS does not fit above the short C_GB column"
+}
+paint_box metal4 $shared $cas_y [expr {$shared + [grid $cas_side]}] $cas_top
 label VCAS c metal4
 port make
-box values $cx1 $gy2 $cx2 $cy1
-paint metal3
 
-# C_DD beside C_GB
-set ddx [expr {$gx2 + $gap * $um}]
-lassign [mim_bank CDD $dd_side $dd_units $dd_rows $ddx 0] dx1 dy1 dx2 dy2 dd_low dd_high
-box values $gx2 0 $dx1 [expr {min($gy2, $dy2)}]
-paint metal3
+# C_DD
+set dd_x [expr {$shared + $pitch}]
+for {set i 0} {$i < $dd_columns} {incr i} {
+    mim_column [expr {$dd_x + $i * $pitch}] $y0 $dd_side $rows
+}
+set dd_right [expr {$dd_x + ($dd_columns - 1) * $pitch + [grid $dd_side]}]
+paint_box metal4 $dd_x $y0 $dd_right $top
 
-# R_DD above the DDR bus
-box values $dx1 [expr {$dd_high + $um}] $dx1 [expr {$dd_high + $um}]
+# Bottom plate sheet, down into the VSS bar
+set sheet_right [expr {$dd_right + [grid $surround]}]
+set sheet_top [expr {$top + [grid $surround]}]
+paint_box metal3 0 0 $sheet_right $sheet_top
+
+# R_DD upright beside C_DD
+box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__res_generic_po RDD w $rdd_width l $rdd_length nx $rdd_units guard 0
 select cell RDD
-move to $dx1 [expr {$dd_high + $um}]
+rotate 90
+lassign [select bbox] rx1 ry1 rx2 ry2
+set rdd_x [expr {$sheet_right + [grid $rdd_gap]}]
+set rdd_y [expr {($y0 + $top - ($ry2 - $ry1)) / 2}]
+move e [expr {$rdd_x - $rx1}]
+move n [expr {$rdd_y - $ry1}]
 lassign [select bbox] rx1 ry1 rx2 ry2
 flatten -doinplace RDD
 select clear
-set middle [expr {($ry1 + $ry2) / 2}]
-lassign [bounds metal1 $rx1 $ry1 $rx2 $middle] hx1 hy1 hx2 hy2
+set middle [expr {($rx1 + $rx2) / 2}]
+set right [expr {$rx2 + [grid $surround]}]
+
+# DDR heads strapped to the C_DD top plates over the whole column
+lassign [bounds metal1 $rx1 $ry1 $middle $ry2] hx1 hy1 hx2 hy2
 head_stack $hx1 $hy1 $hx2 $hy2
-box values $hx1 $dd_low $hx2 $hy2
-paint metal4
-lassign [bounds metal1 $rx1 $middle $rx2 $ry2] hx1 hy1 hx2 hy2
+paint_box metal4 $dd_right $hy1 $hx2 $hy2
+
+lassign [bounds metal1 $middle $ry1 $rx2 $ry2] hx1 hy1 hx2 hy2
 head_stack $hx1 $hy1 $hx2 $hy2
 box values $hx1 $hy1 $hx2 $hy2
 label VDD c metal4
 port make
 
-# VSS bar and substrate tie under the banks
-set right [expr {max($dx2, $cx2)}]
-set base [expr {min($gy1, $dy1)}]
-box values $gx1 [expr {$base - $bar * $um}] $right $base
-paint metal3
-label VSS c metal3
+# VSS bar with the substrate tie under the banks
+set bar_top [grid $bar]
+paint_box metal3 0 0 $right $bar_top
+paint_box metal4 0 0 $right [expr {$bar_top - [grid 0.4]}]
+paint_box via3 [grid 0.4] [grid 2.8] [expr {$right - [grid 0.4]}] [expr {$bar_top - [grid 0.8]}]
+box values 0 0 $right [expr {$bar_top - [grid 0.4]}]
+label VSS c metal4
 port make
-set tie [list [expr {$gx1 + $um}] [expr {$base - ($bar - 1) * $um}] [expr {$right - $um}] [expr {$base - $um}]]
+set tie [list [grid 1] [grid 0.6] [expr {$right - [grid 1]}] [grid 2.2]]
 foreach {layer grow} {psd 40 locali 20 metal1 20 metal2 20} {
     box values {*}$tie
     box grow c $grow
