@@ -4,6 +4,8 @@
 #   make test       the project's tests and the whole sign-off run (what CI runs)
 #   make zvdd       the passive cells' block bench at every corner, with the VDD impedance at the core (R4)
 #   make mismatch-corners  wake and sp mismatch at ss_cold and ff_hot (R8; too long for CI)
+#   make crossings  each block's shortest bench at the specification's crossings
+#   make awake-range  the sp bench's awake state over process, supply and temperature
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export TMPDIR ?= /tmp
@@ -15,7 +17,7 @@ DRAWN    := verda_gc verda_decap verda_term_g verda_term_d verda_trim_g verda_tr
 LAYOUTS  := $(DRAWN:%=build/mag/%.mag)
 BENCHES  := sp noise pwr pd burst wake wakestep
 
-.PHONY: all netlists layouts typical test pytest signoff clean zvdd mismatch-corners
+.PHONY: all netlists layouts typical test pytest signoff clean zvdd mismatch-corners crossings awake-range
 all: netlists layouts seq build/seq/seq_awake.spice
 
 netlists: $(NETLISTS)
@@ -30,6 +32,7 @@ build/xschem/%.spice: xschem/%.sch
 
 include mk/seq.mk
 include mk/layout.mk
+include mk/merge.mk
 
 # The sequencer's awake state for the small-signal benches' operating point (generated).
 build/seq/seq_awake.spice: build/seq/verda_seq.spice rtl/verda_seq.sv tools/seq_nodeset.py
@@ -61,6 +64,22 @@ zvdd: netlists
 mismatch-corners: all
 	@for c in ss_cold ff_hot; do for b in wake sp; do \
 	  signoff sim $(CONFIG) $$b --corner $$c --out build/signoff/mm_$${b}_$$c || exit 1; done; done
+
+# Crossings: slow and cold, fast and hot at low supply, each with the passives at the other extreme.
+CROSSINGS := ss_cold_rclow ff_lowv_hot ss_hot_rclow ff_rchigh
+CROSS_BENCHES := sp nodes vcas gc_gm term_g_r term_d_r trim_g_c trim_d_c decap_z
+crossings: all
+	@mkdir -p build/crossings
+	@for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
+	  signoff sim tests/cases/crossings.toml $$b --corner $$c --samples 0 --out build/crossings/$${c}_$$b \
+	    > build/crossings/$${c}_$$b.log 2>&1; grep -E "^$$b |^row" build/crossings/$${c}_$$b.log; done; done
+
+# The sp bench's awake state at every process, supply and temperature the specification allows.
+awake-range: all
+	@mkdir -p build/awake
+	@for c in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) sp --corner $$c --samples 0 --at vdd=1.62,1.8,1.98 --at temp=-40,27,85 \
+	    --out build/awake/$$c > build/awake/$$c.log 2>&1; grep -E "^row|not awake" build/awake/$$c.log; done
 
 clean:
 	rm -rf build spec

@@ -30,9 +30,10 @@ XB A VSS VSS VBL VBL Y sky130_fd_sc_hd__buf_2
 .ends bench_load
 
 * The couplings the macro asks of the system, as kit MIM of 30 x 30 um units (1.818 pF each at tt).
-* Input: 150 pF, about C_GB, so the gate line's termination and the coupling cancel at low frequency.
+* Input: 136 pF (152 pF at cap high), under the 150 pF that the DC step at wake allows and near C_GB,
+* so the gate line's termination and the coupling cancel at low frequency.
 .subckt bench_cin A B
-XC A B sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=83 m=83
+XC A B sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=75 m=75
 .ends bench_cin
 
 * Output: 1 nF into the next stage's 50 ohm, a corner near 1.6 MHz.

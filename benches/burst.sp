@@ -20,8 +20,8 @@ RLOAD OL 0 50
 set num_threads=1
 optran 0 1 1 0 0 0
 save v(READY) v(OL) v(SRCV) i(VBRD) v(VBRD)
-tran 0.01n 1200n 0 0.05n
-echo "t_end_ns = 1200"
+tran 0.01n 580n 0 0.05n
+echo "t_end_ns = 580"
 echo "src_amp_v = 0.004"
 set wr_singlescale
 set wr_vecnames

@@ -25,6 +25,7 @@ IINJ2 0 xdut.vcas2 dc 0 ac 0
 IINJ3 0 xdut.vcas3 dc 0 ac 0
 
 .include $ROOT/build/seq/seq_awake.spice
+.include $ROOT/benches/awake_bias.spice
 .options itl1=1000
 .control
 set num_threads=1

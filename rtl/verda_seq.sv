@@ -6,10 +6,10 @@
 // done, and once READY is high, so no clock runs while the amplifier works.
 
 module verda_seq #(
-    parameter int N_K  = 4,    // KICK cycles: VCAS and cascode nodes charge (20 ns at 200 MHz)
-    parameter int N_S  = 10,   // cycles from KICK fall to READY: settle to 2% (<= 40 ns) + margin
+    parameter int N_K  = 11,   // KICK cycles: VCAS kick and the gate-bias drive, falling 60 to 70 ns after PD
+    parameter int N_S  = 3,    // cycles from KICK fall to READY, at most 85 ns after PD
     parameter int N_CR = 30,   // cold start: KICKR cycles boosting the gate-bias replica
-    parameter int N_CS = 170   // cold start: settle cycles after KICKR, READY held low
+    parameter int N_CS = 50    // cold start: settle cycles after KICKR, READY held low
 ) (
     input  logic CLK,    // 200 MHz, runs in power-down
     input  logic PD,     // 1 = power down, asynchronous

@@ -130,10 +130,10 @@ def test_open_end_settling():
     assert m.last_outside(t, np.zeros(101), 1.0, 0.02, 0, 10e-9, open_end=True) == pytest.approx(10e-9)
 
 
-def _pd_signals(i_reset, i_done, release=300e-9, t_end=1000e-9):
-    t = np.linspace(0, t_end, 10001)
-    rst = np.where(t < release, 0.0, VDD)
-    idd = np.where(t < release, i_reset, i_done)
+def _pd_signals(i_done, i_reset, release=300e-9, again=1700e-9, t_end=1900e-9):
+    t = np.linspace(0, t_end, 19001)
+    rst = np.where((t < release) | (t >= again), 0.0, VDD)
+    idd = np.where(t < again, i_done, i_reset)
     return t, np.zeros_like(t), rst, idd
 
 
@@ -141,7 +141,7 @@ def test_pd_worst_window_in_either_order():
     t, ready, rst, idd = _pd_signals(3e-6, 0.2e-6)
     f = post.pd_figures(t, ready, rst, idd, VDD)
     assert f["idd_pd_ua"] == pytest.approx(3.0, rel=1e-3)
-    assert f["idd_pd_cold_done_ua"] == pytest.approx(0.2, rel=1e-3)
+    assert f["idd_pd_reset_ua"] == pytest.approx(0.2, rel=1e-3)
     t, ready, rst, idd = _pd_signals(0.2e-6, 3e-6)
     assert post.pd_figures(t, ready, rst, idd, VDD)["idd_pd_ua"] == pytest.approx(3.0, rel=1e-3)
 
@@ -152,6 +152,8 @@ def test_pd_refuses_a_ready_rise_or_a_missing_release():
         post.pd_figures(t, np.where(t > 900e-9, VDD, 0.0), rst, idd, VDD)
     with pytest.raises(m.MeasureError):
         post.pd_figures(t, ready, np.zeros_like(t), idd, VDD)
+    with pytest.raises(m.MeasureError):
+        post.pd_figures(t, ready, np.where(t > 300e-9, VDD, 0.0), idd, VDD)
 
 
 def _nodes(**kw):
@@ -178,3 +180,19 @@ def test_nodes_refuse_a_missing_or_negative_node():
         post.node_figures(_nodes(cd4_pf=-1.0))
     with pytest.raises(KeyError):
         post.node_figures({"cg2_pf": 1.0})
+
+
+def test_step_wake_margin_alone_and_left_out_of_vgb():
+    # the second wake (rise 2) is the slow one and carries the step; VGB jumps 20 mV only in it
+    taus = [20e-9, 10e-9, 25e-9]
+    dlys = [200e-9, 85e-9, 85e-9]
+    t, ready, pd, rst, cell = _wake_signals(taus, dlys)
+    vgb = 0.83 + np.where((t > 905e-9) & (t < 950e-9), 0.02, 0.0) + np.where((t > 510e-9) & (t < 520e-9), 3e-4, 0.0)
+    f = post.wake_figures(t, ready, pd, rst, vgb, [cell] * 3, VDD, 3, step_rise=2)
+    assert f["ready_margin_step_ns"] == pytest.approx((85e-9 - 25e-9 * math.log(50)) * 1e9, abs=0.3)
+    assert f["vgb_excursion_mv"] == pytest.approx(0.3, abs=1e-6)
+    # counted as a quiet wake, the 20 mV jump is the excursion
+    f = post.wake_figures(t, ready, pd, rst, vgb, [cell] * 3, VDD, 3)
+    assert f["vgb_excursion_mv"] == pytest.approx(20.0, abs=1e-6)
+    with pytest.raises(m.MeasureError):
+        post.wake_figures(t, ready, pd, rst, vgb, [cell] * 3, VDD, 3, step_rise=3)

@@ -135,7 +135,7 @@ def _tran(d, fname, ncols):
     return t, [np.real(v) for v in vecs]
 
 
-def wake_figures(t, ready, pd, rst_n, vgb, cells, vdd, n_expected):
+def wake_figures(t, ready, pd, rst_n, vgb, cells, vdd, n_expected, step_rise=None):
     """Figures of one wake transient.
 
     ready, pd, rst_n: the macro's pins; cells: the three cell currents. A READY rise is paired with the
@@ -144,7 +144,9 @@ def wake_figures(t, ready, pd, rst_n, vgb, cells, vdd, n_expected):
     over the 10 ns before the first PD rise after the previous READY rise (design review R8). The cold
     start's READY rise has no earlier awake state: its final value is the mean over the last 10 ns of
     its own window. A current still outside 2% at its window's end counts as settling at that end.
-    The first READY rise (the cold start's) counts for the margin, not for t_ready.
+    The first READY rise (the cold start's) counts for the margin, not for t_ready. step_rise is the index
+    of the READY rise whose wake carries the previous stage's DC step: its margin is also given alone,
+    and VGB's excursion, a figure of quiet wakes, leaves it out.
     """
     half = vdd / 2
     r_up = m.crossings(t, ready, half, True)
@@ -183,17 +185,23 @@ def wake_figures(t, ready, pd, rst_n, vgb, cells, vdd, n_expected):
         if k > 0:
             rel = [x for x in pd_dn if x < tr]
             t_ready.append(tr - max(rel))
-            sel = (t >= t0) & (t <= tr)
-            v0 = float(np.interp(t0, t, vgb))
-            vgb_exc.append(float(np.max(np.abs(vgb[sel] - v0))))
-    if not t_ready:
-        raise m.MeasureError("no wake after the cold start")
-    return {
+            if k != step_rise:
+                sel = (t >= t0) & (t <= tr)
+                v0 = float(np.interp(t0, t, vgb))
+                vgb_exc.append(float(np.max(np.abs(vgb[sel] - v0))))
+    if not vgb_exc:
+        raise m.MeasureError("no quiet wake after the cold start")
+    out = {
         "t_ready_ns": max(t_ready) * 1e9,
         "ready_margin_ns": min(margins) * 1e9,
         "ready_margin_cold_ns": margins[0] * 1e9,
         "vgb_excursion_mv": max(vgb_exc) * 1e3,
     }
+    if step_rise is not None:
+        if not 0 < step_rise < len(margins):
+            raise m.MeasureError(f"no READY rise {step_rise} for the input step")
+        out["ready_margin_step_ns"] = margins[step_rise] * 1e9
+    return out
 
 
 def cells_from_coils(i_l1, i_l3, i_l5, i_l7):
@@ -208,11 +216,12 @@ def cells_from_coils(i_l1, i_l3, i_l5, i_l7):
 
 
 def post_wake(d):
-    vals = m.read_log_values(os.path.join(d, "run.log"), ["n_ready_expected"])
+    vals = m.read_log_values(os.path.join(d, "run.log"), ["n_ready_expected", "step_rise"])
     t, (ready, pd, rst_n, vgb, vcas, viref, vrefs, l1, l3, l5, l7) = _tran(d, "wake.txt", 11)
     vdd = float(vrefs[-1])
     cells = cells_from_coils(l1, l3, l5, l7)
-    out = wake_figures(t, ready, pd, rst_n, vgb, cells, vdd, int(vals["n_ready_expected"]))
+    out = wake_figures(t, ready, pd, rst_n, vgb, cells, vdd, int(vals["n_ready_expected"]),
+                       int(vals["step_rise"]))
     # IREF pin awake (just before the first sleep after the cold start) and asleep (end of that sleep).
     pd_up = [x for x in m.crossings(t, pd, vdd / 2, True) if x > m.crossings(t, ready, vdd / 2, True)[0]]
     pd_dn = [x for x in m.crossings(t, pd, vdd / 2, False) if x > pd_up[0]]
@@ -282,22 +291,21 @@ def post_burst(d):
 
 
 def pd_figures(t, ready, rst_n, idd, vdd):
-    """Powered-down VDD current: the mean over the 100 ns before RST_N's release (reset held, PD high)
-    and over the last 100 ns (cold start done, PD high). idd_pd_ua is the larger of the two."""
+    """Powered-down VDD current: the mean over the 100 ns before RST_N falls again (cold start done, PD
+    high) and over the last 100 ns (RST_N held low, PD high). idd_pd_ua is the larger of the two."""
     if m.crossings(t, ready, vdd / 2, True):
         raise m.MeasureError("READY rose with PD held high")
     rel = m.crossings(t, rst_n, vdd / 2, True)
-    if len(rel) != 1:
-        raise m.MeasureError(f"RST_N released {len(rel)} times, expected once")
-    if rel[0] - 100e-9 < 100e-9:
-        raise m.MeasureError("RST_N released before the supplies had 100 ns to settle")
-    in_reset = m.mean_between(t, idd, rel[0] - 100e-9, rel[0])
+    low = m.crossings(t, rst_n, vdd / 2, False)
+    if len(rel) != 1 or len(low) != 1 or low[0] < rel[0] + 500e-9:
+        raise m.MeasureError("RST_N must be released once and asserted once, 500 ns or more later")
+    cold_done = m.mean_between(t, idd, low[0] - 100e-9, low[0])
     t1 = float(t[-1])
-    if t1 - 100e-9 < rel[0] + 400e-9:
-        raise m.MeasureError("the run ends too soon after RST_N's release for a finished cold start")
-    after_cold = m.mean_between(t, idd, t1 - 100e-9, t1)
-    return {"idd_pd_ua": max(in_reset, after_cold) * 1e6, "idd_pd_reset_ua": in_reset * 1e6,
-            "idd_pd_cold_done_ua": after_cold * 1e6}
+    if t1 - 100e-9 < low[0] + 50e-9:
+        raise m.MeasureError("the run ends too soon after RST_N falls")
+    in_reset = m.mean_between(t, idd, t1 - 100e-9, t1)
+    return {"idd_pd_ua": max(in_reset, cold_done) * 1e6, "idd_pd_reset_ua": in_reset * 1e6,
+            "idd_pd_cold_done_ua": cold_done * 1e6}
 
 
 def post_pd(d):

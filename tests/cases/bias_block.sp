@@ -1,17 +1,21 @@
 * bias_block: block bench of verda_bias (gate and cascode bias) with three verda_gc cells.
 * Run from the project root (tt; netlists the two leaf cells, then simulates):
-*   xschem -n -s -q -x --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem xschem/verda_gc.sch && xschem -n -s -q -x --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem xschem/verda_bias.sch && ngspice -b tests/cases/bias_block.sp
+*   make build/xschem/verda_gc.spice build/xschem/verda_bias.spice && ngspice -b tests/cases/bias_block.sp
 * Other corners: the same deck with the .lib section, .temp and vdd changed, for example ss, -40 C, 1.62 V:
 *   mkdir -p build/bias_work && sed -e 's/sky130.lib.spice tt$/sky130.lib.spice ss/' -e 's/^.temp 27$/.temp -40/' -e 's/^.param vdd=1.8$/.param vdd=1.62/' tests/cases/bias_block.sp > build/bias_work/bias_block_ss_cold.sp && ngspice -b build/bias_work/bias_block_ss_cold.sp
-*   (ff, 85 C, 1.98 V: sections ff, .temp 85, vdd=1.98.)
+*   (ff, 85 C, 1.98 V: sections ff, .temp 85, vdd=1.98; ff at 1.62 V: vdd=1.62.)
+* Mismatch: the mc section, then .param MC_PR_SWITCH=0, .param MC_MM_SWITCH=1 and a fixed .options seed=N
+* after the .lib line (the kit draws its mismatch while the netlist is read).
 * The run exits 1 if a figure could not be measured or a measurement self-test fails.
 *
-* Timeline (CLK 200 MHz terms): supplies ramp from 0 in 20 ns with PD asserted; RST_N release at 30 ns
-* starts the cold start (KICKR 150 ns); PD released at the end of a 1 us cold start (wake 1, at 1030 ns);
-* sleep at 2600 ns, wake 2 at 3000 ns (the wake measured against the steady pre-sleep currents);
-* sleep at 3300 ns, wake 3 at 3500 ns with a 100 mV DC step of the previous stage at PD release (a
-* previous stage that wakes with Verda).
-* Each wake: PDA falls at t0 (100 ps edge), KICK rises at t0 + 15 ns (the synchroniser's latest) for 20 ns.
+* Timeline (CLK 200 MHz terms): supplies ramp from 0 in 20 ns with PD low; RST_N released at 30 ns starts
+* the cold start (KICKR 150 ns, cold start cut to 500 ns, then the first KICK), so the cells are on while
+* VGB and the coupling capacitor charge from 0. Sleep at 1300 ns for 1 us, plain wake at 2300 ns (measured
+* against the steady pre-sleep currents); sleep at 2600 ns, wake at 2800 ns with the previous stage's DC
+* stepping +50 mV at PD's release; sleep at 3100 ns, wake at 3300 ns with a -100 mV step.
+* Each wake: PDA falls at t0 (100 ps edge); KICK rises at t0 + tk (15 ns, the synchroniser's latest) and stays
+* high for tkw. The gate-bias drive runs from PDA's fall to 10 ns after KICK's fall. tk=15n, tkw=45n put KICK's
+* fall at t0 + 60 ns, the earliest the drive allows; tkw=55n is the latest (t0 + 70 ns).
 *
 * Environment (outside the macro; ideal sources are test equipment only):
 * - verda_bias on its own ideal VDD source, so that source's current is the bias's VDD current;
@@ -19,7 +23,7 @@
 *   sits at VDD - 0.2 V at 4.8 mA, as the drain line does;
 * - the gate line as its DC and low-frequency path, modelled here with ideal R and C (it is not under test):
 *   VGB - R_TG 40 ohm - coil series resistances - IN, shunt capacitances at the three gate nodes, and IN
-*   AC-coupled (100 pF, kit MIM) to a 50 ohm source;
+*   AC-coupled (150 pF, kit MIM) to a 50 ohm source;
 * - C_GB (136 pF: 75 of 30 x 30 um) and C_CAS (10 pF) as kit MIM, plus the wire estimates;
 * - IREF from a kit PMOS mirror on its own supply at the corner's VDD, referenced to an ideal 100 uA.
 
@@ -32,7 +36,10 @@
 .include build/xschem/verda_bias.spice
 
 * event times; the measurement windows in .control are written out in the same numbers
-.param tr=20n trst=30n tkr=150n t1=1030n tk=15n tkw=20n ts2=2600n t2=3000n ts3=3300n t3=3500n vstep=0.1
+.param tr=20n trst=30n tkr=150n tcold=500n tk=15n tkw=45n
+.param ts2=1300n t2=2300n ts3=2600n t3=2800n ts4=3100n t4=3300n vstep3=0.05 vstep4=-0.1
+.csparam tk_run={tk}
+.csparam tkw_run={tkw}
 
 * Supplies: bias VDD, drain supply, IREF source supply
 VDDB vdd 0 pwl(0 0 {tr} {vdd})
@@ -44,12 +51,13 @@ IREFB nig 0 100u
 XPI0 nig nig vddi vddi sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8 ad=5.8 as=5.8 pd=48.6 ps=48.6 m=1
 XPI1 iref nig vddi vddi sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8 ad=5.8 as=5.8 pd=48.6 ps=48.6 m=1
 
-* Control lines from the sequencer, 0 to VDD with 100 ps edges
-VPDA pda 0 pwl(0 0 {tr} {vdd} {t1} {vdd} {t1+0.1n} 0 {ts2} 0 {ts2+0.1n} {vdd} {t2} {vdd} {t2+0.1n} 0
-+ {ts3} 0 {ts3+0.1n} {vdd} {t3} {vdd} {t3+0.1n} 0)
-VKICK kick 0 pwl(0 0 {t1+tk} 0 {t1+tk+0.1n} {vdd} {t1+tk+tkw} {vdd} {t1+tk+tkw+0.1n} 0
+* Control lines from the sequencer, 0 to VDD with 100 ps edges (PDA follows the supply ramp while PD is low)
+VPDA pda 0 pwl(0 0 {ts2} 0 {ts2+0.1n} {vdd} {t2} {vdd} {t2+0.1n} 0
++ {ts3} 0 {ts3+0.1n} {vdd} {t3} {vdd} {t3+0.1n} 0 {ts4} 0 {ts4+0.1n} {vdd} {t4} {vdd} {t4+0.1n} 0)
+VKICK kick 0 pwl(0 0 {trst+tcold+tk} 0 {trst+tcold+tk+0.1n} {vdd} {trst+tcold+tk+tkw} {vdd} {trst+tcold+tk+tkw+0.1n} 0
 + {t2+tk} 0 {t2+tk+0.1n} {vdd} {t2+tk+tkw} {vdd} {t2+tk+tkw+0.1n} 0
-+ {t3+tk} 0 {t3+tk+0.1n} {vdd} {t3+tk+tkw} {vdd} {t3+tk+tkw+0.1n} 0)
++ {t3+tk} 0 {t3+tk+0.1n} {vdd} {t3+tk+tkw} {vdd} {t3+tk+tkw+0.1n} 0
++ {t4+tk} 0 {t4+tk+0.1n} {vdd} {t4+tk+tkw} {vdd} {t4+tk+tkw+0.1n} 0)
 VKICKR kickr 0 pwl(0 0 {trst} 0 {trst+0.1n} {vdd} {trst+tkr} {vdd} {trst+tkr+0.1n} 0)
 
 * The block under test
@@ -70,10 +78,10 @@ RL1 g2 in 5.54
 CT2 g2 0 0.79p
 CT4 g4 0 0.91p
 CT6 g6 0 0.79p
-* Previous stage: 50 ohm source behind the 100 pF coupling capacitor; a 100 mV DC step at wake 3
-XCIN in srcc sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=55 m=55
+* Previous stage: 50 ohm source behind the 150 pF coupling capacitor; DC steps at wakes 3 and 4
+XCIN in srcc sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=83 m=83
 RSRC srcc src 50
-VSRC src 0 pwl(0 0 {t3} 0 {t3+0.1n} {vstep})
+VSRC src 0 pwl(0 0 {t3} 0 {t3+0.1n} {vstep3} {t4} {vstep3} {t4+0.1n} {vstep3+vstep4})
 
 * Cells: drains through 50 ohm from VDL; 0 V sources measure each cell's current
 XGC1 g2 d1 vcas 0 verda_gc
@@ -88,10 +96,10 @@ RD3 vdl dl3 50
 
 .control
 set num_threads=1
-optran 0 0 0
+optran 0 1 1 0 0 0
 save v(vgb) v(vcas) v(iref) v(vddi) v(d1) v(xgc1.x) i(vid1) i(vid2) i(vid3) i(vddb)
 save @m.xgc1.xm2.msky130_fd_pr__nfet_01v8[vdsat] @m.xpi1.msky130_fd_pr__pfet_01v8[vdsat]
-tran 0.1n 3800n
+tran 0.1n 3600n
 let vdsat_m2 = @m.xgc1.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 let vdsat_src = @m.xpi1.msky130_fd_pr__pfet_01v8[vdsat]
 linearize v(vgb) v(vcas) v(iref) v(vddi) v(d1) v(xgc1.x) i(vid1) i(vid2) i(vid3) i(vddb) vdsat_m2 vdsat_src
@@ -183,6 +191,14 @@ if st8 gt -1e29
   echo "SELFTEST FAIL a missing input gave a figure: $&st8"
   let fails = fails + 1
 end
+* the sentinel count: one unmeasured figure of four, in the middle
+let qqt = vector(4)
+let qqt[2] = -1e30
+let st9 = mean(qqt lt -1e29) * length(qqt)
+if abs(st9 - 1) gt 0.01
+  echo "SELFTEST FAIL sentinel count: $&st9, expected 1"
+  let fails = fails + 1
+end
 echo "bias_block: measurement self-tests done, failures: $&fails"
 
 * --- figures ----------------------------------------------------------------------------------------
@@ -207,16 +223,23 @@ let iref_src_vsd_v = -1e30
 let iref_src_vdsat_v = -1e30
 let ibias_awake_ua = -1e30
 let ibias_asleep_ua = -1e30
+let ibias_drive_peak_ma = -1e30
+let drive_error_mv = -1e30
 let vgb_excursion_mv = -1e30
 let t_settle_wake_ns = -1e30
-let t_settle_wake1_ns = -1e30
 let t_vgb_cold_ns = -1e30
-let step_err_85ns_pct = -1e30
-let t_settle_step_ns = -1e30
+let t_cold_ns = -1e30
+let step3_err_75ns_pct = -1e30
+let t_settle_step3_ns = -1e30
+let step4_err_75ns_pct = -1e30
+let t_settle_step4_ns = -1e30
 
-* steady awake values: 5 to 20 ns before the sleep at ts2 (final values of the wakes)
-let qqa = 2580e-9
-let qqb = 2595e-9
+* the drive ends at KICK's fall, t0 + tk + tkw
+let tdrv = tk_run + tkw_run
+
+* steady awake values: 5 to 20 ns before the sleep at ts2 (final values of the cold start)
+let qqa = 1280e-9
+let qqb = 1295e-9
 let f1 = wmean(ic1, qqa, qqb)
 let f2 = wmean(ic2, qqa, qqb)
 let f3 = wmean(ic3, qqa, qqb)
@@ -231,39 +254,22 @@ let icell3_ma = f3 * 1e3
 let iref_pin_awake_v = wmean(v(iref), qqa, qqb)
 let iref_src_vsd_v = wmean(v(vddi) - v(iref), qqa, qqb)
 let iref_src_vdsat_v = wmean(abs(vdsat_src), qqa, qqb)
-let ibias_awake_ua = wmean(ibias, 2400e-9, 2595e-9) * 1e6
-* asleep: the last 200 ns of the 400 ns sleep before wake 2
-let iref_pin_asleep_v = wmean(v(iref), 2800e-9, 2995e-9)
-let vgb_asleep_v = wmean(v(vgb), 2800e-9, 2995e-9)
-let ibias_asleep_ua = wmean(ibias, 2800e-9, 2995e-9) * 1e6
+let ibias_awake_ua = wmean(ibias, 1100e-9, 1295e-9) * 1e6
+* asleep: the last 200 ns of the 1 us sleep before wake 2
+let iref_pin_asleep_v = wmean(v(iref), 2100e-9, 2295e-9)
+let vgb_asleep_v = wmean(v(vgb), 2100e-9, 2295e-9)
+let ibias_asleep_ua = wmean(ibias, 2100e-9, 2295e-9) * 1e6
 
-* wake 2 (t0 = 3000 ns): VGB excursion over 200 ns, last time any cell is outside 2% of its final value
-let vgb0 = wmean(v(vgb), 2995e-9, 3000e-9)
-let vgb_excursion_mv = excur(v(vgb), vgb0, 3000e-9, 3200e-9) * 1e3
-let w1 = lastout(ic1, f1, 0.02 * f1, 3000e-9, 3295e-9)
-let w2 = lastout(ic2, f2, 0.02 * f2, 3000e-9, 3295e-9)
-let w3 = lastout(ic3, f3, 0.02 * f3, 3000e-9, 3295e-9)
-let qqw = w1
-if w2 gt qqw
-  let qqw = w2
-end
-if w3 gt qqw
-  let qqw = w3
-end
-let t_settle_wake_ns = (qqw - 3000e-9) * 1e9
-if qqw lt 3000e-9
-  let t_settle_wake_ns = 0
-end
-
-* cold start: RST_N release at 30 ns; VGB within 2 mV of its final value; then wake 1 at 1030 ns
-let c0 = lastout(v(vgb), vgb_v, 2e-3, 30e-9, 1030e-9)
+* cold start: RST_N release at 30 ns; VGB within 2 mV of its final value; every cell within 2% of final,
+* both up to the end of the 500 ns cold start (the first KICK follows, with READY still low)
+let c0 = lastout(v(vgb), vgb_v, 2e-3, 30e-9, 530e-9)
 let t_vgb_cold_ns = (c0 - 30e-9) * 1e9
 if c0 lt 30e-9
   let t_vgb_cold_ns = 0
 end
-let w1 = lastout(ic1, f1, 0.02 * f1, 1030e-9, 2595e-9)
-let w2 = lastout(ic2, f2, 0.02 * f2, 1030e-9, 2595e-9)
-let w3 = lastout(ic3, f3, 0.02 * f3, 1030e-9, 2595e-9)
+let w1 = lastout(ic1, f1, 0.02 * f1, 30e-9, 530e-9)
+let w2 = lastout(ic2, f2, 0.02 * f2, 30e-9, 530e-9)
+let w3 = lastout(ic3, f3, 0.02 * f3, 30e-9, 530e-9)
 let qqw = w1
 if w2 gt qqw
   let qqw = w2
@@ -271,19 +277,38 @@ end
 if w3 gt qqw
   let qqw = w3
 end
-let t_settle_wake1_ns = (qqw - 1030e-9) * 1e9
-if qqw lt 1030e-9
-  let t_settle_wake1_ns = 0
+let t_cold_ns = (qqw - 30e-9) * 1e9
+
+* wake 2 (t0 = 2300 ns, no step): VGB excursion over 200 ns, drive target error (VGB less the isolated
+* replica pin over the drive's last 5 ns), bias VDD current peak, and the cells' settling against the
+* steady currents before the sleep
+let vgb0 = wmean(v(vgb), 2295e-9, 2300e-9)
+let vgb_excursion_mv = excur(v(vgb), vgb0, 2300e-9, 2500e-9) * 1e3
+let drive_error_mv = wmean(v(vgb) - v(iref), 2300e-9 + tdrv - 5e-9, 2300e-9 + tdrv - 0.5e-9) * 1e3
+let ibias_drive_peak_ma = vecmax(ibias * (time ge 2300e-9) * (time le 2400e-9)) * 1e3
+let w1 = lastout(ic1, f1, 0.02 * f1, 2300e-9, 2595e-9)
+let w2 = lastout(ic2, f2, 0.02 * f2, 2300e-9, 2595e-9)
+let w3 = lastout(ic3, f3, 0.02 * f3, 2300e-9, 2595e-9)
+let qqw = w1
+if w2 gt qqw
+  let qqw = w2
+end
+if w3 gt qqw
+  let qqw = w3
+end
+let t_settle_wake_ns = (qqw - 2300e-9) * 1e9
+if qqw lt 2300e-9
+  let t_settle_wake_ns = 0
 end
 
-* wake 3 (t0 = 3500 ns) with the 100 mV step: worst cell-current error at t0 + 85 ns against the
-* steady values before its sleep (3280 to 3295 ns), and the last time outside 2%
-let g1 = wmean(ic1, 3280e-9, 3295e-9)
-let g2 = wmean(ic2, 3280e-9, 3295e-9)
-let g3 = wmean(ic3, 3280e-9, 3295e-9)
-let e1 = abs(wmean(ic1, 3584.95e-9, 3585.05e-9) / g1 - 1)
-let e2 = abs(wmean(ic2, 3584.95e-9, 3585.05e-9) / g2 - 1)
-let e3 = abs(wmean(ic3, 3584.95e-9, 3585.05e-9) / g3 - 1)
+* wake 3 (t0 = 2800 ns, +50 mV step): worst cell-current error at t0 + 75 ns against the steady values
+* before its sleep (2580 to 2595 ns), and the last time outside 2%
+let g1 = wmean(ic1, 2580e-9, 2595e-9)
+let g2 = wmean(ic2, 2580e-9, 2595e-9)
+let g3 = wmean(ic3, 2580e-9, 2595e-9)
+let e1 = abs(wmean(ic1, 2874.95e-9, 2875.05e-9) / g1 - 1)
+let e2 = abs(wmean(ic2, 2874.95e-9, 2875.05e-9) / g2 - 1)
+let e3 = abs(wmean(ic3, 2874.95e-9, 2875.05e-9) / g3 - 1)
 let qqe = e1
 if e2 gt qqe
   let qqe = e2
@@ -291,10 +316,10 @@ end
 if e3 gt qqe
   let qqe = e3
 end
-let step_err_85ns_pct = qqe * 100
-let w1 = lastout(ic1, g1, 0.02 * g1, 3500e-9, 3799e-9)
-let w2 = lastout(ic2, g2, 0.02 * g2, 3500e-9, 3799e-9)
-let w3 = lastout(ic3, g3, 0.02 * g3, 3500e-9, 3799e-9)
+let step3_err_75ns_pct = qqe * 100
+let w1 = lastout(ic1, g1, 0.02 * g1, 2800e-9, 3095e-9)
+let w2 = lastout(ic2, g2, 0.02 * g2, 2800e-9, 3095e-9)
+let w3 = lastout(ic3, g3, 0.02 * g3, 2800e-9, 3095e-9)
 let qqw = w1
 if w2 gt qqw
   let qqw = w2
@@ -302,75 +327,73 @@ end
 if w3 gt qqw
   let qqw = w3
 end
-let t_settle_step_ns = (qqw - 3500e-9) * 1e9
+let t_settle_step3_ns = (qqw - 2800e-9) * 1e9
+
+* wake 4 (t0 = 3300 ns, -100 mV step), as wake 3
+let g1 = wmean(ic1, 3080e-9, 3095e-9)
+let g2 = wmean(ic2, 3080e-9, 3095e-9)
+let g3 = wmean(ic3, 3080e-9, 3095e-9)
+let e1 = abs(wmean(ic1, 3374.95e-9, 3375.05e-9) / g1 - 1)
+let e2 = abs(wmean(ic2, 3374.95e-9, 3375.05e-9) / g2 - 1)
+let e3 = abs(wmean(ic3, 3374.95e-9, 3375.05e-9) / g3 - 1)
+let qqe = e1
+if e2 gt qqe
+  let qqe = e2
+end
+if e3 gt qqe
+  let qqe = e3
+end
+let step4_err_75ns_pct = qqe * 100
+let w1 = lastout(ic1, g1, 0.02 * g1, 3300e-9, 3595e-9)
+let w2 = lastout(ic2, g2, 0.02 * g2, 3300e-9, 3595e-9)
+let w3 = lastout(ic3, g3, 0.02 * g3, 3300e-9, 3595e-9)
+let qqw = w1
+if w2 gt qqw
+  let qqw = w2
+end
+if w3 gt qqw
+  let qqw = w3
+end
+let t_settle_step4_ns = (qqw - 3300e-9) * 1e9
 
 * --- checks that every figure was measured in this run --------------------------------------------
-if tendsim lt 3799e-9
+if tendsim lt 3599e-9
   echo "FAIL the transient stopped at $&tendsim s"
   let fails = fails + 1
 end
-if vgb_v lt -1e29
-  let fails = fails + 1
-end
-if vcas_v lt -1e29
-  let fails = fails + 1
-end
-if vds_m1_v lt -1e29
-  let fails = fails + 1
-end
-if vds_m2_v lt -1e29
-  let fails = fails + 1
-end
-if vdsat_m2_v lt -1e29
-  let fails = fails + 1
-end
-if icell1_ma lt -1e29
-  let fails = fails + 1
-end
-if icell2_ma lt -1e29
-  let fails = fails + 1
-end
-if icell3_ma lt -1e29
-  let fails = fails + 1
-end
-if iref_pin_awake_v lt -1e29
-  let fails = fails + 1
-end
-if iref_pin_asleep_v lt -1e29
-  let fails = fails + 1
-end
-if vgb_asleep_v lt -1e29
-  let fails = fails + 1
-end
-if iref_src_vsd_v lt -1e29
-  let fails = fails + 1
-end
-if iref_src_vdsat_v lt -1e29
-  let fails = fails + 1
-end
-if ibias_awake_ua lt -1e29
-  let fails = fails + 1
-end
-if ibias_asleep_ua lt -1e29
-  let fails = fails + 1
-end
-if vgb_excursion_mv lt -1e29
-  let fails = fails + 1
-end
-if t_settle_wake_ns lt -1e29
-  let fails = fails + 1
-end
-if t_settle_wake1_ns lt -1e29
-  let fails = fails + 1
-end
-if t_vgb_cold_ns lt -1e29
-  let fails = fails + 1
-end
-if step_err_85ns_pct lt -1e29
-  let fails = fails + 1
-end
-if t_settle_step_ns lt -1e29
-  let fails = fails + 1
+let qqfig = vector(28)
+let qqfig[0] = vgb_v
+let qqfig[1] = vcas_v
+let qqfig[2] = vds_m1_v
+let qqfig[3] = vds_m2_v
+let qqfig[4] = vdsat_m2_v
+let qqfig[5] = icell1_ma
+let qqfig[6] = icell2_ma
+let qqfig[7] = icell3_ma
+let qqfig[8] = iref_pin_awake_v
+let qqfig[9] = iref_pin_asleep_v
+let qqfig[10] = vgb_asleep_v
+let qqfig[11] = iref_src_vsd_v
+let qqfig[12] = iref_src_vdsat_v
+let qqfig[13] = ibias_awake_ua
+let qqfig[14] = ibias_asleep_ua
+let qqfig[15] = ibias_drive_peak_ma
+let qqfig[16] = drive_error_mv
+let qqfig[17] = vgb_excursion_mv
+let qqfig[18] = t_settle_wake_ns
+let qqfig[19] = t_vgb_cold_ns
+let qqfig[20] = t_cold_ns
+let qqfig[21] = step3_err_75ns_pct
+let qqfig[22] = t_settle_step3_ns
+let qqfig[23] = step4_err_75ns_pct
+let qqfig[24] = t_settle_step4_ns
+let qqfig[25] = tdrv
+let qqfig[26] = vgb0
+let qqfig[27] = f1
+let qqmiss = sum(qqfig lt -1e29)
+if qqmiss gt 0
+  echo "FAIL $&qqmiss figures were not measured"
+  let fails = fails + qqmiss
 end
 * the cells must be on: a run that never woke them has nothing to judge
 if icell1_ma lt 1
@@ -382,10 +405,11 @@ echo "bias_block: VDD of this run: $&vdd_run V (section and temperature: the .li
 print vgb_v vcas_v vds_m1_v vds_m2_v vdsat_m2_v
 print icell1_ma icell2_ma icell3_ma
 print iref_pin_awake_v iref_pin_asleep_v vgb_asleep_v iref_src_vsd_v iref_src_vdsat_v
-print ibias_awake_ua ibias_asleep_ua
-print vgb_excursion_mv t_settle_wake_ns t_settle_wake1_ns t_vgb_cold_ns
-print step_err_85ns_pct t_settle_step_ns
-echo "bias_block: t_settle_step_ns = 299 is the end of its window: the cells were not within 2% by then"
+print ibias_awake_ua ibias_asleep_ua ibias_drive_peak_ma
+print drive_error_mv vgb_excursion_mv t_settle_wake_ns
+print t_vgb_cold_ns t_cold_ns
+print step3_err_75ns_pct t_settle_step3_ns step4_err_75ns_pct t_settle_step4_ns
+echo "bias_block: a t_settle_step figure of 295 is the end of its window: the cells were not within 2% by then"
 if fails gt 0
   echo "bias_block: FAIL, $&fails figures or self-tests could not be measured"
   quit 1

@@ -14,10 +14,10 @@
 module tb_verda_seq;
 
   // Same values as the RTL's parameter defaults.
-  localparam int  N_K  = 4;
-  localparam int  N_S  = 10;
+  localparam int  N_K  = 11;
+  localparam int  N_S  = 3;
   localparam int  N_CR = 30;
-  localparam int  N_CS = 170;
+  localparam int  N_CS = 50;
   localparam real T    = 5.0;     // CLK period
   localparam real TOL  = 0.01;    // time comparison tolerance
   localparam real T_KICK_MAX  = 15.0;  // PD release to KICK, worst phase (architecture)
@@ -261,8 +261,8 @@ module tb_verda_seq;
     to_phase(ph); clear_counts(); RST_N = 1'b1; tr = $realtime;
     #(60.0);  PD = 1'b1; g0 = n_g_rise; #(40.0);  g1 = n_g_rise; PD = 1'b0;
     check(g1 - g0 >= 7, $sformatf("gated clock runs while PD pulses in the cold start (%0d edges)", g1 - g0));
-    #(300.0); PD = 1'b1; #(100.0); PD = 1'b0;
-    #((N_CR + N_CS + N_K + N_S + 6) * T - 500.0);
+    #(200.0); PD = 1'b1; #(50.0); PD = 1'b0;
+    #((N_CR + N_CS + N_K + N_S + 6) * T - 350.0);
     check_cold(tr, "cold start, two PD pulses");
     check_idle("after cold start");
 
