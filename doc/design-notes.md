@@ -48,7 +48,7 @@ schematic (xschem leaf cells netlisted, SPICE above) unless a note says otherwis
 - Fix: the wake bench's windows were cut to what each case needs (sleeps of 40 ns, 1.975 us in all:
   8.4 minutes at tt); burst and pd end 100 to 200 ns after the cold start. The cold start itself
   (200 cycles) stays: the bias needs up to 535 ns of it at ff_hot (bias block bench). See R10 in
-  docs/review.md for the whole CI.
+  doc/design_review.rst for the whole CI.
 
 ## The awake guard failed in mismatch samples
 - Failed: sp at tt with 30 mismatch samples: 6, then 2, then 4 samples printed READY low at the operating
@@ -89,8 +89,8 @@ schematic (xschem leaf cells netlisted, SPICE above) unless a note says otherwis
   at the other corners). The cells still settle 46 ns before READY there.
 - Cause: mostly the charge of the cells' own gate capacitance as they turn on, on C_GB (153 pF drawn,
   135 pF at cap low) and the 100 pF coupling capacitor.
-- Fix: not yet; listed in signoff/pending as the project's row `vgb_still_on_wake`. A larger C_GB or a
-  charge-cancelling device on PDA (as the bias already has for its own switches) are the candidates.
+- Fix: none that holds. With the gate-bias drive below the excursion grew (see there); the row stays
+  listed in signoff/pending with its best figure.
 
 ## A DC step of the previous stage at wake (second review, case 2)
 - Failed: with the previous stage's output DC stepping 100 mV at PD's release, VGB moves about 35 mV
@@ -99,5 +99,79 @@ schematic (xschem leaf cells netlisted, SPICE above) unless a note says otherwis
 - Attempt: a boost of the replica on every kick (block bench only): still 5.7% (tt) and 11.9% (ff_hot)
   off with the step, and in plain wakes the boost's own ratio error moved VGB by 2.7 to 10 mV, far over
   the 0.5 mV of R1. Dropped.
-- Status: open, listed (row `ready_after_dc_step`); the datasheet states that the previous stage's output
-  DC may move by at most 5 mV across sleep and wake (1.83% at ss_cold with 5 mV, block bench).
+- Status then: open, with a tolerated step of 5 mV. Now fixed by the gate-bias drive below (50 mV).
+
+## Gate-bias drive: three attempts (review finding F1)
+We need VGB back at the replica's own value within about 60 ns of PD's release, even when the previous
+stage's DC steps behind the coupling capacitor. All figures are from the bias block bench
+(tests/cases/bias_block.sp, schematic, 150 pF coupling) unless a line says otherwise.
+- Timing study with an ideal 20 ohm driver from PD's release: ending the drive at t0 + 35 ns leaves the
+  cells 8.2% off (100 mV step) or 3.4% (50 mV) at t0 + 75 ns, because the coupling capacitor recharges
+  through about 121 ohm of source and line (18 ns a time constant) whatever the driver does. The drive
+  must run to t0 + 50 to 60 ns. This set KICK to 11 cycles and READY to 3 cycles after it.
+- Attempt 1, an OTA with a PMOS lvt pair, target the isolated IREF pin: dropped. Its tail took 20 ns to
+  settle after a sleep, and the pair's 4 pF of gate kicked the pin by 37 mV at turn-on (3 to 30 mV at
+  VGB). lvt PMOS matching would need about 700 um2 a device.
+- Attempt 2, a symmetric NMOS-pair OTA with a pre-settle switch: dropped. The step case was 1.3 to 1.8%
+  at tt, but switch charge moved VGB by 1 to 4.5 mV in plain wakes, ss_cold did not work (the pair
+  starved its tail, and an NMOS-only feedback switch barely conducts near 0.9 V), and the unswitched
+  mirrors leaked 33 uA in power-down at ff_hot.
+- Attempt 3, kept: NMOS lvt pair (1000 x 0.2 um) with a tail of pin-gated replica fingers, power-switched
+  1:6 lvt mirrors, output switch with half-size dummies, a 58 pF pre-settle load, feedback from the OTA's
+  own output until the switch closes. Target error -0.12 to +0.22 mV over five corners and at most
+  0.79 mV in five mismatch samples; the 50 mV step leaves 1.3 to 1.6% at t0 + 75 ns.
+- A sampled target (VGB held from before the wake) was considered and not built: it inherits any
+  unsettled VGB, where the isolated pin is the replica itself.
+- Still failing: in a plain wake VGB moves 0.76 mV (tt) to 2.77 mV (ss_cold) in the whole-macro wake
+  bench, against the 0.5 mV of the project's row. Cause: when the output switch closes, the pin and the
+  OTA output have not finished settling, since the pair's tail moves at turn-on and kicks the pin through
+  the gate capacitance. The cells still settle inside the READY rule. A tail node that does not move at
+  turn-on, or a drive that starts before PDA falls, are the next candidates. Listed in signoff/pending.
+
+## The sp bench was not awake at ff and -40 C (review finding F3)
+- Failed: the awake-range sweep (sp at tt, ss and ff over 1.62, 1.8, 1.98 V and -40, 27, 85 C) printed
+  READY at 0 V at all three supplies of ff at -40 C.
+- Cause: the bias's operating point did not converge by direct iteration there (it failed with the
+  sequencer removed too); ngspice then steps gmin from zero, which drops every nodeset, and the
+  sequencer's latches settled in reset.
+- Fix: a nodeset of the bias's internal nodes at their awake values (benches/awake_bias.spice, written
+  by tools/bias_nodeset.py from a tt run; nodes near the supply follow it). With it the direct
+  iteration converges at every point of the sweep. The same file holds the gate-bias drive's latch in
+  its awake state, without which the operating point left the drive on and the sp bench read 39 mW.
+
+## Low-frequency response (review finding F2)
+- Failed: with 100 pF couplings and a 100 nH feed coil, S21 at 30 MHz was 8.6 dB under its 1 GHz value.
+- Cause: 100 nH is 19 ohm at 30 MHz, in parallel with the 25 ohm at OUT.
+- Fix: a 2.2 uH feed coil (2 ohm), an input coupling near C_GB (the two cancel at low frequency: the
+  benches use 136 pF) and 1 nF at the output. The lf bench then stays within 1.43 dB of the 1 GHz value
+  from 10 MHz to 3 GHz at all four corners. What is left is the coils' loss: their fixed series
+  resistance tilts the response by about 2.5 dB between 100 MHz and 3 GHz, which R_TG's change below
+  partly levels. The price is the feed coil's 90 ns L/R at wake, which R_TD and the output coupling
+  carry meanwhile.
+
+## Return loss at the crossings (review finding F8)
+- Failed: 10.09 dB at ss, 1.62 V, -40 C with res and cap low; 10.78 dB at ff, 1.62 V, 85 C.
+- Cause: R_TG at 36.5 ohm (kit model, 42 ohm/sq at res low) reflects at the gate line's far end near
+  1 GHz. Scaling both lines' trims by 3 and 5% moved it by only 0.2 and 0.35 dB.
+- Fix: R_TG 30 x 28.33 um (45.6 ohm body at tt). The worst return loss is now 11.59 dB over the four
+  corners and four crossings (sp bench), the 0.1 GHz end at res high taking the other side of the trade.
+
+## Trims on the extracted cells
+- Failed: on the extracted gain cell and trims the shunt nodes came out 7.6% over their ladder values
+  (nodes bench at tt) and the bandwidth fell from 4.47 to 4.22 GHz.
+- Cause: the drawn cell adds about 50 fF at G and 27 fF at D, and Magic counts 36 to 52 fF of metal4
+  over metal3 under each MIM's top plate, where on silicon the top plate screens that field.
+- Fix: the trims were resized on the extracted netlists (gate 18.38 and 19.86 um, drain 21.13 and
+  22.43 um square), which puts every node within 0.16% of the ladder and the two lines within 0.03%.
+  Since the Magic figure is likely high, silicon would come out 3 to 4% low on each node; we size on
+  what sign-off simulates and state this.
+
+## The powered-down current read a charging coupling capacitor
+- Failed: the first pd bench with RST_N held low read -784 uA over its window 200 to 300 ns.
+- Cause: the output coupling (1 nF) charges from VDD through R_TD and the drain line, about 130 ns a
+  time constant, after the supplies ramp.
+- Fix: RST_N is released at 300 ns and asserted again at 1700 ns; both windows end after 1.6 us.
+
+## Hand runs of a signoff deck
+A deck copied out of a signoff run folder gives a different operating point (cells at 5.25 mA instead
+of 4.78) unless ngspice reads the run's .spiceinit, which sets `ngbehavior=hsa`. Scratch runs copy it.
