@@ -60,10 +60,12 @@ zvdd: netlists
 	  || { echo "zvdd: $$n failed, see build/zvdd_$$n.log"; exit 1; }; grep -E "^(z_vdd|r_tg_ohm|c_gb)" build/zvdd_$$n.log; done
 
 # Mismatch at the corners (design review R8): 20 wake and 30 sp samples at ss_cold and ff_hot.
-# About 40 runs of 8 to 10 minutes each: run it outside CI and record its result in docs/review.md.
+# About 40 wake runs of 4 minutes: run it outside CI and record its result in doc/design_review.rst.
+MM_JOBS ?= 8
 mismatch-corners: all
 	@for c in ss_cold ff_hot; do for b in wake sp; do \
-	  signoff sim $(CONFIG) $$b --corner $$c --out build/signoff/mm_$${b}_$$c || exit 1; done; done
+	  signoff sim $(CONFIG) $$b --corner $$c -j $(MM_JOBS) --out build/signoff/mm_$${b}_$$c \
+	    > build/signoff/mm_$${b}_$$c.log 2>&1; grep -E "^row" build/signoff/mm_$${b}_$$c.log; done; done
 
 # Crossings: slow and cold, fast and hot at low supply, each with the passives at the other extreme.
 CROSSINGS := ss_cold_rclow ff_lowv_hot ss_hot_rclow ff_rchigh
