@@ -63,6 +63,7 @@ zvdd: netlists
 # About 40 wake runs of 4 minutes: run it outside CI and record its result in doc/design_review.rst.
 MM_JOBS ?= 8
 mismatch-corners: all
+	@mkdir -p build/signoff
 	@for c in ss_cold ff_hot; do for b in wake sp; do \
 	  signoff sim $(CONFIG) $$b --corner $$c -j $(MM_JOBS) --out build/signoff/mm_$${b}_$$c \
 	    > build/signoff/mm_$${b}_$$c.log 2>&1; grep -E "^row" build/signoff/mm_$${b}_$$c.log; done; done
