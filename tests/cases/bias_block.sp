@@ -12,10 +12,10 @@
 * the cold start (KICKR 150 ns, cold start cut to 500 ns, then the first KICK), so the cells are on while
 * VGB and the coupling capacitor charge from 0. Sleep at 1300 ns for 1 us, plain wake at 2300 ns (measured
 * against the steady pre-sleep currents); sleep at 2600 ns, wake at 2800 ns with the previous stage's DC
-* stepping +50 mV at PD's release; sleep at 3100 ns, wake at 3300 ns with a -100 mV step.
+* stepping +50 mV at PD's release; sleep at 3100 ns, wake at 3300 ns with a -50 mV step.
 * Each wake: PDA falls at t0 (100 ps edge); KICK rises at t0 + tk (15 ns, the synchroniser's latest) and stays
-* high for tkw. The gate-bias drive runs from PDA's fall to 10 ns after KICK's fall. tk=15n, tkw=45n put KICK's
-* fall at t0 + 60 ns, the earliest the drive allows; tkw=55n is the latest (t0 + 70 ns).
+* high for tkw (11 cycles, 55 ns), so KICK falls at t0 + 70 ns and READY comes 15 ns later, at t0 + 85 ns.
+* The gate-bias drive runs from PDA's fall to 10 ns after KICK's fall. tk=10n puts READY at t0 + 80 ns.
 *
 * Environment (outside the macro; ideal sources are test equipment only):
 * - verda_bias on its own ideal VDD source, so that source's current is the bias's VDD current;
@@ -23,7 +23,7 @@
 *   sits at VDD - 0.2 V at 4.8 mA, as the drain line does;
 * - the gate line as its DC and low-frequency path, modelled here with ideal R and C (it is not under test):
 *   VGB - R_TG 40 ohm - coil series resistances - IN, shunt capacitances at the three gate nodes, and IN
-*   AC-coupled (150 pF, kit MIM) to a 50 ohm source;
+*   AC-coupled (150 pF of kit MIM, ncin units of 1.8 pF) to a 50 ohm source;
 * - C_GB (136 pF: 75 of 30 x 30 um) and C_CAS (10 pF) as kit MIM, plus the wire estimates;
 * - IREF from a kit PMOS mirror on its own supply at the corner's VDD, referenced to an ideal 100 uA.
 
@@ -36,8 +36,9 @@
 .include build/xschem/verda_bias.spice
 
 * event times; the measurement windows in .control are written out in the same numbers
-.param tr=20n trst=30n tkr=150n tcold=500n tk=15n tkw=45n
-.param ts2=1300n t2=2300n ts3=2600n t3=2800n ts4=3100n t4=3300n vstep3=0.05 vstep4=-0.1
+.param tr=20n trst=30n tkr=150n tcold=500n tk=15n tkw=55n ncin=83
+.param ts2=1300n t2=2300n ts3=2600n t3=2800n ts4=3100n t4=3300n vstep3=0.05 vstep4=-0.05
+* input coupling in 1.8 pF units: 83 is 150 pF, 26 is 47 pF, 1 stands for none
 .csparam tk_run={tk}
 .csparam tkw_run={tkw}
 
@@ -79,7 +80,7 @@ CT2 g2 0 0.79p
 CT4 g4 0 0.91p
 CT6 g6 0 0.79p
 * Previous stage: 50 ohm source behind the 150 pF coupling capacitor; DC steps at wakes 3 and 4
-XCIN in srcc sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=83 m=83
+XCIN in srcc sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF={ncin} m={ncin}
 RSRC srcc src 50
 VSRC src 0 pwl(0 0 {t3} 0 {t3+0.1n} {vstep3} {t4} {vstep3} {t4+0.1n} {vstep3+vstep4})
 
@@ -113,9 +114,11 @@ let tendsim = vecmax(tran1.time)
 * wmean: mean of qqw over [qqa, qqb]
 * lastout: last time in [qqa, qqb] at which |qqy - qqf| > qqtol (0 if never)
 * excur: largest |qqy - qqf| in [qqa, qqb]
+* relerr: largest |qqy / qqf - 1| in [qqa, qqb]
 define wmean(qqw, qqa, qqb) mean(qqw * (time ge qqa) * (time le qqb)) / mean((time ge qqa) * (time le qqb))
 define lastout(qqy, qqf, qqtol, qqa, qqb) vecmax(time * (abs(qqy - qqf) gt qqtol) * (time ge qqa) * (time le qqb))
 define excur(qqy, qqf, qqa, qqb) vecmax(abs(qqy - qqf) * (time ge qqa) * (time le qqb))
+define relerr(qqy, qqf, qqa, qqb) vecmax(abs(qqy / qqf - 1) * (time ge qqa) * (time le qqb))
 
 * --- self-tests of the three measurements, on signals with known answers ---------------------------
 * settling of 1 + 0.1 exp(-(t - 1 us)/100 ns): outside 2% until 1 us + 100 ns ln 5 = 1160.94 ns
@@ -176,6 +179,19 @@ if abs(st6 - 0.5e-3) gt 0.005e-3
   echo "SELFTEST FAIL excur, negative bump: $&st6 V, expected 0.5 mV"
   let fails = fails + 1
 end
+* largest relative error of the settling signals over [1.1, 1.2] us: 0.1 exp(-1) = 3.679% at 1.1 us, both signs
+let st10 = -1e30
+let st11 = -1e30
+let st10 = relerr(qqs1, 1, 1.1e-6, 1.2e-6)
+let st11 = relerr(qqs2, 1, 1.1e-6, 1.2e-6)
+if abs(st10 - 0.036788) gt 0.0002
+  echo "SELFTEST FAIL relerr, rising: $&st10, expected 0.036788"
+  let fails = fails + 1
+end
+if abs(st11 - 0.036788) gt 0.0002
+  echo "SELFTEST FAIL relerr, falling: $&st11, expected 0.036788"
+  let fails = fails + 1
+end
 * window mean of a known ramp: qqs1 between 0.2 and 0.4 us is 1, of time/1 us is 0.3
 let st7 = -1e30
 let st7 = wmean(time / 1e-6, 0.2e-6, 0.4e-6)
@@ -229,13 +245,16 @@ let vgb_excursion_mv = -1e30
 let t_settle_wake_ns = -1e30
 let t_vgb_cold_ns = -1e30
 let t_cold_ns = -1e30
-let step3_err_75ns_pct = -1e30
+let step3_err_ready_pct = -1e30
+let step3_err_after_pct = -1e30
 let t_settle_step3_ns = -1e30
-let step4_err_75ns_pct = -1e30
+let step4_err_ready_pct = -1e30
+let step4_err_after_pct = -1e30
 let t_settle_step4_ns = -1e30
 
-* the drive ends at KICK's fall, t0 + tk + tkw
+* KICK falls at t0 + tk + tkw, READY comes three cycles later
 let tdrv = tk_run + tkw_run
+let tready = tdrv + 15e-9
 
 * steady awake values: 5 to 20 ns before the sleep at ts2 (final values of the cold start)
 let qqa = 1280e-9
@@ -301,14 +320,15 @@ if qqw lt 2300e-9
   let t_settle_wake_ns = 0
 end
 
-* wake 3 (t0 = 2800 ns, +50 mV step): worst cell-current error at t0 + 75 ns against the steady values
+* wake 3 (t0 = 2800 ns, +50 mV step): worst cell-current error at READY and over the 100 ns after it, against the steady values
 * before its sleep (2580 to 2595 ns), and the last time outside 2%
 let g1 = wmean(ic1, 2580e-9, 2595e-9)
 let g2 = wmean(ic2, 2580e-9, 2595e-9)
 let g3 = wmean(ic3, 2580e-9, 2595e-9)
-let e1 = abs(wmean(ic1, 2874.95e-9, 2875.05e-9) / g1 - 1)
-let e2 = abs(wmean(ic2, 2874.95e-9, 2875.05e-9) / g2 - 1)
-let e3 = abs(wmean(ic3, 2874.95e-9, 2875.05e-9) / g3 - 1)
+let qqr = 2800e-9 + tready
+let e1 = abs(wmean(ic1, qqr - 0.05e-9, qqr + 0.05e-9) / g1 - 1)
+let e2 = abs(wmean(ic2, qqr - 0.05e-9, qqr + 0.05e-9) / g2 - 1)
+let e3 = abs(wmean(ic3, qqr - 0.05e-9, qqr + 0.05e-9) / g3 - 1)
 let qqe = e1
 if e2 gt qqe
   let qqe = e2
@@ -316,7 +336,18 @@ end
 if e3 gt qqe
   let qqe = e3
 end
-let step3_err_75ns_pct = qqe * 100
+let step3_err_ready_pct = qqe * 100
+let e1 = relerr(ic1, g1, qqr, qqr + 100e-9)
+let e2 = relerr(ic2, g2, qqr, qqr + 100e-9)
+let e3 = relerr(ic3, g3, qqr, qqr + 100e-9)
+let qqe = e1
+if e2 gt qqe
+  let qqe = e2
+end
+if e3 gt qqe
+  let qqe = e3
+end
+let step3_err_after_pct = qqe * 100
 let w1 = lastout(ic1, g1, 0.02 * g1, 2800e-9, 3095e-9)
 let w2 = lastout(ic2, g2, 0.02 * g2, 2800e-9, 3095e-9)
 let w3 = lastout(ic3, g3, 0.02 * g3, 2800e-9, 3095e-9)
@@ -329,13 +360,14 @@ if w3 gt qqw
 end
 let t_settle_step3_ns = (qqw - 2800e-9) * 1e9
 
-* wake 4 (t0 = 3300 ns, -100 mV step), as wake 3
+* wake 4 (t0 = 3300 ns, -50 mV step), as wake 3
 let g1 = wmean(ic1, 3080e-9, 3095e-9)
 let g2 = wmean(ic2, 3080e-9, 3095e-9)
 let g3 = wmean(ic3, 3080e-9, 3095e-9)
-let e1 = abs(wmean(ic1, 3374.95e-9, 3375.05e-9) / g1 - 1)
-let e2 = abs(wmean(ic2, 3374.95e-9, 3375.05e-9) / g2 - 1)
-let e3 = abs(wmean(ic3, 3374.95e-9, 3375.05e-9) / g3 - 1)
+let qqr = 3300e-9 + tready
+let e1 = abs(wmean(ic1, qqr - 0.05e-9, qqr + 0.05e-9) / g1 - 1)
+let e2 = abs(wmean(ic2, qqr - 0.05e-9, qqr + 0.05e-9) / g2 - 1)
+let e3 = abs(wmean(ic3, qqr - 0.05e-9, qqr + 0.05e-9) / g3 - 1)
 let qqe = e1
 if e2 gt qqe
   let qqe = e2
@@ -343,7 +375,18 @@ end
 if e3 gt qqe
   let qqe = e3
 end
-let step4_err_75ns_pct = qqe * 100
+let step4_err_ready_pct = qqe * 100
+let e1 = relerr(ic1, g1, qqr, qqr + 100e-9)
+let e2 = relerr(ic2, g2, qqr, qqr + 100e-9)
+let e3 = relerr(ic3, g3, qqr, qqr + 100e-9)
+let qqe = e1
+if e2 gt qqe
+  let qqe = e2
+end
+if e3 gt qqe
+  let qqe = e3
+end
+let step4_err_after_pct = qqe * 100
 let w1 = lastout(ic1, g1, 0.02 * g1, 3300e-9, 3595e-9)
 let w2 = lastout(ic2, g2, 0.02 * g2, 3300e-9, 3595e-9)
 let w3 = lastout(ic3, g3, 0.02 * g3, 3300e-9, 3595e-9)
@@ -361,7 +404,7 @@ if tendsim lt 3599e-9
   echo "FAIL the transient stopped at $&tendsim s"
   let fails = fails + 1
 end
-let qqfig = vector(28)
+let qqfig = vector(30)
 let qqfig[0] = vgb_v
 let qqfig[1] = vcas_v
 let qqfig[2] = vds_m1_v
@@ -383,13 +426,15 @@ let qqfig[17] = vgb_excursion_mv
 let qqfig[18] = t_settle_wake_ns
 let qqfig[19] = t_vgb_cold_ns
 let qqfig[20] = t_cold_ns
-let qqfig[21] = step3_err_75ns_pct
+let qqfig[21] = step3_err_ready_pct
 let qqfig[22] = t_settle_step3_ns
-let qqfig[23] = step4_err_75ns_pct
+let qqfig[23] = step4_err_ready_pct
 let qqfig[24] = t_settle_step4_ns
 let qqfig[25] = tdrv
 let qqfig[26] = vgb0
 let qqfig[27] = f1
+let qqfig[28] = step3_err_after_pct
+let qqfig[29] = step4_err_after_pct
 let qqmiss = sum(qqfig lt -1e29)
 if qqmiss gt 0
   echo "FAIL $&qqmiss figures were not measured"
@@ -408,7 +453,8 @@ print iref_pin_awake_v iref_pin_asleep_v vgb_asleep_v iref_src_vsd_v iref_src_vd
 print ibias_awake_ua ibias_asleep_ua ibias_drive_peak_ma
 print drive_error_mv vgb_excursion_mv t_settle_wake_ns
 print t_vgb_cold_ns t_cold_ns
-print step3_err_75ns_pct t_settle_step3_ns step4_err_75ns_pct t_settle_step4_ns
+print step3_err_ready_pct step3_err_after_pct t_settle_step3_ns
+print step4_err_ready_pct step4_err_after_pct t_settle_step4_ns
 echo "bias_block: a t_settle_step figure of 295 is the end of its window: the cells were not within 2% by then"
 if fails gt 0
   echo "bias_block: FAIL, $&fails figures or self-tests could not be measured"
