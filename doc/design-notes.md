@@ -175,3 +175,27 @@ stage's DC steps behind the coupling capacitor. All figures are from the bias bl
 ## Hand runs of a signoff deck
 A deck copied out of a signoff run folder gives a different operating point (cells at 5.25 mA instead
 of 4.78) unless ngspice reads the run's .spiceinit, which sets `ngbehavior=hsa`. Scratch runs copy it.
+
+## Gate-bias drive after its review (findings G1 to G8)
+Block bench figures (tests/cases/bias_block.sp and bias_pd.sp, schematic, 150 pF, KICK falling at
+t0 + 70 ns, READY at t0 + 85 ns).
+- Failed: an output switch of 43 ohm or less at ss, -40 C, 1.62 V (lvt 300 N + 560 P um, then 700 N +
+  400 P um) raised the quiet-wake VGB excursion at tt from 0.37 to 0.96 to 1.58 mV and the -50 mV step
+  error at ss_cold from 1.01 to 1.74%. Cause: without the switch's resistance the 58 pF pre-settle load
+  and its ringing reach VGB, and the loop is less damped. Fix: the switch stays at 150 N / 80 P um lvt,
+  about 230 ohm at ss, -40 C and 114 ohm at fs, -40 C. The pin gate was the real weak part (3 kohm at
+  8 / 4 um): it is now 48 / 24 um lvt, 0.5 kohm.
+- Failed: a PDA-high override of the drive (the reviewed plan's fix for a short PD pulse) passed the
+  pulse bench, but the ss_cold quiet-wake excursion rose from 1.07 to 1.68 mV. Cause: without the 30 ns
+  drive at sleep entry, VGB enters the sleep carrying the cells' turn-off charge. Fix: the existing
+  logic stays; it gates the drive with PDA through its own RC window, and the pulse bench (PD low pulses
+  of 2 to 65 ns, PD high pulses of 2 to 40 ns in a wake) shows the switch open, the OTA off and the pin
+  gate on after every pulse, at tt, ss_cold and ff_hot.
+- Failed: with a coupling of 1.8 or 47 pF the loop rang at 24 MHz at ss, -40 C (the 19 ohm zero).
+  Cause: the switch splits the 58 pF from VGB's 136 pF, a pole near 17 MHz below the 57 MHz crossover,
+  which the 150 pF branch had hidden. Fix: a 120 ohm zero; the ss_cold quiet-wake excursion fell from
+  1.07 to 0.32 mV with it. Rz at or under 1/Gm (10 and 1 ohm) made the excursion 2.1 and 3.9 mV.
+- Open: the offset budget. Five mismatch samples give about 0.42 mV of sigma; with the 0.22 mV
+  systematic error at ff_hot the drive's target error takes about 1.47 mV of the 1.43 mV that 2% of
+  cell current allows at gm/Id of 14 /V. The mirror copies drawn with m= share one draw, so that sigma
+  is pessimistic; separate instances and more mirror area come next.
