@@ -13,10 +13,10 @@ VCLK vclk 0 PULSE(0 {vdd} 0 0.1n 0.1n 2.4n 5n)
 VRST vrst 0 PWL(0 0 30n 0 30.1n {vdd})
 
 * PD timeline
-* The cold start ends near 445 ns and READY follows at 511 ns; PD is released at 100 ns and pulsed at
-* 250 ns inside the cold start. Then sleeps
-* of 40 ns with releases 0.1 ns before and after the synchroniser's sampling edge (600, 750 ns), during
-* CLK high (901.2 ns, with the input step), a 2 ns pulse (1010 ns), and PD again during KICK (1225 ns).
+* PD is released at 100 ns and pulsed at 250 ns inside the cold start, which ends near 445 ns (READY
+* at 511 ns). Then sleeps of 40 ns with releases 0.1 ns before and after the synchroniser's sampling
+* edge (600, 750 ns), during CLK high (901.2 ns, with the input step), a 2 ns pulse (1010 ns), and PD
+* again during KICK (1225 ns).
 VPD vpd 0 PWL(0 {vdd} 100n {vdd} 100.1n 0 250n 0 250.1n {vdd} 270n {vdd} 270.1n 0
 + 560n 0 560.1n {vdd} 599.85n {vdd} 599.95n 0
 + 710n 0 710.1n {vdd} 750.05n {vdd} 750.15n 0
