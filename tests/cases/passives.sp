@@ -30,7 +30,7 @@
 .include build/xschem/verda_decap.spice
 
 * ---- Geometry copies for the contact-head estimate (W, L in um, units in parallel) -------------------
-.param w_tg = 30 l_tg = 22.66 m_tg = 1
+.param w_tg = 30 l_tg = 28.33 m_tg = 1
 .param w_td = 55 l_td = 54.80 m_td = 1
 .param w_dd = 50 l_dd = 9.42 m_dd = 4
 * Both heads of one unit: licons at 0.34 um pitch and mcons at 0.36 um pitch across W, 0.08 um poly
