@@ -13,7 +13,7 @@ CONFIG   := signoff/verda.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := verda_gc verda_bias verda_decap verda_term_g verda_term_d verda_trim_g verda_trim_d
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN    := verda_gc verda_decap verda_term_g verda_term_d verda_trim_g verda_trim_d
+DRAWN    := verda_gc verda_bias verda_decap verda_term_g verda_term_d verda_trim_g verda_trim_d
 LAYOUTS  := $(DRAWN:%=build/mag/%.mag)
 BENCHES  := sp noise pwr pd burst wake wakestep
 

@@ -9,4 +9,4 @@ build/merged/%.spice: build/mag/%.mag build/xschem/%.spice signoff/%.toml tools/
 	python3 tools/merge_fingers.py build/merged/magic/$*.spice -o $@.tmp
 	mv $@.tmp $@
 
-all: build/merged/verda_gc.spice
+all: build/merged/verda_gc.spice build/merged/verda_bias.spice

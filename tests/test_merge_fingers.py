@@ -91,3 +91,13 @@ def test_missing_or_empty_input_fails(tmp_path, text):
     assert done.returncode != 0
     assert "merge_fingers:" in done.stderr
     assert not target.exists()
+
+
+def test_scale_suffixes_are_read(tmp_path):
+    text = NETLIST.replace("as=0.3 ps=2 w=2 l=0.15\nX1", "as=0.3 ps=2000m w=2 l=0.15\nX1", 1)
+    text = text.replace("pd=2.5 as=0.6", "pd=0.0025k as=0.6", 1)
+    done, target = run(tmp_path, text)
+    assert done.returncode == 0, done.stderr
+    assert target.read_text().split("\n", 1)[1] == MERGED
+    done, target = run(tmp_path, NETLIST.replace("ps=2 w=2", "ps=2q w=2", 1))
+    assert done.returncode != 0

@@ -5,7 +5,9 @@ import re
 import sys
 
 MOS = re.compile(r"[np](fet|mos)", re.IGNORECASE)
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15, "a": 1e-18}
 CARDS = (".subckt", ".ends", ".global")
 GEOMETRY = ("ad", "pd", "as", "ps")
 MIRROR = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
@@ -31,9 +33,11 @@ def logical_lines(text):
 
 
 def number_of(word, line):
-    if not NUMBER.fullmatch(word):
+    found = NUMBER.fullmatch(word)
+    if not found:
         raise Unreadable(f"line {line}: cannot read the number '{word}'")
-    return float(word)
+    suffix = (found.group(2) or "").lower()
+    return float(found.group(1)) * SCALE.get(suffix, 1.0)
 
 
 def number_text(x):
