@@ -199,3 +199,27 @@ t0 + 70 ns, READY at t0 + 85 ns).
   systematic error at ff_hot the drive's target error takes about 1.47 mV of the 1.43 mV that 2% of
   cell current allows at gm/Id of 14 /V. The mirror copies drawn with m= share one draw, so that sigma
   is pessimistic; separate instances and more mirror area come next.
+
+## Drawing the bias block
+- Failed: every resistor net shorted together in the first extraction. Cause: at W 0.35 um the kit's
+  poly resistor generator leaves its heads on local interconnect only. Fix: a contact, metal1 pad and
+  via1 drawn on each head.
+- Failed: MIM plates shorted, then columns left apart. Cause: the MIM generator runs both plates of a
+  column to its top edge in metal4, and a lone unit's metal4 stops short of its outline. Fix: the 58 pF
+  pre-settle MIM is drawn as six separate columns, each strapped through metal3 and metal2.
+- Failed: five PMOS wells off VDD. Cause: the tap ring's metal1 covers only 90% of each side, so on wide
+  devices the body via sat beyond it. Fix: a metal1 strip along the ring's top.
+- Failed: Magic's via.5a, met2.5 and the wide-metal spacing m2.3ab. Fix: metal1 pads under each via1,
+  metal2 bars 0.12 um wider and 0.3 um gaps.
+- The merged netlist first failed because Magic writes `ps=1.219k`; tools/merge_fingers.py now reads
+  scale suffixes. Merged, the bias has 122 transistors from 1,641 fingers, and its own DC bench runs in
+  23 s a corner instead of 82 s.
+- Estimate, not simulated (extraction is capacitance only): the 13 mA drive peak drops about 30 mV on
+  the 250 um VDD track and 20 mV on its trunk.
+
+## Merged gain-cell netlist
+Magic lists each of the gain cell's 96 fingers as a device. tools/merge_fingers.py merges fingers with
+the same model, L and nets into one device with the summed W, nf and junction geometry; S21, bandwidth
+and return loss agree with Magic's netlist within 0.005 dB and 0.12%, and a 300 ns cut of the wake run
+takes 45 s instead of 65 s. Once a cell names the merged file as `extracted`, `signoff extract` hands
+that file back, so mk/merge.mk extracts through a copy of the cell's configuration without the key.
