@@ -15,7 +15,7 @@ CELLS    := verda_gc verda_bias verda_decap verda_term_g verda_term_d verda_trim
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN    := verda_gc verda_bias verda_decap verda_term_g verda_term_d verda_trim_g verda_trim_d
 LAYOUTS  := $(DRAWN:%=build/mag/%.mag)
-BENCHES  := sp noise pwr pd burst wake wakestep
+BENCHES  := sp lf nodes vcas noise pwr pd burst wake
 
 .PHONY: all netlists layouts typical test pytest signoff clean zvdd mismatch-corners crossings awake-range
 all: netlists layouts seq build/seq/seq_awake.spice

@@ -17,7 +17,7 @@ XCP1 P1 IN bench_cin
 VP2 P2 0 dc 0 ac 0 portnum 2 z0 50
 XCP2 P2 OUT bench_cout
 .include $ROOT/build/seq/seq_awake.spice
-.include $ROOT/benches/awake_bias.spice
+.include $ROOT/benches/awake_op.spice
 * Enough direct iterations that the operating point converges from the nodeset, not by gmin
 * stepping, which starts again from zero and drops the awake state.
 .options itl1=1000

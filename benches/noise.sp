@@ -17,7 +17,7 @@ XCOUT OUT OL bench_cout
 * The load is noiseless: the figure is the amplifier's own.
 RLOAD OL 0 50 noisy=0
 .include $ROOT/build/seq/seq_awake.spice
-.include $ROOT/benches/awake_bias.spice
+.include $ROOT/benches/awake_op.spice
 * Enough direct iterations that the operating point converges from the nodeset, not by gmin
 * stepping, which starts again from zero and drops the awake state.
 .options itl1=1000

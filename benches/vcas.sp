@@ -25,7 +25,7 @@ IINJ2 0 xdut.vcas2 dc 0 ac 0
 IINJ3 0 xdut.vcas3 dc 0 ac 0
 
 .include $ROOT/build/seq/seq_awake.spice
-.include $ROOT/benches/awake_bias.spice
+.include $ROOT/benches/awake_op.spice
 .options itl1=1000
 .control
 set num_threads=1

@@ -10,20 +10,33 @@ of constant-k sections, so the stop band falls fast; it powers down between burs
 
 ```
             VDD ──┬───────────────┬──────────────────────────────┐
-                  │ R_TD 50       │                              │ L_FEED 100n, 2 ohm (off-core)
-   drain line:  [term]─L1─D2──L3──D4──L5──D6──L7──────────────────┴── OUT (50 ohm load)
+                  │ R_TD 50       │                              │ L_FEED 2.2u, 2 ohm (off-core)
+   drain line:  [term]─L1─D2──L3──D4──L5──D6──L7──────────────────┴── OUT (50 ohm, 1 nF coupling)
                          │        │        │
-                        gc1      gc2      gc3      gain cells: cascode nfet_01v8 (48 x 5 um / 0.15 um)
-                         │        │        │
-   gate line:  IN ──L1──G2──L3──G4──L5──G6──L7──[R_TG 40]── VGB
-                                                            │
+                        gc1      gc2      gc3      gain cells: cascode nfet_01v8 (48 x 5 um / 0.15 um),
+                         │        │        │       cascode gate damped by 62 ohm and 0.52 pF
+   gate line:  IN ──L1──G2──L3──G4──L5──G6──L7──[R_TG 49]── VGB
+   (136..150 pF coupling)                                   │
    IREF ──► [verda_bias: replica, VCAS stack, PD switches,  ├── VGB  (C_GB 153 pF)
-             kicks]  ▲ PDA  ▲ KICK  ▲ KICKR                 └── VCAS (C_CAS 10 pF, to the cascode gates)
-   CLK, PD, RST_N ─► [verda_seq, 59 sky130_fd_sc_hd cells] ──► READY
+             VCAS kick, gate-bias drive] ▲ PDA ▲ KICK ▲ KICKR └── VCAS (C_CAS 10 pF, routed to each cell)
+   CLK, PD, RST_N ─► [verda_seq, sky130_fd_sc_hd cells] ──► READY
 ```
 Coils: L1 = L7 = 2.35 nH, L3 = L5 = 4.17 nH, Q of 8 at 3 GHz, lumped models outside the drawn core.
-Each shunt node (1.132, 1.252, 1.132 pF) is the cell's own capacitance plus a cap_mim_m3_1 trim plus
-wire.
+Each shunt node (1.132, 1.252, 1.132 pF) is the cell's own extracted capacitance plus a cap_mim_m3_1
+trim plus a route estimate; the trims are sized on the extracted cells.
+
+## Ports
+
+| pin | dir | function |
+|---|---|---|
+| IN | in | 50 ohm; DC set inside to VGB. The previous stage AC-couples through 150 pF at most (benches: 136 pF), and its output DC may step by at most 50 mV at PD's release |
+| OUT | out | 50 ohm; DC near VDD through the off-core 2.2 uH feed coil (2 ohm); the next stage AC-couples (benches: 1 nF) |
+| IREF | in | 100 uA sunk through the gate-bias replica; stays on in power-down; pin 0.89 V at ss_cold |
+| CLK | in | 200 MHz; may run in power-down; stopped inside at one kit gate |
+| PD | in | 1 = power down, asynchronous |
+| RST_N | in | chip reset, asynchronous, active low; its release starts a 415 ns cold start |
+| READY | out | 1 once every cell current is within 2% of its final value, 80 to 84 ns after PD's release |
+| VDD, VSS | supply | 1.8 V (1.62 to 1.98 V), -40 to 85 C |
 
 ## Results
 
@@ -66,31 +79,34 @@ S-parameters at tt on the schematic (sp bench); more in docs/datasheet.md.
 
 ## Commands
 
-- `make typical`: the main job: builds every netlist and runs every bench once at the typical corner on
-  the whole amplifier (sequencer as transistors), printing its figures.
-- `make test`: the tests: measurement unit tests (pytest), the sequencer's Icarus bench on the RTL and
-  the gate-level netlist, and the whole sign-off run `signoff run signoff/verda.toml`. CI (`.ci/run`)
-  runs this from a clean clone.
+- `make typical`: the main job. It builds every netlist and layout and runs every bench once at the
+  typical corner on the whole amplifier (drawn blocks extracted, sequencer as transistors).
+- `make test`: the tests. Measurement unit tests (pytest), the sequencer's Icarus bench on the RTL and
+  the gate-level netlist, the whole sign-off run `signoff run signoff/verda.toml`, then each drawn
+  block's own configuration. CI (`.ci/run`) runs this from a clean clone and prints its time and
+  `signoff/pending`.
 
-The project needs `signoff`, the sign-off tool of this workplace (`signoff help`): it runs the benches
-at every corner and with fixed-seed mismatch and judges every row. Only a last line of SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that all that failed is listed in `signoff/pending`. Today the run ends
-SIGNOFF OPEN. It also needs ngspice 45, xschem, Yosys, Icarus Verilog, Python 3 with numpy, and the
-sky130A kit under $PDK_ROOT.
+Runs too long for CI are make targets whose results are recorded in doc/design_review.rst:
+`make mismatch-corners`, `make crossings`, `make awake-range` and `make zvdd`.
+
+The project needs `signoff`, the sign-off tool of this workplace (`signoff help`). It runs the benches
+at every corner and with fixed-seed mismatch, checks the drawn blocks (DRC, LVS, extraction) and judges
+every row. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is
+listed in `signoff/pending`. Today the macro's run ends SIGNOFF OPEN. The project also needs ngspice 45,
+xschem, Magic, Netgen, KLayout, Yosys, Icarus Verilog, Python 3 with numpy and pytest, and the sky130A
+kit under $PDK_ROOT. The plot generators in tools/ also need matplotlib and KLayout's Python module.
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
 | xschem/ | leaf cells: verda_gc, verda_bias, verda_decap, verda_term_g, verda_term_d, verda_trim_g, verda_trim_d |
-| spice/ | hand-written SPICE above the leaves: coil model, gate and drain lines, wire loads, top `verda` |
-| rtl/, syn/, mk/ | the wake-up sequencer in SystemVerilog, its Yosys script, its Makefile part |
-| benches/ | ngspice decks: sp, noise, burst, pd, wake, wakestep and the bench environment |
-| verda/ | Python: the benches' measurements (`verda.measure`) and post-processing (`verda.post`) |
-| tools/ | generators of build files (the sequencer's awake-state nodeset) |
-| tests/ | unit tests, the sequencer's Icarus bench (tests/rtl), block benches (tests/cases) |
-| signoff/ | sign-off configuration, the locked limits, the pending list |
-| docs/ | datasheet, design notes, review table |
-
-CI time: `make test` took 2042 s (34 minutes) on 8 cores in a clean clone, against an aim of 30;
-see docs/review.md (R10).
+| mag/ | one Magic Tcl script per drawn leaf cell, with the kit's device generators |
+| spice/ | hand-written SPICE above the leaves: coil model, gate and drain lines, route estimates, top `verda` |
+| rtl/, syn/, mk/ | the wake-up sequencer in SystemVerilog, its Yosys script, the make parts (sequencer, layout, merged netlists) |
+| benches/ | ngspice decks of the macro and of each drawn block, and the bench environment |
+| verda/ | Python: the benches' measurements and post-processing |
+| tools/ | generators: awake nodesets, merged extracted netlists, plots |
+| tests/ | unit tests, the sequencer's Icarus bench, block benches and crossings (tests/cases), planted faults |
+| signoff/ | sign-off configurations (the macro's and one per drawn block), the locked limits, the pending list |
+| doc/ | datasheet, design notes, review table, plots |

@@ -223,3 +223,12 @@ the same model, L and nets into one device with the summed W, nf and junction ge
 and return loss agree with Magic's netlist within 0.005 dB and 0.12%, and a 300 ns cut of the wake run
 takes 45 s instead of 65 s. Once a cell names the merged file as `extracted`, `signoff extract` hands
 that file back, so mk/merge.mk extracts through a copy of the cell's configuration without the key.
+
+## Mismatch samples not awake at ff_hot
+- Failed: in `make mismatch-corners`, 2 of 30 sp samples at ff_hot printed READY at 0 V: the operating
+  point converged directly, without gmin stepping, to a state with ready_q and stop_q at 0.
+- Cause: the sequencer's nodeset named only four nodes of each register; with mismatch the other
+  internal nodes of a latch can start on the wrong side and pull it over once the nodeset is released.
+- Fix: benches/awake_op.spice sets every node of the sequencer (as a share of the supply) and of the
+  bias at their awake values from a tt run (tools/awake_nodeset.py). All 30 samples at ff_hot and at tt
+  are then awake.
