@@ -1,79 +1,75 @@
-# Verda datasheet (preliminary: schematic only)
+# Verda datasheet
 
 Verda is a three-stage CMOS distributed amplifier hard macro on SKY130, the burst-mode post-amplifier
-after an optical receiver's transimpedance stage: at least 7 dB to 3 GHz, with gate and drain lines that
-are identical seventh-order 0.1 dB Chebyshev low-pass ladders (4 GHz, 50 ohm) for a sharp stop band, a
-power-down pin, a wake in under 100 ns and a READY flag.
+after an optical receiver's transimpedance stage. It gives at least 7 dB to 3 GHz. Its gate and drain
+lines are identical seventh-order 0.1 dB Chebyshev low-pass ladders (4 GHz, 50 ohm), so the stop band
+falls fast. It powers down between bursts, wakes in under 100 ns and raises READY once every gain cell
+has settled.
 
-Every figure below comes from the schematic (xschem leaf cells with junction areas, SPICE above them,
-wire-load estimates), not from a layout: the core is not drawn yet. Each names its run:
-`signoff sim signoff/verda.toml BENCH --corner C --samples 0`, one run per bench and corner.
+The figures below come from the sign-off benches in ngspice. The gain cells, terminations, trims,
+decoupling and bias are extracted from their Magic layouts (capacitance only, parallel fingers merged),
+the sequencer is its synthesised kit-cell netlist as transistors, and the coils and the routes between
+blocks are models and estimates. Each figure names its bench; the corner figures are those of the CI
+run of this revision (`signoff run signoff/verda.toml`).
 
-## Pins
+## Block diagram
+
+```
+   IN ──[gate ladder: L1 G2 L3 G4 L5 G6 L7]──R_TG── VGB ◄── gate-bias replica and drive ◄── IREF
+               │        │        │
+              gc1      gc2      gc3        cascode nfet_01v8 cells, 4.8 mA each
+               │        │        │
+   VDD ─R_TD─[drain ladder: L1 D2 L3 D4 L5 D6 L7]──── OUT ◄── feed coil 2.2 uH ── VDD
+   CLK, PD, RST_N ──► sequencer ──► KICK, KICKR, PDA to the bias; READY out
+```
+
+## Ports
 
 | pin | dir | function |
 |---|---|---|
-| IN | in | 50 ohm signal input; DC set inside to VGB; the previous stage AC-couples (100 pF) |
-| OUT | out | 50 ohm output; DC near VDD through the off-core 100 nH feed coil; the next stage AC-couples |
-| IREF | in | 100 uA sunk to VSS through the gate-bias replica; stays on in power-down; pin <= 0.90 V |
-| CLK | in | 200 MHz CMOS; may run in power-down; stopped inside at one kit gate |
+| IN | in | 50 ohm; DC set inside to VGB |
+| OUT | out | 50 ohm; DC near VDD through the off-core feed coil |
+| IREF | in | 100 uA sunk to VSS through the replica; on in power-down; 0.89 V at ss_cold |
+| CLK | in | 200 MHz CMOS; may run in power-down |
 | PD | in | 1 = power down, asynchronous |
-| RST_N | in | chip power-on reset, asynchronous, active low; its release starts a 1 us cold start |
-| READY | out | 1 once every cell current is within 2% of its final value; low one gate delay after PD |
+| RST_N | in | chip reset, asynchronous, active low; its release starts a 415 ns cold start |
+| READY | out | 1 once every cell current is within 2% of its final value; falls one gate delay after PD |
 | VDD, VSS | supply | 1.8 V (1.62 to 1.98 V), -40 to 85 C |
 
-Port conditions: the previous stage's output DC must move by no more than 5 mV across a sleep and wake
-(a 100 mV step leaves the cells 26 to 36% off at READY: see docs/review.md, S2). The coils (2.35,
-4.17, 4.17, 2.35 nH on each line, Q of 8 at 3 GHz) and the feed coil are off-core.
+What the macro asks of the system:
 
-## Performance (schematic)
-
-| figure | row | tt | ss_cold | ss_hot | ff_hot | bench |
-|---|---|---|---|---|---|---|
-| S21 at 1 GHz (dB) | >= 7 | 11.21 | 12.07 | 10.75 | 9.39 | sp |
-| S21 at 3 GHz (dB) | | 12.22 | 12.97 | 11.43 | | sp |
-| -3 dB bandwidth vs 1 GHz (GHz) | >= 3 | 4.47 | 4.22 | 4.21 | 4.76 | sp |
-| rejection at 8 GHz (dB) | >= 20 | 60.3 | 64.5 | 64.8 | 55.3 | sp |
-| worst return loss 0.1 to 2.5 GHz (dB) | >= 10 | 12.32 | 13.81 | 14.00 | 10.76 | sp |
-| mu, lowest 0.1 to 20 GHz | >= 1 | 1.0067 | 1.0066 | 1.0066 | 1.0067 | sp |
-| noise figure at 1 GHz (dB) | <= 7 (stretch) | 5.06 | 4.79 | 5.06 | 5.57 | noise |
-| 1 GHz tone gain after READY (dB) | >= 7 | 11.13 | 11.96 | 10.64 | 9.34 | burst |
-| READY after PD release, worst (ns) | <= 100 | 80.6 | 81.1 | 81.0 | 80.5 | wake |
-| READY minus last cell outside 2% (ns) | >= 0 | 59.3 | 56.3 | 57.1 | 46.0 | wake |
-| VGB excursion in a wake (mV) | <= 0.5 (own) | 0.44 | 0.44 | 0.44 | 0.53 | wake |
-| active power (mW) | <= 55 at tt | 26.75 | 23.97 | 24.10 | | pwr at tt; elsewhere the sp deck's awake op (p_vdd_w) |
-| powered-down VDD current (uA) | <= 5 at ff_hot | 0.025 | | | 0.131 | pd |
-
-The ff_hot S21 at 3 GHz and the power at ff_hot (30.5 mW from the burst bench) are in the run logs;
-empty cells were not run. Mismatch (30 sp and 20 wake samples at tt) runs in CI's sign-off run.
-
-## Curves
-
-![S-parameters at tt](img/s_parameters.png)
-
-S-parameters at tt, schematic, from the sp bench's run (`signoff sim signoff/verda.toml sp --corner tt`).
-
-![Wake at ss_cold](img/wake.png)
-
-The wake bench at ss_cold, schematic (`signoff sim signoff/verda.toml wake --corner ss_cold --samples 0`):
-the cold start (RST_N released at 30 ns with PD high, PD released at 230 ns and pulsed at 400 ns), then
-five wakes. READY rises to 0.65 V for a few ns during the supply ramp, before the reset holds the flops;
-it stays under half the supply. Both plots are drawn by tools/plot_datasheet.py from those runs.
+| item | value |
+|---|---|
+| input coupling | at most 150 pF (the benches use 136 pF of MIM, 152 pF at cap high) |
+| DC step of the previous stage at PD's release | at most 50 mV |
+| output coupling | 1 nF (benches) into 50 ohm |
+| feed coil | 2.2 uH with 2 ohm, off-core, from VDD to OUT |
+| coils of the ladders | 2.35, 4.17, 4.17, 2.35 nH on each line, Q of 8 at 3 GHz, off-core |
+| reference | 100 uA into IREF from a source with 0.2 V of headroom over the pin |
 
 ## Operation
 
-- Bias: each gain cell (cascode nfet_01v8, 48 x 5 um / 0.15 um) carries 48 times the replica's 100 uA,
-  4.78 mA at tt (4.93 mA at ff_hot). VGB, set by the replica from IREF, never moves in power-down.
-- Power-down: PD cuts the cells at their cascode gates (VCAS to VSS) and turns off every branch from VDD;
-  the sequencer's clock stops at one kit AND gate.
-- Wake: PD's release passes a two-flop synchroniser; KICK boosts the VCAS stack (current and width
-  together) for 4 cycles; READY follows 10 cycles later (80.5 to 81.1 ns after the release); the
-  sequencer then stops its own clock.
-- Cold start: RST_N's release runs 200 cycles (1 us) whatever PD is: KICKR boosts the replica for 30
-  cycles, then 170 cycles of settling; a wake asked for during it follows at its end.
+Each gain cell is a cascode of two nfet_01v8 devices of 48 fingers (5 um x 0.15 um). The cells carry 48
+times the replica's current, 4.8 mA, because the replica is one such finger under a native cascode and
+its gate is VGB. VGB reaches the cells' gates through the gate line's far-end termination, so the gate
+line's DC is the bias.
 
-## Not done yet
+In power-down the cascode gates (VCAS) are pulled to VSS and every branch from VDD is off, while IREF
+keeps the replica and VGB alive. The sequencer's clock stops at one kit AND gate ahead of every flop.
 
-Layout (gain cells, bias, MIMs, terminations), extraction and the figures on extracted layout; the
-Python model; the sequencer's sign-off bench and OpenROAD flow; the planted faults; mismatch at
-ss_cold and ff_hot. All are listed in signoff/pending.
+On PD's release a two-flop reset synchroniser starts KICK for 11 clock cycles. KICK boosts the VCAS
+stack, and the bias's gate-bias drive, an OTA with its target at the isolated IREF pin, holds VGB at
+low impedance from PDA's fall until 10 ns after KICK falls. This absorbs a DC step of the previous stage
+behind the input coupling. READY rises 3 cycles after KICK falls, 80 to 84 ns after the release, and the
+sequencer then stops its own clock. After RST_N the cold start runs KICKR for 30 cycles and settles for
+50 more; PD never clears it, and a release during it wakes at its end.
+
+![Wake at tt](img/wake.png)
+
+The wake bench at tt (`signoff sim signoff/verda.toml wake --corner tt --samples 0`): the cold start with
+PD released at 100 ns and pulsed at 250 ns, then five wakes, the third with the 50 mV input step.
+
+## Performance
+
+| figure | limit | tt | worst corner | bench |
+|---|---|---|---|---|

@@ -232,3 +232,21 @@ that file back, so mk/merge.mk extracts through a copy of the cell's configurati
 - Fix: benches/awake_op.spice sets every node of the sequencer (as a share of the supply) and of the
   bias at their awake values from a tt run (tools/awake_nodeset.py). All 30 samples at ff_hot and at tt
   are then awake.
+
+## The extracted bias failed the wake rows
+- Failed: with the drawn bias put back into the macro (CI run of revision bc31978), VGB moved 17 to
+  32 mV in quiet wakes and the READY margin fell to -64 ns at ss_cold, with all 20 mismatch samples at
+  tt negative (-2.4 to -6.9 ns). The same benches with the schematic bias give 0.8 to 2.1 mV and +7 to
+  +17 ns.
+- Cause: not isolated yet. The drive's logic orders its edges with small RC delays, and the pin's
+  isolation relies on a small node; the drawn block adds wiring capacitance to both (the block is
+  444 x 788 um with long metal3 and metal4 trunks).
+- Fix: not yet. The bias stays drawn and signed off alone, and the macro simulates its schematic; it is
+  listed in signoff/pending.
+
+## Noise figure at ff_hot
+- Failed: the noise bench reads 50.6 dB at ff_hot (62.7 dB with every cell schematic), against 4.9 dB at
+  tt and 5.4 dB at ss_hot.
+- Cause: not found. The operating point is awake, and an .ac run of the same deck gives 1.55 V/V from
+  the source to the load at 1 GHz, while the .noise analysis implies about 0.0016. The row is a stretch
+  row and gates nothing; it is listed.
