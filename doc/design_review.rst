@@ -4,9 +4,10 @@ Verda design review
 Every finding of the reviews of the plan and of the first cut, with its failing case, its severity,
 the fix (or the reason there is none) and the test or run that covers it. Severity is high where a
 binding row of the specification could fail, medium where a budget or port condition fails, and low
-for a weakness with margin. Figures come from ``signoff sim signoff/verda.toml BENCH --corner C
---samples 0`` on this revision: the gain cell, terminations, trims and decoupling are extracted from
-their Magic layouts, the bias and sequencer are schematic. Corners are tt (1.8 V, 27 C), ss_cold
+for a weakness with margin. Figures come from CI's ``signoff run signoff/verda.toml`` of this revision, or from ``signoff sim`` runs
+named in the row: the gain cell, terminations, trims and decoupling are extracted from
+their Magic layouts (the bias is drawn and signs off alone, but the macro simulates its schematic:
+see the design notes), the sequencer is its kit-cell netlist. Corners are tt (1.8 V, 27 C), ss_cold
 (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C) and ff_hot (ff, 1.98 V, 85 C).
 
 Plan review
@@ -26,8 +27,8 @@ Plan review
      - high
      - VGB from the IREF replica, never switched; the cells are cut at VCAS. Since F1 a gate-bias
        drive restores VGB on every wake.
-     - wake bench, project row ``vgb_still_on_wake`` (0.5 mV): missed, 0.76 mV (tt) to 2.77 mV
-       (ss_cold) in quiet wakes, listed. The READY rule holds (R8).
+     - wake bench, project row ``vgb_still_on_wake`` (0.5 mV): missed, 0.77 mV (tt) to 2.10 mV
+       (ff_hot) in quiet wakes, listed. The READY rule holds (R8).
    * - R2
      - A clock in power-down costs 3 to 5 uA a gate; a gated clock can hide PD.
      - high
@@ -63,7 +64,7 @@ Plan review
      - high
      - five wakes at the synchroniser's edge +-0.1 ns, in CLK high, a 2 ns pulse, PD during KICK,
        and the tolerated input step in one of them; mismatch at ss_cold and ff_hot as a make target.
-     - wake bench: margin 17.4 (tt), 7.6 (ss_cold), 7.4 (ss_hot), 9.4 ns (ff_hot).
+     - wake bench: margin 17.4 (tt), 14.4 (ss_cold), 7.4 (ss_hot), 9.4 ns (ff_hot).
        ``make mismatch-corners``: see below.
    * - R9
      - Flatness, group delay and stability were not budgeted.
@@ -116,13 +117,14 @@ Review of the first cut
      - high
      - an OTA drives VGB to the isolated IREF pin from PDA's fall to 10 ns after KICK's fall; KICK
        11 cycles, READY 3 after; cold start 80 cycles. Three attempts in the design notes.
-     - wake bench: READY rule with the 50 mV step met at every corner; cold margin 12.3 ns (ff_hot)
-       to 163 ns. VGB in quiet wakes still over 0.5 mV (listed). Changed plan reviewed: G1 to G8.
+     - wake bench: READY rule with the 50 mV step met at every corner (margin 7.4 to 17.4 ns) and in
+       all 20 mismatch samples at tt (worst 12.2 ns); the cold start's READY comes 510 ns after RST_N.
+       VGB in quiet wakes still over 0.5 mV (listed). Changed plan reviewed: G1 to G8.
    * - F2
      - S21 at 30 MHz 8.6 dB under its 1 GHz value.
      - medium
      - 2.2 uH feed coil; couplings of 136 pF (at most 150) and 1 nF asked of the system.
-     - lf bench, project row ``lf_flatness`` (1.5 dB): 1.01 (tt) to 1.43 dB (ff_hot).
+     - lf bench, project row ``lf_flatness`` (1.5 dB): 1.01 (tt) to 1.42 dB (ff_hot).
    * - F3
      - sp not awake at one point of the range.
      - high
@@ -157,13 +159,15 @@ Review of the first cut
      - Noise figure at the circuit's temperature with a noisy load.
      - low
      - referred to 290 K; noiseless load.
-     - noise bench; tests/test_post.py.
+     - noise bench: 4.90 dB (tt), 3.98 (ss_cold), 5.43 (ss_hot); ff_hot reads 50.6 dB, a .noise
+       result that disagrees with .ac (listed, cause not found).
    * - F10
      - CI at 29 to 34 minutes before any extraction.
      - medium
      - cold start 80 cycles, wake bench 1.375 us, merged gain-cell netlist (96 fingers into 2),
        wakestep folded into wake.
-     - one wake run 3.3 to 5.0 min; ``.ci/run`` time in the README.
+     - one wake run 3.3 to 4.2 min; ``make test`` in ``.ci/run`` took 1261 s (21 minutes) on 8 cores
+       with every drawn block extracted and signed off (the bias simulated as schematic in the macro).
    * - F11
      - Review table not where the specification keeps it.
      - low
@@ -192,42 +196,47 @@ The changed plan for F1 was reviewed by a reviewer who had only the specificatio
    * - G1
      - At ss, -40 C, 1.62 V the output switch and the pin gate barely conduct near 0.87 V.
      - high
-     - lvt switch devices, a wider pin-gate NMOS.
-     - bias block bench at ss and fs, -40 C, 1.62 V.
+     - the switch was already lvt (150 N / 80 P um: 230 ohm at ss, -40 C); a switch of 43 ohm or
+       less made VGB worse (design notes). The pin gate is now 48 / 24 um lvt (0.5 kohm, was 3 kohm).
+     - bias block bench at ss and fs, -40 C, 1.62 V: steps of +-50 mV within 1.3% at READY.
    * - G2
      - Charge left on the input coupling spreads onto VGB after the switch opens.
      - high
-     - the switch stays closed longer, or the error is shown inside 2% after READY.
-     - wake bench window after READY; bias block bench with both step signs.
+     - shown inside 2% from READY to READY + 100 ns at five corners, both step signs.
+     - bias block bench (0.53 to 1.30% worst); wake bench window after READY.
    * - G3
      - Offset budget: 0.79 mV in five samples on top of 1.3 to 1.6% of corner residual.
      - high
-     - an explicit 2% budget; larger mirrors.
-     - wake mismatch (20 samples at tt in CI; ss_cold and ff_hot in ``make mismatch-corners``).
+     - open: the budget takes about 1.47 mV of 1.43 mV (sigma from five samples, pessimistic since the
+       mirror copies share one draw with m=). Separate instances and larger mirrors come next.
+     - wake mismatch: 20 samples at tt in CI; ``make mismatch-corners`` worst margin 11.35 ns
+       (ss_cold) and 7.32 ns (ff_hot), every sample met.
    * - G4
      - An 8 ns PD low pulse in a sleep leaves the switch closed and the pin gate open all sleep.
      - high
-     - PDA high as an override of the drive's logic.
-     - bias block bench with PD pulses.
+     - the override was tried and dropped (it left VGB carrying the cells' turn-off charge into the
+       sleep). The drive's logic already gates it with PDA through its own RC window.
+     - tests/cases/bias_pd.sp: PD low pulses of 2 to 65 ns and PD high pulses of 2 to 40 ns; switch
+       open, OTA off and pin gate on after every pulse at tt, ss_cold and ff_hot.
    * - G5
      - Power-down leakage through the OTA's mirrors.
      - medium
-     - a tail switch off in power-down.
-     - pd bench at ff_hot: 0.165 uA.
+     - the tail switch was already there, with regular-Vt switches ahead of every lvt mirror.
+     - block 0.101 uA at ff_hot (bias block bench); pd bench 0.165 uA for the macro.
    * - G6
      - Small input couplings are the stability worst case.
      - medium
-     - couplings of 0, 47 and 150 pF in the block bench.
-     - bias block bench.
+     - the loop rang at 24 MHz with 1.8 or 47 pF at ss, -40 C; the zero is now 120 ohm.
+     - bias block bench with 1.8, 47 and 150 pF: within 0.31% at READY.
    * - G7
      - The 19 ohm zero times Gm is above 1.
      - low
-     - Rz at most 1/Gm, or the phase margin shown.
-     - bias block bench.
+     - dropped: Rz of 10 and 1 ohm made VGB move 2.1 and 3.9 mV; Rz is 120 ohm (G6).
+     - bias block bench; no phase-margin plot was made.
    * - G8
      - The tail's VDS of 0.21 to 0.26 V spreads Gm by 2x.
      - low
-     - a cascoded tail or more headroom.
+     - none yet: the tail current spreads 1.4x (0.83 to 0.88 mA at 0.24 to 0.32 V), not 2x.
      - bias block bench.
 
 Runs outside CI
@@ -235,3 +244,61 @@ Runs outside CI
 
 The crossings (``make crossings``), the awake range (``make awake-range``) and mismatch at ss_cold and
 ff_hot (``make mismatch-corners``) are too long for CI. Their results on this revision are below.
+
+``make mismatch-corners`` (revision d91ae21, bias as schematic, gain cell and passives extracted; the
+sp samples at ff_hot were run again on revision bc31978 after the nodeset fix):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - samples
+     - worst
+     - result
+   * - wake at ss_cold
+     - 20
+     - READY margin 11.35 ns (sample 19)
+     - every sample met
+   * - wake at ff_hot
+     - 20
+     - READY margin 7.32 ns (sample 14)
+     - every sample met
+   * - sp at ss_cold
+     - 30
+     - S21 11.75 dB (sample 15)
+     - every sample met
+   * - sp at ff_hot
+     - 30
+     - S21 9.44 dB (sample 5)
+     - every sample met; on d91ae21, 2 of 30 samples were not awake (design notes)
+
+``make crossings`` (each block's own bench, blocks extracted; sp and vcas on the macro):
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - macro (sp, vcas)
+     - blocks
+   * - ss, 1.62 V, -40 C, res and cap low
+     - S21 12.35 dB, bandwidth 4.61 GHz, return loss 11.77 dB, mu 1.0068, VCAS Re(Z) 6.04 ohm
+     - gm 55.1 mS; R_TG 38.9 ohm and R_TD 40.3 ohm (under their block rows, listed); R_DD 2.06 ohm
+       (under its row, listed)
+   * - ff, 1.62 V, 85 C, res and cap low
+     - S21 9.44 dB, 4.59 GHz, 12.46 dB, 1.0068, 6.10 ohm
+     - gm 40.8 mS; R_TG 43.5, R_TD 45.1 ohm
+   * - ss, 1.62 V, 85 C, res and cap low
+     - S21 11.07 dB, 4.60 GHz, 12.42 dB, 1.0068, 6.07 ohm
+     - gm 46.4 mS; R_TG 43.5, R_TD 45.1 ohm
+   * - ff, 1.98 V, 85 C, res and cap high
+     - S21 9.94 dB, 4.14 GHz, 11.61 dB, 1.0066, 6.09 ohm
+     - gm 41.2 mS; R_TG 60.6 and R_TD 61.3 ohm (over their block rows, listed)
+
+The bias block bench at ff, 1.62 V, 85 C: drive error -0.13 mV, quiet-wake VGB 0.36 mV, steps of +-50
+mV within 1.14% after READY, cold start 125 ns.
+
+``make awake-range``: the sp bench is awake at all 27 points of tt, ss and ff over 1.62, 1.8 and 1.98 V
+and -40, 27 and 85 C, every S-parameter row met (S21 from 9.44 dB at ff, 1.62 V, 85 C).
+
+``make zvdd``: worst VDD impedance at the core from 0.1 to 3 GHz 3.74 ohm (tt), 3.37 (ss_cold), 3.32
+(ss_hot), 4.26 ohm (ff_hot), against the 5 ohm budget.

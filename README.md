@@ -40,42 +40,51 @@ trim plus a route estimate; the trims are sized on the extracted cells.
 
 ## Results
 
-Schematic (xschem leaf cells with junction areas, SPICE above, wire-load estimates; no layout yet), from
-`signoff sim signoff/verda.toml BENCH --corner C --samples 0`, one run per bench and corner, this
-revision, and the same figures again in CI's whole `signoff run` of this revision (which ended SIGNOFF
-OPEN, all failures listed). Rows are those of the specification (locked in `signoff/verda.limits.toml`); "tt" is 1.8 V,
-27 C; the worst is over tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
+From CI's whole `signoff run signoff/verda.toml` of this revision (`.ci/run` in a clean clone, which ended
+SIGNOFF OPEN with every failure listed in `signoff/pending`). The gain cells, terminations, trims and
+decoupling are extracted from their Magic layouts (capacitance only, fingers merged); the bias is drawn
+and signs off alone but the macro still simulates its schematic (see `signoff/pending`); the sequencer
+is its synthesised kit-cell netlist as transistors. signoff labels such a mixed netlist "schematic".
+"tt" is 1.8 V, 27 C; the worst is over tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot
+(1.98 V, 85 C).
 
-| row | limit | tt | worst of four corners | bench (run) | status |
+| row | limit | tt | worst of four corners | bench | status |
 |---|---|---|---|---|---|
-| s21_1g: S21 at 1 GHz | >= 7 dB | 11.21 dB | 9.39 dB (ff_hot) | sp | met |
-| bw_3db: -3 dB bandwidth vs 1 GHz | >= 3 GHz | 4.47 GHz | 4.21 GHz (ss_hot) | sp | met |
-| stopband_8g: S21(1 GHz) - S21(8 GHz) | >= 20 dB | 60.3 dB | 55.3 dB (ff_hot) | sp | met |
-| s11_band: worst return loss 0.1 to 2.5 GHz | >= 10 dB | 12.32 dB | 10.76 dB (ff_hot) | sp | met |
-| stability: mu, 0.1 to 20 GHz | >= 1 | 1.0067 | 1.0066 | sp | met (thin, at 20 GHz) |
-| ready_after_settle: READY minus last cell outside 2% | >= 0 ns | 59.3 ns | 46.0 ns (ff_hot) | wake | met |
-| ready_time: READY after PD release | <= 100 ns | 80.6 ns | 81.1 ns (ss_cold) | wake | met |
-| power_active (tt only) | <= 55 mW | 26.75 mW | | pwr (sp deck, awake op) | met |
-| idd_powered_down (ff_hot only) | <= 5 uA | 0.025 uA | 0.131 uA (ff_hot) | pd | met |
-| function_typical: 1 GHz tone after READY (tt) | >= 7 dB | 11.13 dB | | burst | met |
-| function: the same at every corner | >= 7 dB | 11.13 dB | 9.34 dB (ff_hot) | burst | met |
-| s21_1g_mismatch: 30 samples at tt | >= 7 dB | worst sample 10.59 dB | | sp (CI's signoff run) | met |
-| ready_mismatch: 20 samples at tt | >= 0 ns | worst sample 57.4 ns | | wake (CI's signoff run) | met |
+| s21_1g: S21 at 1 GHz | >= 7 dB | 11.65 dB | 9.86 dB (ff_hot) | sp | met |
+| bw_3db: -3 dB bandwidth vs 1 GHz | >= 3 GHz | 4.36 GHz | 4.13 GHz (ss_hot) | sp | met |
+| stopband_8g: S21(1 GHz) - S21(8 GHz) | >= 20 dB | 60.6 dB | 56.2 dB (ff_hot) | sp | met |
+| s11_band: worst return loss 0.1 to 2.5 GHz | >= 10 dB | 13.54 dB | 11.60 dB (ss_hot) | sp | met |
+| stability: mu, 0.1 to 20 GHz | >= 1 | 1.0067 | 1.0066 | sp | met |
+| ready_after_settle: READY minus last cell outside 2% | >= 0 ns | 17.4 ns | 7.4 ns (ss_hot) | wake | met |
+| ready_time: READY after PD release | <= 100 ns | 80.6 ns | 83.9 ns (ss_cold) | wake | met |
+| power_active (tt only) | <= 55 mW | 27.2 mW | | pwr | met |
+| idd_powered_down (ff_hot only) | <= 5 uA | | 0.165 uA (ff_hot) | pd | met |
+| function_typical: 1 GHz tone after READY (tt) | >= 7 dB | 11.56 dB | | burst | met |
+| function: the same at every corner | >= 7 dB | 11.56 dB | 9.81 dB (ff_hot) | burst | met |
+| s21_1g_mismatch: 30 samples at tt | >= 7 dB | worst sample 10.96 dB | | sp | met |
+| ready_mismatch: 20 samples at tt | >= 0 ns | worst sample 12.2 ns | | wake | met |
 | model_agreement | <= 0.5 dB | | | model | not built (pending) |
-| logic_bench, logic_reset | 0 | | | seq | not built as sign-off benches (pending); the Icarus bench passes 152 of 152 |
+| logic_bench, logic_reset | 0 | | | seq | not built as sign-off benches (pending); the Icarus bench passes 154 of 154 |
 | logic_routed, logic_slack_slow, logic_slack_fast | 0, >= 0 ns | | | flow | not built (pending) |
-| noise_figure (stretch) | <= 7 dB | 5.06 dB | 5.57 dB (ff_hot) | noise | met |
+| noise_figure (stretch) | <= 7 dB | 4.90 dB | 50.6 dB (ff_hot) | noise | missed at ff_hot, cause not found (pending) |
 | group_delay_spread (stretch) | <= 100 ps | | | model | not built |
-| own: vgb_still_on_wake (R1) | <= 0.5 mV | 0.44 mV | 0.53 mV (ff_hot) | wake | missed at ff_hot (pending) |
-| own: ready_after_dc_step (second review S2; tt) | >= 0 ns | <= -39 ns | | wakestep | missed (pending, open) |
+| own: ready_after_dc_step, 50 mV input step | >= 0 ns | 17.4 ns | 7.4 ns (ss_hot) | wake | met |
+| own: lf_flatness, 10 MHz to 3 GHz | <= 1.5 dB | 1.01 dB | 1.42 dB (ff_hot) | lf | met |
+| own: vcas_stability, least Re(Z) at each VCAS pin | >= 0 ohm | 6.08 ohm | 6.08 ohm | vcas | met |
+| own: ladder_nodes, ladder_lines_equal (tt) | <= 3%, <= 1% | 0.20%, 0.04% | | nodes | met |
+| own: vgb_still_on_wake | <= 0.5 mV | 0.77 mV | 2.10 mV (ff_hot) | wake | missed (pending) |
 
-Not measured yet (pending): the model's agreement and group delay (the model is not built), the
-sequencer's sign-off bench and OpenROAD flow, mismatch at ss_cold and ff_hot, layout. The list of what
-is unmet or not built is `signoff/pending`, which CI prints.
+Each drawn block also passes its own configuration (SIGNOFF PASS: zero DRC errors, LVS match, its own
+rows): verda_gc, verda_bias, verda_decap, verda_term_g, verda_term_d, verda_trim_g and verda_trim_d. The
+leaf cells cover 0.53 mm2 (the bias 0.350, the decoupling 0.170, the rest 0.011 with three gain cells);
+no top-level floorplan joins them yet. Mismatch at ss_cold and ff_hot, the crossings and the awake range
+were run outside CI and are recorded in doc/design_review.rst. CI time: `make test` took 1261 s (21
+minutes) on 8 cores in a clean clone.
 
-![S-parameters at tt](docs/img/s_parameters.png)
+![S-parameters at tt](doc/img/s_parameters.png)
 
-S-parameters at tt on the schematic (sp bench); more in docs/datasheet.md.
+S-parameters at tt from the sp bench (`signoff sim signoff/verda.toml sp --corner tt --samples 0`);
+more in doc/datasheet.md.
 
 ## Commands
 

@@ -73,3 +73,52 @@ PD released at 100 ns and pulsed at 250 ns, then five wakes, the third with the 
 
 | figure | limit | tt | worst corner | bench |
 |---|---|---|---|---|
+| S21 at 1 GHz | >= 7 dB | 11.65 dB | 9.86 dB (ff_hot) | sp |
+| -3 dB bandwidth relative to 1 GHz | >= 3 GHz | 4.36 GHz | 4.13 GHz (ss_hot) | sp |
+| S21(1 GHz) - S21(8 GHz) | >= 20 dB | 60.6 dB | 56.2 dB (ff_hot) | sp |
+| worst return loss, 0.1 to 2.5 GHz | >= 10 dB | 13.54 dB | 11.60 dB (ss_hot) | sp |
+| mu, lowest from 0.1 to 20 GHz | >= 1 | 1.0067 | 1.0066 | sp |
+| S21 within its 1 GHz value, 10 MHz to 3 GHz | <= 1.5 dB | 1.01 dB | 1.42 dB (ff_hot) | lf |
+| least Re(Z) at a cell's VCAS pin, 0.1 to 30 GHz | >= 0 ohm | 6.08 ohm | 6.08 ohm | vcas |
+| READY after PD's release | <= 100 ns | 80.6 ns | 83.9 ns (ss_cold) | wake |
+| READY minus the last moment a cell is outside 2% | >= 0 ns | 17.4 ns | 7.4 ns (ss_hot) | wake |
+| the same with the 50 mV input step | >= 0 ns | 17.4 ns | 7.4 ns (ss_hot) | wake |
+| VGB's excursion in a quiet wake | <= 0.5 mV (own) | 0.77 mV | 2.10 mV (ff_hot) | wake, missed |
+| 1 GHz tone gain after READY | >= 7 dB | 11.56 dB | 9.81 dB (ff_hot) | burst |
+| active power | <= 55 mW at tt | 27.2 mW | | pwr |
+| powered-down VDD current, clock running | <= 5 uA at ff_hot | | 0.165 uA | pd |
+| noise figure at 1 GHz, 290 K | <= 7 dB (stretch) | 4.90 dB | 5.43 dB (ss_hot); ff_hot reads 50.6 dB, not understood | noise |
+
+Mismatch with fixed seeds: at tt in CI, S21 at 1 GHz at least 10.96 dB in 30 samples and the READY
+margin at least 12.2 ns in 20; outside CI (`make mismatch-corners`), the READY margin at least 11.35 ns
+at ss_cold and 7.32 ns at ff_hot in 20 samples each, and S21 at least 11.75 and 9.44 dB in 30. The
+specification's crossings (`make crossings`) keep every macro row with return loss of 11.6 dB or more;
+the resistors' own block rows are missed there (listed). The sp bench is awake at all 27 points of
+process, supply and temperature (`make awake-range`).
+
+![Low-frequency response at tt](img/lf.png)
+
+S21 relative to its 1 GHz value through the couplings and feed coil asked of the system, from the lf
+bench at tt (`signoff sim signoff/verda.toml lf --corner tt --samples 0`).
+
+![S-parameters at tt](img/s_parameters.png)
+
+S-parameters at tt from the sp bench (`signoff sim signoff/verda.toml sp --corner tt --samples 0`).
+
+## Layout
+
+![Drawn leaf cells](img/layout.png)
+
+The drawn leaf cells at one scale (`python3 tools/plot_layout.py build/w_plots/gds doc/img/layout.png`).
+Each is one Magic Tcl script in mag/ and passes its own sign-off: zero DRC errors, an LVS match, its own
+rows. Their areas are 0.350 mm2 for the bias, 0.170 mm2 for the decoupling (C_GB, C_CAS and the damped
+C_DD on one bottom-plate sheet), 1045 um2 for a gain cell, 980 and 3253 um2 for the terminations and
+1606 and 1993 um2 for the trims. No top-level floorplan joins them yet, and the routes between them are
+estimates. The drawn bias is not yet put back into the macro: with its extracted netlist the gate-bias
+drive moved VGB by 17 to 32 mV in quiet wakes, so the macro's runs keep its schematic.
+
+## Not done yet
+
+The Python model and its agreement row, the sequencer's sign-off bench and OpenROAD flow, the circuit
+and logic faults, the top-level layout, and the extracted bias in the macro. All are listed in
+signoff/pending.
