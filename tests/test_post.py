@@ -104,6 +104,34 @@ def test_noise_figure_known_answer():
         post.noise_figure_db(1e-9, 0, 27)
 
 
+def test_noise_gain_error_known_answer():
+    f = np.array([0.5e9, 1e9, 2e9])
+    inoise = np.array([2e-9, 1e-9, 1e-9])
+    g = np.array([1.5, 1.6, 1.7])
+    assert post.noise_gain_error(f, inoise, inoise * g, f, g) == pytest.approx(0.0, abs=1e-12)
+    # one point at half the gain, as a powered-down operating point would give: 50% off
+    on = inoise * g
+    on[1] /= 2
+    assert post.noise_gain_error(f, inoise, on, f, g) == pytest.approx(0.5, rel=1e-9)
+    # the largest gap is picked whichever way it lies
+    on = inoise * g * np.array([1.01, 0.97, 1.0])
+    assert post.noise_gain_error(f, inoise, on, f, g) == pytest.approx(0.03, rel=1e-6)
+    on = inoise * g * np.array([0.97, 1.01, 1.0])
+    assert post.noise_gain_error(f, inoise, on, f, g) == pytest.approx(0.03, rel=1e-6)
+
+
+def test_noise_gain_error_bad_input_fails():
+    f = np.array([0.5e9, 1e9])
+    with pytest.raises(m.MeasureError):
+        post.noise_gain_error(f, [1e-9], [1e-9], f, [1.0, 1.0])
+    with pytest.raises(m.MeasureError):
+        post.noise_gain_error(f, [1e-9, 1e-9], [1e-9, 1e-9], f * 1.1, [1.0, 1.0])
+    with pytest.raises(m.MeasureError):
+        post.noise_gain_error(f, [1e-9, -1e-9], [1e-9, 1e-9], f, [1.0, 1.0])
+    with pytest.raises(m.MeasureError):
+        post.noise_gain_error([], [], [], [], [])
+
+
 def test_cells_from_coils_known_answer():
     # 6 mA from the termination, 8.4 mA from the feed at OUT; cells take 4, 5 and 5.4 mA
     i_l1, i_l3, i_l5, i_l7 = 6e-3, 2e-3, -3e-3, -8.4e-3

@@ -254,6 +254,23 @@ def noise_figure_db(inoise_v_rthz, r_source, temp_c):
     return 10 * np.log10(1 + (f_t - 1) * t_kelvin / T_REF)
 
 
+NOISE_GAIN_TOL = 0.02
+
+
+def noise_gain_error(f, inoise, onoise, f_ac, g_ac):
+    """Largest relative gap between a .noise run's gain (onoise / inoise) and |v(out)| of an .ac run
+    at the same frequencies: the noise analysis solves its own operating point."""
+    f, f_ac = np.asarray(f, dtype=float), np.asarray(f_ac, dtype=float)
+    inoise, onoise, g_ac = (np.asarray(x, dtype=float) for x in (inoise, onoise, g_ac))
+    if f.shape != inoise.shape or f.shape != onoise.shape or f_ac.shape != g_ac.shape or f.size == 0:
+        raise m.MeasureError("noise and gain vectors differ in length or are empty")
+    if f.shape != f_ac.shape or not np.allclose(f, f_ac, rtol=1e-9):
+        raise m.MeasureError("the noise and .ac runs use other frequencies")
+    if np.any(inoise <= 0) or np.any(g_ac <= 0) or not np.all(np.isfinite(onoise)):
+        raise m.MeasureError("noise densities and gain must be positive and finite")
+    return float(np.max(np.abs(onoise / inoise / g_ac - 1)))
+
+
 def post_pwr(d):
     vals = m.read_log_values(os.path.join(d, "run.log"), STATE + ["p_vdd_w"])
     why = check_awake(vals, vals["vdd_bench"])
@@ -271,8 +288,16 @@ def post_noise(d):
     if temp is None:
         raise m.MeasureError("SIGNOFF_TEMP is not set")
     f, c = m.read_wrdata(os.path.join(d, "noise.txt"))
-    inoise = np.real(list(c.values())[0])
-    return {"nf_1g_db": noise_figure_db(m.value_at(f, inoise, 1e9), 50.0, float(temp))}
+    fa, ca = m.read_wrdata(os.path.join(d, "gain.txt"))
+    for name, cols in (("inoise_spectrum", c), ("onoise_spectrum", c), ("g_ac", ca)):
+        if name not in cols:
+            raise m.MeasureError(f"no vector {name} in the noise run")
+    inoise = np.real(c["inoise_spectrum"])
+    err = noise_gain_error(f, inoise, np.real(c["onoise_spectrum"]), fa, np.real(ca["g_ac"]))
+    if err > NOISE_GAIN_TOL:
+        raise m.MeasureError(f"the noise run's gain is {err:.1%} off the .ac gain: not the awake circuit")
+    return {"nf_1g_db": noise_figure_db(m.value_at(f, inoise, 1e9), 50.0, float(temp)),
+            "noise_gain_err": err}
 
 
 def post_burst(d):

@@ -247,6 +247,11 @@ that file back, so mk/merge.mk extracts through a copy of the cell's configurati
 ## Noise figure at ff_hot
 - Failed: the noise bench reads 50.6 dB at ff_hot (62.7 dB with every cell schematic), against 4.9 dB at
   tt and 5.4 dB at ss_hot.
-- Cause: not found. The operating point is awake, and an .ac run of the same deck gives 1.55 V/V from
-  the source to the load at 1 GHz, while the .noise analysis implies about 0.0016. The row is a stretch
-  row and gates nothing; it is listed.
+- Cause: ngspice 45. The first noise analysis of a run sets the noise model's internal nodes up afresh
+  (the kit's FET models use tnoimod = 1; the run prints "Drain conductance reset" for each device), and
+  its own operating point then failed from the nodeset at ff_hot: dynamic gmin, true gmin and source
+  stepping failed, and the transient operating point found a powered-down state, whose gain is 1/1000
+  of the .ac gain. The bench's `op` before it was awake, which hid the fault.
+- Fix: the bench runs the noise analysis twice and keeps the second, which converges directly from the
+  first, and adds an .ac run at the same points; the post fails if the noise run's gain is more than
+  2% off the .ac gain. ff_hot then reads 5.89 dB, the gain 2e-10 off.
