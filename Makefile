@@ -6,6 +6,7 @@
 #   make mismatch-corners  wake and sp mismatch at ss_cold and ff_hot (R8; too long for CI)
 #   make crossings  each block's shortest bench at the specification's crossings
 #   make awake-range  the sp bench's awake state over process, supply and temperature
+#   make model-records  the model at every corner: Touchstone, group delay and S21 spread in build/model/
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export TMPDIR ?= /tmp
@@ -15,9 +16,9 @@ CELLS    := verda_gc verda_bias verda_decap verda_term_g verda_term_d verda_trim
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN    := verda_gc verda_bias verda_decap verda_term_g verda_term_d verda_trim_g verda_trim_d
 LAYOUTS  := $(DRAWN:%=build/mag/%.mag)
-BENCHES  := sp lf nodes vcas noise pwr pd burst wake
+BENCHES  := sp lf nodes vcas noise pwr pd burst wake model
 
-.PHONY: all netlists layouts typical test pytest signoff clean zvdd mismatch-corners crossings awake-range
+.PHONY: all netlists layouts typical test pytest signoff clean zvdd mismatch-corners crossings awake-range model-records
 all: netlists layouts seq build/seq/seq_awake.spice
 
 netlists: $(NETLISTS)
@@ -83,6 +84,15 @@ awake-range: all
 	@for c in tt ss_cold ff_hot; do \
 	  signoff sim $(CONFIG) sp --corner $$c --samples 0 --at vdd=1.62,1.8,1.98 --at temp=-40,27,85 \
 	    --out build/awake/$$c > build/awake/$$c.log 2>&1; grep -E "^row|not awake" build/awake/$$c.log; done
+
+# The model at every corner, from each corner's block simulations (too long for a datasheet sweep in CI).
+MODEL_CORNERS := tt ss_cold ss_hot ff_hot
+model-records: all
+	@mkdir -p build/model
+	@for c in $(MODEL_CORNERS); do rm -rf build/model/run_$$c; \
+	  signoff sim $(CONFIG) model --corner $$c --samples 0 --out build/model/run_$$c > build/model/run_$$c.log 2>&1 \
+	    || { echo "model-records: $$c failed, see build/model/run_$$c.log"; exit 1; }; done
+	python3 -m verda.model_bench records build/model $(MODEL_CORNERS)
 
 clean:
 	rm -rf build spec

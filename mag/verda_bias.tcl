@@ -16,6 +16,26 @@ proc track_width {net} {
     if {$net in $heavy_nets} {return 300}
     return 120
 }
+# The drive's target and loop nets sit first in every channel and among the trunks, with wide gaps and
+# the VSS track or trunk after them, so the logic's edges do not couple into the pin or VGB.
+set quiet_nets {IREF VGB VD OFB VDZ}
+set quiet_gap 400
+proc net_order {nets} {
+    global quiet_nets
+    set result {}
+    foreach net [concat $quiet_nets VSS] {
+        if {$net in $nets} {lappend result $net}
+    }
+    foreach net [lsort $nets] {
+        if {$net ni $result} {lappend result $net}
+    }
+    return $result
+}
+proc gap_after {net normal} {
+    global quiet_nets quiet_gap
+    if {$net in $quiet_nets} {return $quiet_gap}
+    return $normal
+}
 proc trunk_width {net} {
     global power_nets heavy_nets
     if {$net in $power_nets} {return 1600}
@@ -95,9 +115,9 @@ set row6 {
     {MIPN n 1 0.25 1 PDAB PDA VSS} {MIS1N n 1 0.25 1 PSB PDA VSS} {MIS2N n 1 0.25 1 PSD PSR VSS}
     {MLLN0 n 1 0.25 1 SLP PDAB VSS} {MLLN1 n 1 0.25 1 SLP PSD VSS}
     {MLEN0 n 2 0.25 1 ENB KICKR VSS} {MLEN1 n 2 0.25 1 ENB WIN VSS} {MLEN2 n 2 0.25 1 ENB SLP VSS}
-    {MIEN n 2 0.25 1 EN ENB VSS} {MID1N n 2 0.25 1 EDB EN VSS} {MID2N n 1 0.25 1 EDS EDR VSS}
-    {MID3N n 2 0.25 1 EEB EDS VSS} {MID4N n 1 0.25 1 EES EER VSS} {MI3N n 4 0.25 1 SWPB EDS VSS}
-    {MI4N n 8 0.25 1 SWN SWPB VSS} {MI5N n 2 0.25 1 SWPD SWN VSS} {MI6N n 1 0.25 1 SWD SWPD VSS}
+    {MIEN n 2 0.25 1 EN ENB VSS} {MID1N n 2 0.25 1 EDB EN VSS} {MID2N n 2 0.25 1 EDS EDR VSS}
+    {MID3N n 2 0.25 1 EEB EDS VSS} {MID4N n 2 0.25 1 EES EER VSS} {MI3N n 4 0.25 1 SWPB EDS VSS}
+    {MI4N n 8 0.25 1 SWN SWPB VSS} {MI5N n 2 0.25 1 SWPD SWN VSS} {MI6N n 2 0.25 1 SWD SWPD VSS}
     {MLON0 n 4 0.25 1 ONB EN VSS} {MLON1 n 4 0.25 1 ONB SWD VSS} {MION n 4 0.25 1 ON ONB VSS}
     {MLTN0 n 2 0.25 1 TGB EN VSS} {MLTN1 n 2 0.25 1 TGB EES VSS} {MITN n 2 0.25 1 TGO TGB VSS}
 }
@@ -109,9 +129,9 @@ set row7 {
     {MIPP p 2 0.25 1 PDAB PDA VDD} {MIS1P p 2 0.25 1 PSB PDA VDD} {MIS2P p 2 0.25 1 PSD PSR VDD}
     {MLLP0 p 4 0.25 1 LL_0 PDAB VDD} {MLLP1 p 4 0.25 1 SLP PSD LL_0}
     {MLEP0 p 12 0.25 1 LE_0 KICKR VDD} {MLEP1 p 12 0.25 1 LE_1 WIN LE_0} {MLEP2 p 12 0.25 1 ENB SLP LE_1}
-    {MIEP p 4 0.25 1 EN ENB VDD} {MID1P p 4 0.25 1 EDB EN VDD} {MID2P p 2 0.25 1 EDS EDR VDD}
-    {MID3P p 4 0.25 1 EEB EDS VDD} {MID4P p 2 0.25 1 EES EER VDD} {MI3P p 8 0.25 1 SWPB EDS VDD}
-    {MI4P p 16 0.25 1 SWN SWPB VDD} {MI5P p 4 0.25 1 SWPD SWN VDD} {MI6P p 2 0.25 1 SWD SWPD VDD}
+    {MIEP p 4 0.25 1 EN ENB VDD} {MID1P p 4 0.25 1 EDB EN VDD} {MID2P p 4 0.25 1 EDS EDR VDD}
+    {MID3P p 4 0.25 1 EEB EDS VDD} {MID4P p 4 0.25 1 EES EER VDD} {MI3P p 8 0.25 1 SWPB EDS VDD}
+    {MI4P p 16 0.25 1 SWN SWPB VDD} {MI5P p 4 0.25 1 SWPD SWN VDD} {MI6P p 4 0.25 1 SWD SWPD VDD}
     {MLOP0 p 16 0.25 1 LO_0 EN VDD} {MLOP1 p 16 0.25 1 ONB SWD LO_0} {MIOP p 8 0.25 1 ON ONB VDD}
     {MLTP0 p 8 0.25 1 LT_0 EN VDD} {MLTP1 p 8 0.25 1 TGB EES LT_0} {MITP p 4 0.25 1 TGO TGB VDD}
 }
@@ -143,15 +163,19 @@ set row14 {
     {MOP pl 10 0.35 8 VGB SWPG VD} {MOPD pl 10 0.35 4 VGB SWNG VGB}
 }
 
-# Resistors and capacitors
-set row15 {
+# The logic's delays beside the logic rows, to keep their nets short
+set row7r {
     {RSL res 0.35 40.55 9 PSB PSR} {RDL1 res 0.35 28 5 EDB EDR} {RDL2 res 0.35 28 5 EEB EER}
-    {RVZ res 20 50 1 VD VDZ} {RSN res 0.35 15 1 SWN SWNG} {RSP res 0.35 15 1 SWPB SWPG}
-    {CSL cap 20 20 1 PSR VSS} {CDL1 cap 14 14 1 EDR VSS} {CDL2 cap 14 14 1 EER VSS}
-    {CVD cap 28.33 28.33 6 VDZ VSS}
+    {RSN res 0.35 15 1 SWN SWNG} {RSP res 0.35 15 1 SWPB SWPG}
+    {CSL cap 16 16 1 PSR VSS} {CDL1 cap 8 8 1 EDR VSS} {CDL2 cap 8 8 1 EER VSS}
 }
-set rows [list $row0 $copy_row1 $copy_row2 $row2 $row3 $row4 $row5 $row6 $row7 $row8 $row9 $row10 $row11 $row12 \
-    $row13 $row14 $row15]
+
+# The drive's zero
+set row15 {
+    {RVZ res 20 50 1 VD VDZ} {CVD cap 28.33 28.33 6 VDZ VSS}
+}
+set rows [list $row0 $copy_row1 $copy_row2 $row2 $row3 $row4 $row5 $row6 $row7 $row7r $row8 $row9 $row10 $row11 \
+    $row12 $row13 $row14 $row15]
 
 proc bounds {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
@@ -345,10 +369,10 @@ for {set r 0} {$r < $count} {incr r} {
 # falling drops of row c.
 proc stack_tracks {channel half nets y} {
     global track track_gap
-    foreach net [lsort $nets] {
+    foreach net [net_order $nets] {
         set width [track_width $net]
         set track($channel,$half,$net) [list $y [expr {$y + $width}]]
-        set y [expr {$y + $width + $track_gap}]
+        set y [expr {$y + $width + [gap_after $net $track_gap]}]
     }
     return $y
 }
@@ -410,7 +434,7 @@ foreach key [array names track] {
     set net [lindex [split $key ,] 2]
     if {$net ni $nets} {lappend nets $net}
 }
-foreach net [lsort $nets] {
+foreach net [net_order $nets] {
     set width [trunk_width $net]
     set low $top_edge
     set high 0
@@ -429,7 +453,7 @@ foreach net [lsort $nets] {
         label $net c metal4
         port make
     }
-    set x [expr {$x + $width + 120}]
+    set x [expr {$x + $width + [gap_after $net 120]}]
 }
 
 save verda_bias

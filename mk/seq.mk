@@ -3,6 +3,8 @@
 #                  (.subckt of kit cells) from rtl/verda_seq.sv through syn/verda_seq.ys
 #   make seq-test  self-checking Icarus bench on the RTL and on the gate-level netlist
 #   make seq-tran  transistor-level transient of build/seq/verda_seq.spice (ngspice, tt)
+#   make seq-bench the sign-off's seq bench by hand (seq.failures, seq.reset_unknowns)
+#   make seq-flow  the sign-off's flow bench by hand (OpenROAD, sky130hd, slow and fast)
 # Needs PDK_ROOT in the environment (PDK defaults to sky130A). Run from the
 # repository root; everything generated goes to build/seq.
 
@@ -16,7 +18,7 @@ SEQ_CELLV  := $(SEQ_HD)/verilog/primitives.v $(SEQ_HD)/verilog/sky130_fd_sc_hd.v
 SEQ_MODELS := $(PDK_ROOT)/$(PDK)/libs.tech/combined
 SEQ_PORTS  := CLK PD RST_N READY KICK KICKR PDA VPWR VGND
 
-.PHONY: seq seq-test seq-tran seq-kit
+.PHONY: seq seq-test seq-tran seq-kit seq-bench seq-flow
 
 # Every kit file the flow reads must exist: a missing one stops the build.
 seq-kit:
@@ -125,3 +127,8 @@ seq-test: $(SEQ_B)/verda_seq.v | seq-kit
 # Transistor-level check of the synthesised netlist (tt, 1.8 V, one thread).
 seq-tran: $(SEQ_B)/verda_seq.spice $(SEQ_B)/kit_cells.spice $(SEQ_B)/kit_models
 	tests/cases/run_seq_tran.sh
+
+seq-bench: $(SEQ_B)/verda_seq.v | seq-kit
+	sh tools/seq_bench.sh
+seq-flow: $(SEQ_B)/verda_seq.v | seq-kit
+	sh flow/run.sh

@@ -155,6 +155,33 @@ def flatness_db(f, s21, fref, f_lo, f_hi):
     return float(dev[k]), float(f[sel][k])
 
 
+def group_delay(f, s21):
+    """Group delay -d(arg S21)/d(omega) in seconds at each point of the sweep (central differences)."""
+    f = _check_freq(f, s21)
+    s21 = np.asarray(s21, dtype=complex)
+    if len(f) < 3:
+        raise MeasureError("group delay needs three points or more")
+    if not np.all(np.isfinite(s21)) or np.any(s21 == 0):
+        raise MeasureError("S21 holds zero, nan or inf: it has no phase")
+    phase = np.angle(s21)
+    # A step near half a turn between points cannot be unwrapped with any confidence.
+    if np.any(np.abs(np.angle(s21[1:] / s21[:-1])) > math.pi / 2):
+        raise MeasureError("the sweep is too coarse for the phase of S21")
+    return -np.gradient(np.unwrap(phase), 2 * math.pi * f)
+
+
+def spread(f, y, f_lo, f_hi):
+    """Largest minus smallest value of y over [f_lo, f_hi]."""
+    f = _check_freq(f, y)
+    if f[0] > f_lo * (1 + 1e-9) or f[-1] < f_hi * (1 - 1e-9):
+        raise MeasureError("the sweep does not cover the band")
+    sel = (f >= f_lo * (1 - 1e-9)) & (f <= f_hi * (1 + 1e-9))
+    if np.count_nonzero(sel) < 2:
+        raise MeasureError("fewer than two points in the band")
+    y = np.asarray(y, dtype=float)[sel]
+    return float(np.max(y) - np.min(y))
+
+
 def mu_factor(s11, s12, s21, s22):
     """Edwards-Sinsky mu: (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|), D = S11 S22 - S12 S21."""
     s11, s12, s21, s22 = (np.asarray(x, dtype=complex) for x in (s11, s12, s21, s22))

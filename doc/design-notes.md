@@ -237,12 +237,20 @@ that file back, so mk/merge.mk extracts through a copy of the cell's configurati
 - Failed: with the drawn bias put back into the macro (CI run of revision bc31978), VGB moved 17 to
   32 mV in quiet wakes and the READY margin fell to -64 ns at ss_cold, with all 20 mismatch samples at
   tt negative (-2.4 to -6.9 ns). The same benches with the schematic bias give 0.8 to 2.1 mV and +7 to
-  +17 ns.
-- Cause: not isolated yet. The drive's logic orders its edges with small RC delays, and the pin's
-  isolation relies on a small node; the drawn block adds wiring capacitance to both (the block is
-  444 x 788 um with long metal3 and metal4 trunks).
-- Fix: not yet. The bias stays drawn and signed off alone, and the macro simulates its schematic; it is
-  listed in signoff/pending.
+  +17 ns. The bias block bench (tests/cases/bias_block.sp, tt) shows the same with Magic's own netlist
+  and with the merged one (VGB excursion 22.4 mV both), so the merge is not the cause.
+- Cause: the wiring. Every net runs on a metal3 track across its channel and a metal4 trunk beside the
+  rows, in alphabetical order at 0.4 and 0.6 um gaps. The IREF pin's trunk and tracks lay beside KICK's
+  (75 fF), and the drive's logic nets carry 150 to 350 fF each. KICK's fall pulled the isolated pin
+  9 mV down while the drive copied it onto VGB, and the RC-timed logic ran 2.5 times slow: the output
+  switch closed 25 ns after EN instead of 10, and the drive was still running when READY rose.
+- Fix: the drive's target and loop nets (IREF, VGB, VD, OFB, VDZ) come first in every channel and among
+  the trunks, with 2 um gaps and the VSS track or trunk after them, and the logic's resistors and MIM
+  sit in a row beside the logic. The IREF to KICK coupling is gone and IREF to VGB is 59 fF. CDL1 and
+  CDL2 shrink from 14 to 8 um and CSL from 20 to 16 um, since the drawn nets add 0.26 and 0.37 pF,
+  and the inverters that drive the delays' far ends (MID2, MID4, MI6) double in width. In the block
+  bench the extracted VGB excursion is 1.7 mV (schematic 1.1 mV), the 50 mV step leaves 1.1% at READY,
+  and the macro's wake bench at tt gives READY margins of +10.6, +11.4 (cold) and +17.2 ns (step).
 
 ## Noise figure at ff_hot
 - Failed: the noise bench reads 50.6 dB at ff_hot (62.7 dB with every cell schematic), against 4.9 dB at
