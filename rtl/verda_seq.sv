@@ -6,8 +6,8 @@
 // done, and once READY is high, so no clock runs while the amplifier works.
 
 module verda_seq #(
-    parameter int N_K  = 11,   // KICK cycles: VCAS kick and the gate-bias drive, falling 60 to 70 ns after PD
-    parameter int N_S  = 3,    // cycles from KICK fall to READY, at most 85 ns after PD
+    parameter int N_K  = 10,   // KICK cycles: VCAS kick and the gate-bias drive, falling 55 to 65 ns after PD
+    parameter int N_S  = 4,    // cycles from KICK fall to READY, at most 85 ns after PD
     parameter int N_CR = 30,   // cold start: KICKR cycles boosting the gate-bias replica
     parameter int N_CS = 50    // cold start: settle cycles after KICKR, READY held low
 ) (

@@ -14,7 +14,7 @@
 * against the steady pre-sleep currents); sleep at 2600 ns, wake at 2800 ns with the previous stage's DC
 * stepping +50 mV at PD's release; sleep at 3100 ns, wake at 3300 ns with a -50 mV step.
 * Each wake: PDA falls at t0 (100 ps edge); KICK rises at t0 + tk (15 ns, the synchroniser's latest) and stays
-* high for tkw (11 cycles, 55 ns), so KICK falls at t0 + 70 ns and READY comes 15 ns later, at t0 + 85 ns.
+* high for tkw (10 cycles, 50 ns), so KICK falls at t0 + 65 ns and READY comes 20 ns later, at t0 + 85 ns.
 * The gate-bias drive runs from PDA's fall to 10 ns after KICK's fall. tk=10n puts READY at t0 + 80 ns.
 *
 * Environment (outside the macro; ideal sources are test equipment only):
@@ -36,7 +36,7 @@
 .include build/xschem/verda_bias.spice
 
 * event times; the measurement windows in .control are written out in the same numbers
-.param tr=20n trst=30n tkr=150n tcold=500n tk=15n tkw=55n ncin=83
+.param tr=20n trst=30n tkr=150n tcold=500n tk=15n tkw=50n ncin=83
 .param ts2=1300n t2=2300n ts3=2600n t3=2800n ts4=3100n t4=3300n vstep3=0.05 vstep4=-0.05
 * input coupling in 1.8 pF units: 83 is 150 pF, 26 is 47 pF, 1 stands for none
 .csparam tk_run={tk}
@@ -252,9 +252,9 @@ let step4_err_ready_pct = -1e30
 let step4_err_after_pct = -1e30
 let t_settle_step4_ns = -1e30
 
-* KICK falls at t0 + tk + tkw, READY comes three cycles later
+* KICK falls at t0 + tk + tkw, READY comes four cycles later
 let tdrv = tk_run + tkw_run
-let tready = tdrv + 15e-9
+let tready = tdrv + 20e-9
 
 * steady awake values: 5 to 20 ns before the sleep at ts2 (final values of the cold start)
 let qqa = 1280e-9

@@ -6,10 +6,11 @@
 * running in a sleep or after a wake.
 *
 * Environment and cold start as in bias_block, with the previous stage held at 0. The sequencer is modelled by
-* its edges: KICK rises 15 ns after PD's release (the synchroniser's latest) for 11 cycles, and PD clears it at
-* once. Sleep at 1000 ns. PD low pulses of 2, 8, 12, 20, 40 and 65 ns start every 300 ns from 1400 ns; only
-* those longer than 15 ns see a KICK, cut short by PD. Wakes at 3200, 3800 and 4400 ns each have PD high again
-* 30 ns in, for 2, 20 and 40 ns; the KICK then restarts 15 ns after PD's second release.
+* its edges: KICK rises 15 ns after PD's release (the synchroniser's latest) for 11 cycles (the sequencer now
+* counts 10), and PD clears it at once. Sleep at 1000 ns. PD low pulses of 2, 8, 12, 20, 40 and 65 ns start
+* every 300 ns from 1400 ns; only those longer than 15 ns see a KICK, cut short by PD. Wakes at 3200, 3800 and
+* 4400 ns each have PD high again 30 ns in, for 2, 20 and 40 ns; the KICK then restarts 15 ns after PD's
+* second release.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
@@ -191,7 +192,7 @@ let wake_tgb_min_v = vector(3) - 1e30
 let k = 0
 while k lt 3
   let qqk = t0s[k] + 100e-9 + tws2[k]
-  let qqr = qqk + 15e-9
+  let qqr = qqk + 20e-9
   let g1 = wmean(ic1, tss[k], tss[k] + 15e-9)
   let g2 = wmean(ic2, tss[k], tss[k] + 15e-9)
   let g3 = wmean(ic3, tss[k], tss[k] + 15e-9)

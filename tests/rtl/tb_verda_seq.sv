@@ -14,8 +14,8 @@
 module tb_verda_seq;
 
   // Same values as the RTL's parameter defaults.
-  localparam int  N_K  = 11;
-  localparam int  N_S  = 3;
+  localparam int  N_K  = 10;
+  localparam int  N_S  = 4;
   localparam int  N_CR = 30;
   localparam int  N_CS = 50;
   localparam real T    = 5.0;     // CLK period

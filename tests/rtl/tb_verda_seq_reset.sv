@@ -4,8 +4,8 @@
 
 module tb_verda_seq_reset;
 
-  localparam int  N_K  = 11;
-  localparam int  N_S  = 3;
+  localparam int  N_K  = 10;
+  localparam int  N_S  = 4;
   localparam int  N_CR = 30;
   localparam int  N_CS = 50;
   localparam real T    = 5.0;

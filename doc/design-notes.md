@@ -252,6 +252,13 @@ that file back, so mk/merge.mk extracts through a copy of the cell's configurati
   bench the extracted VGB excursion is 1.7 mV (schematic 1.1 mV), the 50 mV step leaves 1.1% at READY,
   and the macro's wake bench at tt gives READY margins of +10.6, +11.4 (cold) and +17.2 ns (step).
 
+## READY margin at ss_cold with the drawn bias
+- Failed: with the drawn bias, the wake bench's READY margin at ss_cold fell to 2.8 ns (tt 10.6 ns): the
+  drive's turn-off, which lasts some 20 ns past KICK's fall on the drawn wiring, is the last event that
+  moves the cells before READY.
+- Fix: KICK runs 10 cycles instead of 11 and READY comes 4 cycles after its fall instead of 3, so READY
+  keeps its time (80 to 84 ns after PD's release) and the drive ends 5 ns earlier.
+
 ## Noise figure at ff_hot
 - Failed: the noise bench reads 50.6 dB at ff_hot (62.7 dB with every cell schematic), against 4.9 dB at
   tt and 5.4 dB at ss_hot.
