@@ -270,3 +270,16 @@ that file back, so mk/merge.mk extracts through a copy of the cell's configurati
 - Fix: the bench runs the noise analysis twice and keeps the second, which converges directly from the
   first, and adds an .ac run at the same points; the post fails if the noise run's gain is more than
   2% off the .ac gain. ff_hot then reads 5.89 dB, the gain 2e-10 off.
+
+## Group-delay spread (stretch row)
+- Failed: the model's group delay from 0.1 to 3 GHz spreads by 145 (ss_hot) to 228 ps (ff_hot) against
+  the stretch row's 100 ps (model bench at the four corners). The transistors agree: 111 ps at 0.1 GHz
+  against 250 ps at 1 GHz at tt.
+- Cause: two ends of the band. At 3 GHz, three quarters of the cutoff, the seventh-order 0.1 dB
+  Chebyshev ladders are near their delay peak (316 ps at tt), which is the price of the sharp stop band
+  that the specification asks for. At 0.1 GHz the gate line's termination sees C_GB (136 pF, about
+  12 ohm there) as a poor ground, so the low end loses delay. In the model a C_GB 100 times larger
+  brings the spread to 99 ps at tt, which the core's area cannot hold.
+- Fix: none. The ladder is fixed by the specification and the row is a stretch row; it is printed as
+  missed and listed.
+
