@@ -7,6 +7,7 @@
 #   make crossings  each block's shortest bench at the specification's crossings
 #   make awake-range  the sp bench's awake state over process, supply and temperature
 #   make model-records  the model at every corner: Touchstone, group delay and S21 spread in build/model/
+#   make datasheet-plots  the datasheet's benches into build/datasheet/, then the plots in doc/img/
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export TMPDIR ?= /tmp
@@ -18,7 +19,7 @@ DRAWN    := verda_gc verda_bias verda_decap verda_term_g verda_term_d verda_trim
 LAYOUTS  := $(DRAWN:%=build/mag/%.mag)
 BENCHES  := sp lf nodes vcas noise pwr pd burst wake model
 
-.PHONY: all netlists layouts typical test pytest signoff clean zvdd mismatch-corners crossings awake-range model-records
+.PHONY: all netlists layouts typical test pytest signoff clean zvdd mismatch-corners crossings awake-range model-records datasheet-plots
 all: netlists layouts seq build/seq/seq_awake.spice
 
 netlists: $(NETLISTS)
@@ -93,6 +94,19 @@ model-records: all
 	  signoff sim $(CONFIG) model --corner $$c --samples 0 --out build/model/run_$$c > build/model/run_$$c.log 2>&1 \
 	    || { echo "model-records: $$c failed, see build/model/run_$$c.log"; exit 1; }; done
 	python3 -m verda.model_bench records build/model $(MODEL_CORNERS)
+
+# The datasheet's curves: every bench they need, one run folder each in build/datasheet/, then the plots.
+# signoff sim also exits non-zero on a missed row (wake at tt), so the generator checks each run again.
+DS_DIR  ?= build/datasheet
+DS_IMG  ?= doc/img
+DS_RUNS := sp_tt sp_ss_cold sp_ss_hot sp_ff_hot model_tt model_ss_cold model_ss_hot model_ff_hot lf_tt wake_tt nrz_tt
+datasheet-plots: all
+	@mkdir -p $(DS_DIR)
+	@for r in $(DS_RUNS); do b=$${r%%_*}; c=$${r#*_}; rm -rf $(DS_DIR)/$$r; \
+	  signoff sim tests/cases/datasheet.toml $$b --corner $$c --samples 0 --out $(DS_DIR)/$$r \
+	    > $(DS_DIR)/$$r.log 2>&1 || echo "datasheet-plots: signoff sim $$b at $$c exited non-zero, see $(DS_DIR)/$$r.log"; \
+	  grep -E "^row|^nrz " $(DS_DIR)/$$r.log; done
+	python3 tools/plot_datasheet.py $(DS_DIR) $(DS_IMG)
 
 clean:
 	rm -rf build spec
