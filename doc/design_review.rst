@@ -4,11 +4,10 @@ Verda design review
 Every finding of the reviews of the plan and of the first cut, with its failing case, its severity,
 the fix (or the reason there is none) and the test or run that covers it. Severity is high where a
 binding row of the specification could fail, medium where a budget or port condition fails, and low
-for a weakness with margin. Figures come from CI's ``signoff run signoff/verda.toml`` of this revision, or from ``signoff sim`` runs
-named in the row: the gain cell, terminations, trims and decoupling are extracted from
-their Magic layouts (the bias is drawn and signs off alone, but the macro simulates its schematic:
-see the design notes), the sequencer is its kit-cell netlist. Corners are tt (1.8 V, 27 C), ss_cold
-(ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C) and ff_hot (ff, 1.98 V, 85 C).
+for a weakness with margin. Figures come from CI's ``signoff run signoff/verda.toml`` of revision
+4d5a855, or from the runs named in the row. Every drawn block (gain cell, bias, terminations, trims and
+decoupling) is extracted from its Magic layout, and the sequencer is its kit-cell netlist. Corners are
+tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C) and ff_hot (ff, 1.98 V, 85 C).
 
 Plan review
 -----------
@@ -27,13 +26,13 @@ Plan review
      - high
      - VGB from the IREF replica, never switched; the cells are cut at VCAS. Since F1 a gate-bias
        drive restores VGB on every wake.
-     - wake bench, project row ``vgb_still_on_wake`` (0.5 mV): missed, 0.77 mV (tt) to 2.10 mV
-       (ff_hot) in quiet wakes, listed. The READY rule holds (R8).
+     - wake bench, project row ``vgb_still_on_wake`` (0.5 mV): missed, 1.57 mV (tt) to 3.39 mV
+       (ss_cold) in quiet wakes, listed. The READY rule holds (R8).
    * - R2
      - A clock in power-down costs 3 to 5 uA a gate; a gated clock can hide PD.
      - high
      - one static kit gate stops CLK ahead of every flop; PD resets the wake flops.
-     - pd bench at ff_hot with CLK running: 0.165 uA (limit 5). Icarus bench 154 of 154.
+     - pd bench at ff_hot with CLK running: 0.198 uA (limit 5). Icarus bench 154 of 154.
    * - R3
      - Return loss at 0.1 GHz is set by the coils' 30.7 ohm with R_TG and C_GB.
      - medium
@@ -64,13 +63,14 @@ Plan review
      - high
      - five wakes at the synchroniser's edge +-0.1 ns, in CLK high, a 2 ns pulse, PD during KICK,
        and the tolerated input step in one of them; mismatch at ss_cold and ff_hot as a make target.
-     - wake bench: margin 17.4 (tt), 14.4 (ss_cold), 7.4 (ss_hot), 9.4 ns (ff_hot).
+     - wake bench: margin 15.5 (tt), 3.7 (ss_cold, the 2 ns pulse), 15.9 (ss_hot), 15.8 ns (ff_hot).
        ``make mismatch-corners``: see below.
    * - R9
      - Flatness, group delay and stability were not budgeted.
      - medium
      - flatness within -3/+2 dB; mu row; lf row from 10 MHz.
-     - sp: S21(3 GHz) - S21(1 GHz) +1.0 dB at tt; mu 1.0067.
+     - sp: S21(3 GHz) - S21(1 GHz) +1.0 dB at tt; mu 1.0067. Model bench: group-delay spread 145
+       to 228 ps (stretch row missed, D5).
    * - R10
      - CI time of the wake runs.
      - medium
@@ -98,7 +98,7 @@ Second review
      - The previous stage's DC steps at PD's release.
      - high
      - gate-bias drive (F1); the Ports table states 50 mV behind at most 150 pF.
-     - wake bench, row ``ready_after_dc_step`` at every corner: margin 7.4 to 17.4 ns.
+     - wake bench, row ``ready_after_dc_step`` at every corner: margin 16.5 to 18.0 ns.
 
 Review of the first cut
 -----------------------
@@ -115,11 +115,12 @@ Review of the first cut
    * - F1
      - 100 mV step: cells 26 to 36% off at READY; cold start 950 of 1000 ns at ff_hot; VGB 0.53 mV.
      - high
-     - an OTA drives VGB to the isolated IREF pin from PDA's fall to 10 ns after KICK's fall; KICK
-       11 cycles, READY 3 after; cold start 80 cycles. Three attempts in the design notes.
-     - wake bench: READY rule with the 50 mV step met at every corner (margin 7.4 to 17.4 ns) and in
-       all 20 mismatch samples at tt (worst 12.2 ns); the cold start's READY comes 510 ns after RST_N.
-       VGB in quiet wakes still over 0.5 mV (listed). Changed plan reviewed: G1 to G8.
+     - an OTA drives VGB to the isolated IREF pin from PDA's fall to shortly after KICK's fall; KICK
+       10 cycles, READY 4 after; cold start 80 cycles. Three attempts in the design notes.
+     - wake bench: READY rule with the 50 mV step met at every corner (margin 16.5 to 18.0 ns), and
+       the plain wakes' margin 3.7 (ss_cold) to 15.9 ns, 13.7 ns or more in all 20 mismatch samples at
+       tt. VGB in quiet wakes 1.6 to 3.4 mV, over the 0.5 mV row (listed). Changed plan reviewed: G1
+       to G8; the drawn bias: D1.
    * - F2
      - S21 at 30 MHz 8.6 dB under its 1 GHz value.
      - medium
@@ -144,7 +145,8 @@ Review of the first cut
      - PD high with RST_N low clocks every flop: 75 uA at ff_hot.
      - high
      - the clock gate closes while RST_N is low.
-     - pd bench window with RST_N low: 0.158 uA at ff_hot; Icarus case 2.
+     - pd bench, the larger of the windows with the cold start done and with RST_N low: 0.198 uA at
+       ff_hot; Icarus case 2 and the reset test.
    * - F7
      - A cascode gate is a negative resistance; about 1 nH of route could oscillate near 13 GHz.
      - high
@@ -159,15 +161,16 @@ Review of the first cut
      - Noise figure at the circuit's temperature with a noisy load.
      - low
      - referred to 290 K; noiseless load.
-     - noise bench: 4.90 dB (tt), 3.98 (ss_cold), 5.43 (ss_hot); ff_hot reads 50.6 dB, a .noise
-       result that disagrees with .ac (listed, cause not found).
+     - noise bench: 4.91 dB (tt), 3.99 (ss_cold), 5.45 (ss_hot), 5.90 dB (ff_hot) after D2.
    * - F10
      - CI at 29 to 34 minutes before any extraction.
      - medium
      - cold start 80 cycles, wake bench 1.375 us, merged gain-cell netlist (96 fingers into 2),
        wakestep folded into wake.
-     - one wake run 3.3 to 4.2 min; ``make test`` in ``.ci/run`` took 1261 s (21 minutes) on 8 cores
-       with every drawn block extracted and signed off (the bias simulated as schematic in the macro).
+     - ``make test`` in ``.ci/run`` took 1330 s (22 minutes) on 8 cores with every drawn block
+       extracted in the macro and signed off alone. One wake run takes 5.0 min at tt with the drawn bias
+       (3.3 to 4.2 min with its schematic), over the 4-minute goal; grounding the bias's couplings under
+       0.5 fF would save 10% and move VGB's excursion by 4%, so it was not done.
    * - F11
      - Review table not where the specification keeps it.
      - low
@@ -222,7 +225,7 @@ The changed plan for F1 was reviewed by a reviewer who had only the specificatio
      - Power-down leakage through the OTA's mirrors.
      - medium
      - the tail switch was already there, with regular-Vt switches ahead of every lvt mirror.
-     - block 0.101 uA at ff_hot (bias block bench); pd bench 0.165 uA for the macro.
+     - block 0.101 uA at ff_hot (bias block bench, schematic); pd bench 0.198 uA for the macro.
    * - G6
      - Small input couplings are the stability worst case.
      - medium
@@ -239,14 +242,68 @@ The changed plan for F1 was reviewed by a reviewer who had only the specificatio
      - none yet: the tail current spreads 1.4x (0.83 to 0.88 mA at 0.24 to 0.32 V), not 2x.
      - bias block bench.
 
+Findings of the drawn core and the datasheet runs
+-------------------------------------------------
+
+These came up in the runs themselves, not from a reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result
+   * - D1
+     - The extracted bias in the macro: VGB moved 17 to 32 mV in quiet wakes and the READY margin fell
+       to -64 ns at ss_cold. The IREF pin's wiring ran beside KICK's (75 fF) and the drive's RC-timed
+       logic ran 2.5 times slow on 150 to 350 fF of wiring a net.
+     - high
+     - the drive's target and loop nets first in every channel and among the trunks, with wide gaps and
+       VSS beside them; the logic's delays beside the logic, resized for the drawn wiring; KICK 10
+       cycles and READY 4 after it, so the drive ends 5 ns earlier at the same READY time.
+     - wake bench on the extracted bias at the four corners: READY margin 3.7 (ss_cold) to 15.9 ns, with
+       the 50 mV step 16.5 to 18.0 ns; block bench VGB excursion 22.4 mV before, 1.7 mV after.
+   * - D2
+     - The noise bench read 50.6 dB at ff_hot: the first .noise analysis of an ngspice run found its own
+       operating point powered down after gmin and source stepping failed.
+     - medium
+     - the bench runs the analysis twice and keeps the second; the post fails if its gain is more than
+       2% off an .ac run at the same points.
+     - noise bench at ff_hot: 5.89 dB, gain 2e-10 off the .ac gain; tests/test_post.py.
+   * - D3
+     - NRZ data from READY: the output's baseline drifts 74 to 111 mV over the first 43 ns against a
+       data swing of 31 to 47 mV, so the eye is closed there.
+     - high
+     - none in this revision. The cells' 14.4 mA step at wake flows through R_TD and the output
+       coupling until the 2.2 uH feed coil takes it; a smaller coil would miss the 10 MHz flatness.
+       Listed in signoff/pending; the datasheet shows the response.
+     - nrz bench (tests/cases/datasheet.toml) at tt, ss_cold, ss_hot and ff_hot.
+   * - D4
+     - The flow bench does not time the clock gate's enable path: OpenSTA breaks the gated-clock loop
+       at the enable gate.
+     - low
+     - none; a hand estimate from OpenSTA's arrival times gives 0.65 ns of setup margin at ss, -40 C,
+       and hold is safe since the enable is launched on the falling edge. Listed.
+     - flow bench log.
+   * - D5
+     - The model's group-delay spread, 0.1 to 3 GHz, is 145 to 228 ps against the stretch row's
+       100 ps.
+     - low
+     - none: the Chebyshev ladders' delay peak near 3 GHz and C_GB's impedance at 0.1 GHz set it.
+     - model bench at the four corners; stretch row, listed.
+
 Runs outside CI
 ---------------
 
 The crossings (``make crossings``), the awake range (``make awake-range``) and mismatch at ss_cold and
-ff_hot (``make mismatch-corners``) are too long for CI. Their results on this revision are below.
+ff_hot (``make mismatch-corners``) are too long for CI. Their results are below, each with the revision it ran on.
 
 ``make mismatch-corners`` (revision d91ae21, bias as schematic, gain cell and passives extracted; the
-sp samples at ff_hot were run again on revision bc31978 after the nodeset fix):
+sp samples at ff_hot were run again on revision bc31978 after the nodeset fix). It has not been run again
+with the drawn bias in the macro:
 
 .. list-table::
    :header-rows: 1
@@ -272,7 +329,8 @@ sp samples at ff_hot were run again on revision bc31978 after the nodeset fix):
      - S21 9.44 dB (sample 5)
      - every sample met; on d91ae21, 2 of 30 samples were not awake (design notes)
 
-``make crossings`` (each block's own bench, blocks extracted; sp and vcas on the macro):
+``make crossings`` (revision d91ae21, before the bias was drawn into the macro; each block's own bench, blocks
+extracted; sp and vcas on the macro):
 
 .. list-table::
    :header-rows: 1
@@ -297,8 +355,9 @@ sp samples at ff_hot were run again on revision bc31978 after the nodeset fix):
 The bias block bench at ff, 1.62 V, 85 C: drive error -0.13 mV, quiet-wake VGB 0.36 mV, steps of +-50
 mV within 1.14% after READY, cold start 125 ns.
 
-``make awake-range``: the sp bench is awake at all 27 points of tt, ss and ff over 1.62, 1.8 and 1.98 V
-and -40, 27 and 85 C, every S-parameter row met (S21 from 9.44 dB at ff, 1.62 V, 85 C).
+``make awake-range`` (revision a7a0633, drawn bias): the sp bench is awake at all 27 points of tt, ss
+and ff over 1.62, 1.8 and 1.98 V and -40, 27 and 85 C, every S-parameter row met (S21 from 9.36 dB at
+ff, 1.62 V, 85 C).
 
 ``make zvdd``: worst VDD impedance at the core from 0.1 to 3 GHz 3.74 ohm (tt), 3.37 (ss_cold), 3.32
 (ss_hot), 4.26 ohm (ff_hot), against the 5 ohm budget.

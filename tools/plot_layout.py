@@ -16,9 +16,9 @@ import matplotlib.image as mpimg  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-CELLS = ["verda_gc", "verda_term_g", "verda_term_d", "verda_trim_g", "verda_trim_d", "verda_decap"]
+CELLS = ["verda_gc", "verda_term_g", "verda_term_d", "verda_trim_g", "verda_trim_d", "verda_decap", "verda_bias"]
 GAP_UM = 10.0
-LABEL_UM = 100.0
+LABEL_UM = 250.0
 AXES_WIDTH_IN = 7.6
 DPI = 100
 

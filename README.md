@@ -40,51 +40,64 @@ trim plus a route estimate; the trims are sized on the extracted cells.
 
 ## Results
 
-From CI's whole `signoff run signoff/verda.toml` of this revision (`.ci/run` in a clean clone, which ended
-SIGNOFF OPEN with every failure listed in `signoff/pending`). The gain cells, terminations, trims and
-decoupling are extracted from their Magic layouts (capacitance only, fingers merged); the bias is drawn
-and signs off alone but the macro still simulates its schematic (see `signoff/pending`); the sequencer
-is its synthesised kit-cell netlist as transistors. signoff labels such a mixed netlist "schematic".
-"tt" is 1.8 V, 27 C; the worst is over tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot
-(1.98 V, 85 C).
+From CI's whole `signoff run signoff/verda.toml` of revision 4d5a855 (`.ci/run` in a clean clone, which
+ended SIGNOFF OPEN with every failure listed in `signoff/pending`). Every drawn block (the gain cells,
+the bias, the terminations, the trims and the decoupling) is extracted from its Magic layout
+(capacitance only, fingers merged), and the sequencer is its synthesised kit-cell netlist as
+transistors; signoff labels such a mixed netlist "schematic". The coils and the routes between blocks
+are models and estimates. "tt" is 1.8 V, 27 C; the worst is over tt, ss_cold (1.62 V, -40 C), ss_hot
+(1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
 
 | row | limit | tt | worst of four corners | bench | status |
 |---|---|---|---|---|---|
-| s21_1g: S21 at 1 GHz | >= 7 dB | 11.65 dB | 9.86 dB (ff_hot) | sp | met |
+| s21_1g: S21 at 1 GHz | >= 7 dB | 11.55 dB | 9.77 dB (ff_hot) | sp | met |
 | bw_3db: -3 dB bandwidth vs 1 GHz | >= 3 GHz | 4.36 GHz | 4.13 GHz (ss_hot) | sp | met |
 | stopband_8g: S21(1 GHz) - S21(8 GHz) | >= 20 dB | 60.6 dB | 56.2 dB (ff_hot) | sp | met |
 | s11_band: worst return loss 0.1 to 2.5 GHz | >= 10 dB | 13.54 dB | 11.60 dB (ss_hot) | sp | met |
-| stability: mu, 0.1 to 20 GHz | >= 1 | 1.0067 | 1.0066 | sp | met |
-| ready_after_settle: READY minus last cell outside 2% | >= 0 ns | 17.4 ns | 7.4 ns (ss_hot) | wake | met |
+| stability: mu, 0.1 to 20 GHz | >= 1 | 1.0067 | 1.0066 (ss_hot) | sp | met |
+| ready_after_settle: READY minus last cell outside 2% | >= 0 ns | 15.5 ns | 3.7 ns (ss_cold) | wake | met |
 | ready_time: READY after PD release | <= 100 ns | 80.6 ns | 83.9 ns (ss_cold) | wake | met |
-| power_active (tt only) | <= 55 mW | 27.2 mW | | pwr | met |
-| idd_powered_down (ff_hot only) | <= 5 uA | | 0.165 uA (ff_hot) | pd | met |
-| function_typical: 1 GHz tone after READY (tt) | >= 7 dB | 11.56 dB | | burst | met |
-| function: the same at every corner | >= 7 dB | 11.56 dB | 9.81 dB (ff_hot) | burst | met |
-| s21_1g_mismatch: 30 samples at tt | >= 7 dB | worst sample 10.96 dB | | sp | met |
-| ready_mismatch: 20 samples at tt | >= 0 ns | worst sample 12.2 ns | | wake | met |
-| model_agreement | <= 0.5 dB | | | model | not built (pending) |
-| logic_bench, logic_reset | 0 | | | seq | not built as sign-off benches (pending); the Icarus bench passes 154 of 154 |
-| logic_routed, logic_slack_slow, logic_slack_fast | 0, >= 0 ns | | | flow | not built (pending) |
-| noise_figure (stretch) | <= 7 dB | 4.90 dB | 50.6 dB (ff_hot) | noise | missed at ff_hot, cause not found (pending) |
-| group_delay_spread (stretch) | <= 100 ps | | | model | not built |
-| own: ready_after_dc_step, 50 mV input step | >= 0 ns | 17.4 ns | 7.4 ns (ss_hot) | wake | met |
-| own: lf_flatness, 10 MHz to 3 GHz | <= 1.5 dB | 1.01 dB | 1.42 dB (ff_hot) | lf | met |
-| own: vcas_stability, least Re(Z) at each VCAS pin | >= 0 ohm | 6.08 ohm | 6.08 ohm | vcas | met |
+| power_active (tt only) | <= 55 mW | 26.7 mW | | pwr | met |
+| idd_powered_down (ff_hot only) | <= 5 uA | | 0.198 uA (ff_hot) | pd | met |
+| function_typical: 1 GHz tone after READY (tt) | >= 7 dB | 11.46 dB | | burst | met |
+| function: the same at every corner | >= 7 dB | 11.46 dB | 9.72 dB (ff_hot) | burst | met |
+| s21_1g_mismatch: 30 samples at tt | >= 7 dB | worst sample 11.19 dB | | sp | met |
+| ready_mismatch: 20 samples at tt | >= 0 ns | worst sample 13.7 ns | | wake | met |
+| model_agreement: model against transistors, S21 at 1 GHz | <= 0.5 dB | 0.054 dB | 0.109 dB (ff_hot) | model | met |
+| logic_bench, logic_reset: failed checks, unknown outputs | 0, 0 | 0, 0 | | seq | met |
+| logic_routed: routed DRC and antenna violations | 0 | 0 | | flow | met |
+| logic_slack_slow, logic_slack_fast (5% derate) | >= 0 ns | 0.089, 0.101 ns | | flow | met |
+| noise_figure at 1 GHz (stretch) | <= 7 dB | 4.91 dB | 5.90 dB (ff_hot) | noise | met |
+| group_delay_spread, 0.1 to 3 GHz (stretch) | <= 100 ps | 211 ps | 228 ps (ff_hot) | model | missed (listed) |
+| own: ready_after_dc_step, 50 mV input step | >= 0 ns | 18.0 ns | 16.5 ns (ss_hot) | wake | met |
+| own: lf_flatness, 10 MHz to 3 GHz | <= 1.5 dB | 1.00 dB | 1.42 dB (ff_hot) | lf | met |
+| own: vcas_stability, least Re(Z) at each VCAS pin | >= 0 ohm | 6.10 ohm | 6.10 ohm (ss_cold) | vcas | met |
 | own: ladder_nodes, ladder_lines_equal (tt) | <= 3%, <= 1% | 0.20%, 0.04% | | nodes | met |
-| own: vgb_still_on_wake | <= 0.5 mV | 0.77 mV | 2.10 mV (ff_hot) | wake | missed (pending) |
+| own: vgb_still_on_wake | <= 0.5 mV | 1.57 mV | 3.39 mV (ss_cold) | wake | missed (listed) |
 
 Each drawn block also passes its own configuration (SIGNOFF PASS: zero DRC errors, LVS match, its own
-rows): verda_gc, verda_bias, verda_decap, verda_term_g, verda_term_d, verda_trim_g and verda_trim_d. The
-leaf cells cover 0.53 mm2 (the bias 0.350, the decoupling 0.170, the rest 0.011 with three gain cells);
-no top-level floorplan joins them yet. Mismatch at ss_cold and ff_hot, the crossings and the awake range
-were run outside CI and are recorded in doc/design_review.rst. CI time: `make test` took 1261 s (21
-minutes) on 8 cores in a clean clone.
+rows, and for the bias and the gain trim a planted fault caught): verda_gc, verda_bias, verda_decap,
+verda_term_g, verda_term_d, verda_trim_g and verda_trim_d. The leaf cells cover 0.55 mm2 (the bias
+0.365, the decoupling 0.170, the rest 0.011 with three gain cells); no top-level floorplan joins them
+yet. The four planted faults are caught: the coil loss written for 1 GHz by model_agreement, KICK one cycle short by logic_bench, the VCAS diode with one finger by the bias block's vcas row, and a trim drawn at another node's size by LVS. CI time: `make test` in `.ci/run` took 1330 s (22 minutes) on 8 cores in a clean clone.
+
+signoff notes that the noise bench's operating point converged only by ngspice's transient fallback: that
+is the first of the bench's two noise analyses, which it discards because that fallback finds a
+powered-down state; the post checks the second one's gain against an .ac run (doc/design-notes.md).
+
+`signoff run signoff/verda.toml --release`, run once on revision 4d5a855, ended SIGNOFF FAIL: at a release
+nothing may be open, and the one spec item that failed is vgb_still_on_wake (the project's own 0.5 mV row,
+3.39 mV at ss_cold). The other 24 spec items and both planted faults of the macro's configuration passed.
+
+The output's baseline is still moving when READY rises: the cells' current step at wake flows through
+R_TD and the output coupling until the 2.2 uH feed coil takes it, so NRZ data right after READY sees a
+baseline drift of 74 to 111 mV against a data swing of 31 to 47 mV (nrz bench, doc/datasheet.md). This
+is listed as open.
 
 ![S-parameters at tt](doc/img/s_parameters.png)
 
-S-parameters at tt from the sp bench (`signoff sim signoff/verda.toml sp --corner tt --samples 0`);
-more in doc/datasheet.md.
+S-parameters at tt from the sp bench, extracted blocks (run `build/datasheet/sp_tt` of `make
+datasheet-plots`); more in doc/datasheet.md.
 
 ## Commands
 
@@ -96,14 +109,17 @@ more in doc/datasheet.md.
   `signoff/pending`.
 
 Runs too long for CI are make targets whose results are recorded in doc/design_review.rst:
-`make mismatch-corners`, `make crossings`, `make awake-range` and `make zvdd`.
+`make mismatch-corners`, `make crossings`, `make awake-range` and `make zvdd`. `make model-records`
+writes the model's Touchstone files and group delay at every corner, and `make datasheet-plots` runs the
+datasheet's benches (the NRZ bench among them) and draws its plots.
 
 The project needs `signoff`, the sign-off tool of this workplace (`signoff help`). It runs the benches
 at every corner and with fixed-seed mismatch, checks the drawn blocks (DRC, LVS, extraction) and judges
 every row. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is
 listed in `signoff/pending`. Today the macro's run ends SIGNOFF OPEN. The project also needs ngspice 45,
-xschem, Magic, Netgen, KLayout, Yosys, Icarus Verilog, Python 3 with numpy and pytest, and the sky130A
-kit under $PDK_ROOT. The plot generators in tools/ also need matplotlib and KLayout's Python module.
+xschem, Magic, Netgen, KLayout, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts in
+$FLOW_HOME, Python 3 with numpy, scipy, scikit-rf and pytest, and the sky130A kit under $PDK_ROOT. The
+plot generators in tools/ also need matplotlib and KLayout's Python module.
 
 ## Layout of the repository
 
@@ -114,7 +130,8 @@ kit under $PDK_ROOT. The plot generators in tools/ also need matplotlib and KLay
 | spice/ | hand-written SPICE above the leaves: coil model, gate and drain lines, route estimates, top `verda` |
 | rtl/, syn/, mk/ | the wake-up sequencer in SystemVerilog, its Yosys script, the make parts (sequencer, layout, merged netlists) |
 | benches/ | ngspice decks of the macro and of each drawn block, and the bench environment |
-| verda/ | Python: the benches' measurements and post-processing |
+| verda/ | Python: the benches' measurements and post-processing, the model and its bench |
+| flow/ | the sequencer's OpenROAD flow: configuration, constraints, the script the flow bench runs |
 | tools/ | generators: awake nodesets, merged extracted netlists, plots |
 | tests/ | unit tests, the sequencer's Icarus bench, block benches and crossings (tests/cases), planted faults |
 | signoff/ | sign-off configurations (the macro's and one per drawn block), the locked limits, the pending list |

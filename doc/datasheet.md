@@ -6,11 +6,13 @@ lines are identical seventh-order 0.1 dB Chebyshev low-pass ladders (4 GHz, 50 o
 falls fast. It powers down between bursts, wakes in under 100 ns and raises READY once every gain cell
 has settled.
 
-The figures below come from the sign-off benches in ngspice. The gain cells, terminations, trims,
-decoupling and bias are extracted from their Magic layouts (capacitance only, parallel fingers merged),
-the sequencer is its synthesised kit-cell netlist as transistors, and the coils and the routes between
-blocks are models and estimates. Each figure names its bench; the corner figures are those of the CI
-run of this revision (`signoff run signoff/verda.toml`).
+The figures below come from the sign-off benches in ngspice. Every drawn block (the gain cells, the
+bias, the terminations, the trims and the decoupling) is extracted from its Magic layout with
+capacitance only and parallel fingers merged, the sequencer is its synthesised kit-cell netlist as
+transistors, and the coils and the routes between blocks are models and estimates. signoff labels such
+a mixed netlist "schematic". Each figure names its bench. The table figures are those of CI's run of
+revision 4d5a855 (`signoff run signoff/verda.toml`); the plots come from `make datasheet-plots` on the same
+revision.
 
 ## Block diagram
 
@@ -57,53 +59,124 @@ line's DC is the bias.
 In power-down the cascode gates (VCAS) are pulled to VSS and every branch from VDD is off, while IREF
 keeps the replica and VGB alive. The sequencer's clock stops at one kit AND gate ahead of every flop.
 
-On PD's release a two-flop reset synchroniser starts KICK for 11 clock cycles. KICK boosts the VCAS
+On PD's release a two-flop reset synchroniser starts KICK for 10 clock cycles. KICK boosts the VCAS
 stack, and the bias's gate-bias drive, an OTA with its target at the isolated IREF pin, holds VGB at
-low impedance from PDA's fall until 10 ns after KICK falls. This absorbs a DC step of the previous stage
-behind the input coupling. READY rises 3 cycles after KICK falls, 80 to 84 ns after the release, and the
-sequencer then stops its own clock. After RST_N the cold start runs KICKR for 30 cycles and settles for
-50 more; PD never clears it, and a release during it wakes at its end.
+low impedance from PDA's fall until shortly after KICK falls. This absorbs a DC step of the previous
+stage behind the input coupling. READY rises 4 cycles after KICK falls, 80 to 84 ns after the release,
+and the sequencer then stops its own clock. After RST_N the cold start runs KICKR for 30 cycles and
+settles for 50 more; PD never clears it, and a release during it wakes at its end.
 
 ![Wake at tt](img/wake.png)
 
-The wake bench at tt (`signoff sim signoff/verda.toml wake --corner tt --samples 0`): the cold start with
-PD released at 100 ns and pulsed at 250 ns, then five wakes, the third with the 50 mV input step.
+The wake bench at tt (run `build/datasheet/wake_tt`): the cold start with PD released at 100 ns and
+pulsed at 250 ns, then five wakes, the third with the 50 mV input step.
+
+## Output after a wake
+
+READY certifies the cell currents, not the output's baseline. At wake the cells' 14.4 mA step flows
+through R_TD and the 1 nF output coupling until the 2.2 uH feed coil takes it over (an L/R of about
+90 ns, ringing near 3 MHz with the coupling). The output therefore starts some 290 mV low at tt and is
+still moving when READY rises. The nrz bench sends PRBS7 data at 2.5 Gb/s (+-10 mV from 50 ohm) from
+READY on and reads the output at the bit centres (runs `build/datasheet/nrz_CORNER`, with
+`tests/cases/datasheet.toml`). The eye opening is the lowest one less the highest zero at the bit
+centres, in % of the mean data swing; a negative value means the drift is larger than the swing:
+
+| corner | gain | baseline drift over the first 43 ns | eye opening | eye with the drift removed |
+|---|---|---|---|---|
+| tt | 12.10 dB | 87.6 mV | -125% | 84% |
+| ss_cold | 13.51 dB | 111.4 mV | -143% | 90% |
+| ss_hot | 12.39 dB | 108.7 mV | -170% | 80% |
+| ff_hot | 9.95 dB | 74.4 mV | -149% | 86% |
+
+The eye is closed in absolute terms until the baseline settles, so a receiver after Verda must track
+its baseline or wait for it. A smaller feed coil would settle sooner but misses the 10 MHz flatness
+below; this is listed as open in signoff/pending.
+
+![NRZ data after READY at tt](img/nrz.png)
+
+Output waveform with the bit-centre samples and the fitted baseline, and the eye with the baseline
+removed (run `build/datasheet/nrz_tt`).
 
 ## Performance
 
-| figure | limit | tt | worst corner | bench |
-|---|---|---|---|---|
-| S21 at 1 GHz | >= 7 dB | 11.65 dB | 9.86 dB (ff_hot) | sp |
-| -3 dB bandwidth relative to 1 GHz | >= 3 GHz | 4.36 GHz | 4.13 GHz (ss_hot) | sp |
-| S21(1 GHz) - S21(8 GHz) | >= 20 dB | 60.6 dB | 56.2 dB (ff_hot) | sp |
-| worst return loss, 0.1 to 2.5 GHz | >= 10 dB | 13.54 dB | 11.60 dB (ss_hot) | sp |
-| mu, lowest from 0.1 to 20 GHz | >= 1 | 1.0067 | 1.0066 | sp |
-| S21 within its 1 GHz value, 10 MHz to 3 GHz | <= 1.5 dB | 1.01 dB | 1.42 dB (ff_hot) | lf |
-| least Re(Z) at a cell's VCAS pin, 0.1 to 30 GHz | >= 0 ohm | 6.08 ohm | 6.08 ohm | vcas |
-| READY after PD's release | <= 100 ns | 80.6 ns | 83.9 ns (ss_cold) | wake |
-| READY minus the last moment a cell is outside 2% | >= 0 ns | 17.4 ns | 7.4 ns (ss_hot) | wake |
-| the same with the 50 mV input step | >= 0 ns | 17.4 ns | 7.4 ns (ss_hot) | wake |
-| VGB's excursion in a quiet wake | <= 0.5 mV (own) | 0.77 mV | 2.10 mV (ff_hot) | wake, missed |
-| 1 GHz tone gain after READY | >= 7 dB | 11.56 dB | 9.81 dB (ff_hot) | burst |
-| active power | <= 55 mW at tt | 27.2 mW | | pwr |
-| powered-down VDD current, clock running | <= 5 uA at ff_hot | | 0.165 uA | pd |
-| noise figure at 1 GHz, 290 K | <= 7 dB (stretch) | 4.90 dB | 5.43 dB (ss_hot); ff_hot reads 50.6 dB, not understood | noise |
+Limits are the specification's, or the project's own where marked. The worst corner is over tt
+(1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
 
-Mismatch with fixed seeds: at tt in CI, S21 at 1 GHz at least 10.96 dB in 30 samples and the READY
-margin at least 12.2 ns in 20; outside CI (`make mismatch-corners`), the READY margin at least 11.35 ns
-at ss_cold and 7.32 ns at ff_hot in 20 samples each, and S21 at least 11.75 and 9.44 dB in 30. The
-specification's crossings (`make crossings`) keep every macro row with return loss of 11.6 dB or more;
-the resistors' own block rows are missed there (listed). The sp bench is awake at all 27 points of
-process, supply and temperature (`make awake-range`).
+| figure | limit | tt | worst corner | bench, source |
+|---|---|---|---|---|
+| S21 at 1 GHz | >= 7 dB | 11.55 dB | 9.77 dB (ff_hot) | sp, extracted |
+| -3 dB bandwidth relative to 1 GHz | >= 3 GHz | 4.36 GHz | 4.13 GHz (ss_hot) | sp, extracted |
+| S21(1 GHz) - S21(8 GHz) | >= 20 dB | 60.6 dB | 56.2 dB (ff_hot) | sp, extracted |
+| worst return loss, 0.1 to 2.5 GHz | >= 10 dB | 13.54 dB | 11.60 dB (ss_hot) | sp, extracted |
+| mu, lowest from 0.1 to 20 GHz | >= 1 | 1.0067 | 1.0066 (ss_hot) | sp, extracted |
+| S21 within its 1 GHz value, 10 MHz to 3 GHz | <= 1.5 dB (own) | 1.00 dB | 1.42 dB (ff_hot) | lf, extracted |
+| least Re(Z) at a cell's VCAS pin, 0.1 to 30 GHz | >= 0 ohm (own) | 6.10 ohm | 6.10 ohm (ss_cold) | vcas, extracted |
+| READY after PD's release | <= 100 ns | 80.6 ns | 83.9 ns (ss_cold) | wake, extracted |
+| READY minus the last moment a cell is outside 2% | >= 0 ns | 15.5 ns | 3.7 ns (ss_cold) | wake, extracted |
+| the same with the 50 mV input step | >= 0 ns (own) | 18.0 ns | 16.5 ns (ss_hot) | wake, extracted |
+| VGB's excursion in a quiet wake | <= 0.5 mV (own) | 1.57 mV | 3.39 mV (ss_cold), missed | wake, extracted |
+| 1 GHz tone gain after READY | >= 7 dB | 11.46 dB | 9.72 dB (ff_hot) | burst, extracted |
+| active power | <= 55 mW at tt | 26.7 mW | | pwr, extracted |
+| powered-down VDD current, clock running | <= 5 uA at ff_hot | | 0.198 uA | pd, extracted |
+| noise figure at 1 GHz, 290 K | <= 7 dB (stretch) | 4.91 dB | 5.90 dB (ff_hot) | noise, extracted |
+| model S21 against the transistors at 1 GHz | <= 0.5 dB | 0.054 dB | 0.109 dB (ff_hot) | model |
+| group-delay spread, 0.1 to 3 GHz | <= 100 ps (stretch) | 211 ps | 228 ps (ff_hot), missed | model |
+
+Mismatch with fixed seeds in CI: S21 at 1 GHz at least 11.19 dB in 30 samples at tt and the READY margin at least 13.7 ns in 20. Outside CI, on an earlier revision with the bias still
+schematic in the macro, `make mismatch-corners` gave a READY margin of at least 11.35 ns at ss_cold and
+7.32 ns at ff_hot in 20 samples each, and S21 of at least 11.75 and 9.44 dB in 30; it has not been run
+again with the drawn bias. The specification's crossings (`make crossings`, same earlier revision) keep
+every macro row with return loss of 11.6 dB or more; the resistors' own block rows are missed there
+(listed). The sp bench is awake at all 27 points of process, supply and temperature on this revision
+(`make awake-range`), S21 at least 9.36 dB (ff, 1.62 V, 85 C).
+
+![S-parameters over the corners](img/s_corners.png)
+
+S21 and S11 at the four corners (runs `build/datasheet/sp_tt`, `sp_ss_cold`, `sp_ss_hot`, `sp_ff_hot`).
 
 ![Low-frequency response at tt](img/lf.png)
 
-S21 relative to its 1 GHz value through the couplings and feed coil asked of the system, from the lf
-bench at tt (`signoff sim signoff/verda.toml lf --corner tt --samples 0`).
+S21 relative to its 1 GHz value through the couplings and feed coil asked of the system (run
+`build/datasheet/lf_tt`).
 
-![S-parameters at tt](img/s_parameters.png)
+## Model
 
-S-parameters at tt from the sp bench (`signoff sim signoff/verda.toml sp --corner tt --samples 0`).
+verda/model.py is a small-signal model of the amplifier: both ladders from the Chebyshev prototype,
+each coil with its fixed series resistance, each shunt node with the cell's capacitance, the trim and
+the route estimate, the terminations, the VDD network with the package and feed coil, and each cell as a
+voltage-controlled current source with its output conductance and capacitances. The model bench takes
+gm, gds and the capacitances from the extracted gain cell at the macro's own operating point, and the
+passives from their extracted netlists, at the same corner. It agrees with the extracted transistors
+on S21 at 1 GHz within 0.11 dB (0.03 to 0.11 dB) at every corner (limit 0.5 dB).
+
+![Model against transistors](img/model_vs_macro.png)
+
+Model S21 against the sp bench at the four corners, and their difference (runs
+`build/datasheet/model_*` and `build/datasheet/sp_*`).
+
+![Group delay from the model](img/group_delay.png)
+
+Group delay from the model at the four corners (runs `build/datasheet/model_*`). Its spread from 0.1
+to 3 GHz is 145 (ss_hot) to 228 ps (ff_hot), over the stretch row's 100 ps: the ladders' delay peak near 3 GHz and C_GB's
+impedance at 0.1 GHz set it. `make model-records` writes a Touchstone file and the group delay for
+each corner.
+
+## Sequencer
+
+The sequencer passes its self-checking Icarus bench on the RTL and the gate-level netlist (154 of 154 checks on each, no failure) and a
+reset test that counts unknown outputs after every kind of reset (52 of 52 checks on each, no unknown output). The kit's OpenROAD flow
+for sky130hd places and routes it with no DRC or antenna violation and a 5% derate; the worst slack is
+0.089 ns at the slow Liberty and 0.101 ns at the fast one. The flow starts from the same Yosys netlist that
+the transistor benches simulate. The clock gate's enable path is not timed by OpenSTA (listed).
+
+## Planted faults
+
+| fault | patch | caught by |
+|---|---|---|
+| coil resistance written for Q of 8 at 1 GHz | tests/faults/coil_q_at_1ghz.patch | model_agreement |
+| VCAS diode drawn and netlisted with one finger | tests/faults/bias_vcas_diode_one_finger.patch | the bias block's vcas row |
+| a trim drawn at another node's size | tests/faults/trim_g_wrong_node.patch | LVS of verda_trim_g |
+| KICK counted one cycle short | tests/faults/seq_kick_short.patch | logic_bench (seq.failures) |
 
 ## Layout
 
@@ -111,14 +184,13 @@ S-parameters at tt from the sp bench (`signoff sim signoff/verda.toml sp --corne
 
 The drawn leaf cells at one scale (`python3 tools/plot_layout.py build/w_plots/gds doc/img/layout.png`).
 Each is one Magic Tcl script in mag/ and passes its own sign-off: zero DRC errors, an LVS match, its own
-rows. Their areas are 0.350 mm2 for the bias, 0.170 mm2 for the decoupling (C_GB, C_CAS and the damped
+rows. Their areas are 0.365 mm2 for the bias, 0.170 mm2 for the decoupling (C_GB, C_CAS and the damped
 C_DD on one bottom-plate sheet), 1045 um2 for a gain cell, 980 and 3253 um2 for the terminations and
 1606 and 1993 um2 for the trims. No top-level floorplan joins them yet, and the routes between them are
-estimates. The drawn bias is not yet put back into the macro: with its extracted netlist the gate-bias
-drive moved VGB by 17 to 32 mV in quiet wakes, so the macro's runs keep its schematic.
+estimates.
 
-## Not done yet
+## Open items
 
-The Python model and its agreement row, the sequencer's sign-off bench and OpenROAD flow, the circuit
-and logic faults, the top-level layout, and the extracted bias in the macro. All are listed in
-signoff/pending.
+All are listed in signoff/pending: the top-level floorplan, VGB's excursion in a quiet wake (1.6 to
+3.4 mV against the project's 0.5 mV), the output's baseline after a wake, the group-delay spread, the
+resistors' block rows at the crossings and the flow's untimed enable path.
