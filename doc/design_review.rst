@@ -212,8 +212,8 @@ The changed plan for F1 was reviewed by a reviewer who had only the specificatio
      - high
      - open: the budget takes about 1.47 mV of 1.43 mV (sigma from five samples, pessimistic since the
        mirror copies share one draw with m=). Separate instances and larger mirrors come next.
-     - wake mismatch: 20 samples at tt in CI; ``make mismatch-corners`` worst margin 11.35 ns
-       (ss_cold) and 7.32 ns (ff_hot), every sample met.
+     - wake mismatch: 20 samples at tt in CI (worst 13.7 ns); ``make mismatch-corners`` worst
+       margin 2.12 ns (ss_cold) and 15.37 ns (ff_hot), every sample met.
    * - G4
      - An 8 ns PD low pulse in a sleep leaves the switch closed and the pin gate open all sleep.
      - high
@@ -301,9 +301,9 @@ Runs outside CI
 The crossings (``make crossings``), the awake range (``make awake-range``) and mismatch at ss_cold and
 ff_hot (``make mismatch-corners``) are too long for CI. Their results are below, each with the revision it ran on.
 
-``make mismatch-corners`` (revision d91ae21, bias as schematic, gain cell and passives extracted; the
-sp samples at ff_hot were run again on revision bc31978 after the nodeset fix). It has not been run again
-with the drawn bias in the macro:
+``make mismatch-corners`` (revision 4d5a855, every drawn block extracted in the macro). On the earlier
+revision d91ae21, with the bias as schematic, the wake margins were at least 11.35 ns (ss_cold) and
+7.32 ns (ff_hot):
 
 .. list-table::
    :header-rows: 1
@@ -314,43 +314,48 @@ with the drawn bias in the macro:
      - result
    * - wake at ss_cold
      - 20
-     - READY margin 11.35 ns (sample 19)
-     - every sample met
+     - READY margin 2.12 ns (sample 18), up to 7.16 ns
+     - every sample met, with little margin (the wake after a 2 ns PD pulse)
    * - wake at ff_hot
      - 20
-     - READY margin 7.32 ns (sample 14)
+     - READY margin 15.37 ns (sample 6)
      - every sample met
    * - sp at ss_cold
      - 30
-     - S21 11.75 dB (sample 15)
+     - S21 12.01 dB (sample 20)
      - every sample met
    * - sp at ff_hot
      - 30
-     - S21 9.44 dB (sample 5)
-     - every sample met; on d91ae21, 2 of 30 samples were not awake (design notes)
+     - S21 9.49 dB (sample 22)
+     - every sample met
 
-``make crossings`` (revision d91ae21, before the bias was drawn into the macro; each block's own bench, blocks
-extracted; sp and vcas on the macro):
+``make crossings`` (revision 4d5a855, drawn bias in the macro; each block's own bench, blocks extracted; sp,
+nodes and vcas on the macro):
 
 .. list-table::
    :header-rows: 1
 
    * - crossing
      - macro (sp, vcas)
-     - blocks
+     - blocks and the nodes bench
    * - ss, 1.62 V, -40 C, res and cap low
-     - S21 12.35 dB, bandwidth 4.61 GHz, return loss 11.77 dB, mu 1.0068, VCAS Re(Z) 6.04 ohm
+     - S21 12.25 dB, bandwidth 4.61 GHz, return loss 11.76 dB, mu 1.0068, VCAS Re(Z) 6.07 ohm
      - gm 55.1 mS; R_TG 38.9 ohm and R_TD 40.3 ohm (under their block rows, listed); R_DD 2.06 ohm
-       (under its row, listed)
+       (under its row, listed); ladder_nodes 9.2%, ladder_lines_equal 2.1%
    * - ff, 1.62 V, 85 C, res and cap low
-     - S21 9.44 dB, 4.59 GHz, 12.46 dB, 1.0068, 6.10 ohm
-     - gm 40.8 mS; R_TG 43.5, R_TD 45.1 ohm
+     - S21 9.36 dB, 4.59 GHz, 12.45 dB, 1.0068, 6.13 ohm
+     - gm 40.8 mS; R_TG 43.5, R_TD 45.1 ohm; ladder_nodes 8.7%, ladder_lines_equal 0.82%
    * - ss, 1.62 V, 85 C, res and cap low
-     - S21 11.07 dB, 4.60 GHz, 12.42 dB, 1.0068, 6.07 ohm
-     - gm 46.4 mS; R_TG 43.5, R_TD 45.1 ohm
+     - S21 10.98 dB, 4.60 GHz, 12.41 dB, 1.0068, 6.09 ohm
+     - gm 46.4 mS; R_TG 43.5, R_TD 45.1 ohm; ladder_nodes 9.3%, ladder_lines_equal 1.6%
    * - ff, 1.98 V, 85 C, res and cap high
-     - S21 9.94 dB, 4.14 GHz, 11.61 dB, 1.0066, 6.09 ohm
-     - gm 41.2 mS; R_TG 60.6 and R_TD 61.3 ohm (over their block rows, listed)
+     - S21 9.85 dB, 4.14 GHz, 11.61 dB, 1.0066, 6.10 ohm
+     - gm 41.2 mS; R_TG 60.6 and R_TD 61.3 ohm (over their block rows, listed); ladder_nodes 10.5%,
+       ladder_lines_equal 3.2%
+
+The nodes bench's two rows are judged at tt only: the MIM trims move 11% with the cap corner while the
+cells' own capacitance does not, so the nodes leave their ladder values at every crossing. The
+S-parameter rows hold there.
 
 The bias block bench at ff, 1.62 V, 85 C: drive error -0.13 mV, quiet-wake VGB 0.36 mV, steps of +-50
 mV within 1.14% after READY, cold start 125 ns.

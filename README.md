@@ -77,9 +77,14 @@ are models and estimates. "tt" is 1.8 V, 27 C; the worst is over tt, ss_cold (1.
 
 Each drawn block also passes its own configuration (SIGNOFF PASS: zero DRC errors, LVS match, its own
 rows, and for the bias and the gain trim a planted fault caught): verda_gc, verda_bias, verda_decap,
-verda_term_g, verda_term_d, verda_trim_g and verda_trim_d. The leaf cells cover 0.55 mm2 (the bias
-0.365, the decoupling 0.170, the rest 0.011 with three gain cells); no top-level floorplan joins them
-yet. The four planted faults are caught: the coil loss written for 1 GHz by model_agreement, KICK one cycle short by logic_bench, the VCAS diode with one finger by the bias block's vcas row, and a trim drawn at another node's size by LVS. CI time: `make test` in `.ci/run` took 1330 s (22 minutes) on 8 cores in a clean clone.
+verda_term_g, verda_term_d, verda_trim_g and verda_trim_d. The leaf cells cover 0.55 mm2 (the bias 0.365,
+the decoupling 0.170, the rest 0.011 with three gain cells); no top-level floorplan joins them yet.
+Outside CI, `make mismatch-corners` (READY margin at least 2.12 ns at ss_cold and 15.37 ns at ff_hot in 20
+samples each), `make crossings` and `make awake-range` ran on the same circuit; their results are in
+doc/design_review.rst. The four planted faults are caught: the coil loss written for 1 GHz by
+model_agreement, KICK one cycle short by logic_bench, the VCAS diode with one finger by the bias block's
+vcas row, and a trim drawn at another node's size by LVS. CI time: `make test` in `.ci/run` took 1330 s
+(22 minutes) on 8 cores in a clean clone.
 
 signoff notes that the noise bench's operating point converged only by ngspice's transient fallback: that
 is the first of the bench's two noise analyses, which it discards because that fallback finds a
