@@ -76,7 +76,7 @@ are models and estimates. "tt" is 1.8 V, 27 C; the worst is over tt, ss_cold (1.
 | own: vgb_still_on_wake | <= 0.5 mV | 1.57 mV | 3.39 mV (ss_cold) | wake | missed (listed) |
 
 Each drawn block also passes its own configuration (SIGNOFF PASS: zero DRC errors, LVS match, its own
-rows, and for the bias and the gain trim a planted fault caught): verda_gc, verda_bias, verda_decap,
+rows, and for the bias and the gate-line trim a planted fault caught): verda_gc, verda_bias, verda_decap,
 verda_term_g, verda_term_d, verda_trim_g and verda_trim_d. The leaf cells cover 0.55 mm2 (the bias 0.365,
 the decoupling 0.170, the rest 0.011 with three gain cells); no top-level floorplan joins them yet.
 Outside CI, `make mismatch-corners` (READY margin at least 2.12 ns at ss_cold and 15.37 ns at ff_hot in 20

@@ -257,7 +257,10 @@ that file back, so mk/merge.mk extracts through a copy of the cell's configurati
   drive's turn-off, which lasts some 20 ns past KICK's fall on the drawn wiring, is the last event that
   moves the cells before READY.
 - Fix: KICK runs 10 cycles instead of 11 and READY comes 4 cycles after its fall instead of 3, so READY
-  keeps its time (80 to 84 ns after PD's release) and the drive ends 5 ns earlier.
+  keeps its time (80 to 84 ns after PD's release) and the drive ends 5 ns earlier. The other corners
+  gained 5 ns (15.5 to 15.9 ns), but ss_cold only 0.9 ns, to 3.7 ns: its last wake to settle is the one
+  after a 2 ns PD pulse, whose cells are still 1.4% low at READY. `make mismatch-corners` then gave at
+  least 2.12 ns at ss_cold in 20 samples. The cause of that slow recovery is not isolated yet.
 
 ## Noise figure at ff_hot
 - Failed: the noise bench reads 50.6 dB at ff_hot (62.7 dB with every cell schematic), against 4.9 dB at
