@@ -49,10 +49,10 @@ echo "i_cell2 = $&i_cell2"
 echo "i_cell3 = $&i_cell3"
 echo "vdd_bench = $&vdd_bench"
 echo "v_iref_pin = $&v_iref"
-* ngspice 45 hazard: the first noise analysis of a run sets the noise model's internal nodes up
-* afresh, and at ff, 1.98 V, 85 C its own operating point failed from the nodeset and fell back
-* to a powered-down state (gain 1/1000 of .ac). The second run starts from the first and is used;
-* the post checks its gain against an .ac run at the same points.
+* ngspice 45 hazard: the first noise analysis of a run solves its own operating point, and at ff,
+* 1.98 V, 85 C that failed from the nodeset and the transient fallback found a powered-down state
+* (gain 1/1000 of .ac), even after an awake op. The second run converges directly and is used; the
+* post checks its gain against an .ac run at the same points.
 noise v(OL) VSRC dec 20 0.5g 2g
 destroy all
 noise v(OL) VSRC dec 20 0.5g 2g

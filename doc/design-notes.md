@@ -265,11 +265,13 @@ that file back, so mk/merge.mk extracts through a copy of the cell's configurati
 ## Noise figure at ff_hot
 - Failed: the noise bench reads 50.6 dB at ff_hot (62.7 dB with every cell schematic), against 4.9 dB at
   tt and 5.4 dB at ss_hot.
-- Cause: ngspice 45. The first noise analysis of a run sets the noise model's internal nodes up afresh
-  (the kit's FET models use tnoimod = 1; the run prints "Drain conductance reset" for each device), and
-  its own operating point then failed from the nodeset at ff_hot: dynamic gmin, true gmin and source
-  stepping failed, and the transient operating point found a powered-down state, whose gain is 1/1000
-  of the .ac gain. The bench's `op` before it was awake, which hid the fault.
+- Cause: ngspice 45. The first noise analysis of a run solves its own operating point, and at ff_hot
+  that failed from the nodeset: dynamic gmin, true gmin and source stepping failed, and the transient
+  operating point found a powered-down state, whose gain is 1/1000 of the .ac gain. The bench's `op`
+  before it was awake, which hid the fault. The first noise analysis also prints "Drain conductance
+  reset" for each device (the kit's FET models use tnoimod = 1), so its set-up differs from the op's;
+  a .noise card in the deck from the start did not change the result, and why only the first one
+  fails is not known.
 - Fix: the bench runs the noise analysis twice and keeps the second, which converges directly from the
   first, and adds an .ac run at the same points; the post fails if the noise run's gain is more than
   2% off the .ac gain. ff_hot then reads 5.89 dB, the gain 2e-10 off.
