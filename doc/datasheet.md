@@ -122,12 +122,12 @@ Limits are the specification's, or the project's own where marked. The worst cor
 | model S21 against the transistors at 1 GHz | <= 0.5 dB | 0.054 dB | 0.109 dB (ff_hot) | model |
 | group-delay spread, 0.1 to 3 GHz | <= 100 ps (stretch) | 211 ps | 228 ps (ff_hot), missed | model |
 
-Mismatch with fixed seeds in CI: S21 at 1 GHz at least 11.19 dB in 30 samples at tt and the READY
-margin at least 13.7 ns in 20. Outside CI, `make mismatch-corners` gave a READY margin of at least 2.12 ns at ss_cold and 15.37 ns at ff_hot in 20 samples each, and S21 of
-at least 12.01 and 9.49 dB in 30. The specification's
-crossings (`make crossings`) keep every macro row, with S21 of 9.36 dB or more and return loss of
-11.61 dB or more; the resistors' own block rows and the trims' tt-only node rows are missed there
-(listed). The sp bench is awake at all 27 points of process, supply and temperature (`make
+Mismatch with fixed seeds in CI: S21 at 1 GHz at least 11.19 dB in 30 samples at tt and the READY margin
+at least 13.7 ns in 20. Outside CI, `make mismatch-corners` gave a READY margin of at least 2.12 ns at
+ss_cold and 15.37 ns at ff_hot in 20 samples each, and S21 of at least 12.01 and 9.49 dB in 30. The
+specification's crossings (`make crossings`) keep every macro row, with S21 of 9.36 dB or more and
+return loss of 11.61 dB or more; the resistors' own block rows and the trims' tt-only node rows are
+missed there (listed). The sp bench is awake at all 27 points of process, supply and temperature (`make
 awake-range`), S21 at least 9.36 dB (ff, 1.62 V, 85 C). These runs are on revision 4d5a855's circuit.
 
 ![S-parameters over the corners](img/s_corners.png)
