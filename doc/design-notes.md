@@ -260,7 +260,10 @@ that file back, so mk/merge.mk extracts through a copy of the cell's configurati
   keeps its time (80 to 84 ns after PD's release) and the drive ends 5 ns earlier. The other corners
   gained 5 ns (15.5 to 15.9 ns), but ss_cold only 0.9 ns, to 3.7 ns: its last wake to settle is the one
   after a 2 ns PD pulse, whose cells are still 1.4% low at READY. `make mismatch-corners` then gave at
-  least 2.12 ns at ss_cold in 20 samples. The cause of that slow recovery is not isolated yet.
+  least 2.12 ns at ss_cold in 20 samples. In that wake the cells dip 3.8% at 70 ns: the VCAS undershoot
+  at KICK's fall, which plain wakes show too (1.4%), plus a 3.4 mV dip of VGB as the drive turns off,
+  which plain wakes do not show. The short pulse probably leaves the sleep-entry delay (RSL, CSL)
+  part-charged, so the drive's turn-off runs differently; this is not confirmed, and no fix was tried.
 
 ## Noise figure at ff_hot
 - Failed: the noise bench reads 50.6 dB at ff_hot (62.7 dB with every cell schematic), against 4.9 dB at
