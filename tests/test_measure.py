@@ -163,3 +163,12 @@ def test_flatness_band_must_be_covered():
     f = np.logspace(7.5, 10, 101)
     with pytest.raises(m.MeasureError):
         m.flatness_db(f, np.ones_like(f), 1e9, 10e6, 3e9)
+
+
+def test_print_figures_prints_all_or_nothing(capsys):
+    assert m.print_figures("t", {"a_db": 1.5, "b_ns": -2.0}) == 0
+    assert capsys.readouterr().out == "a_db = 1.5\nb_ns = -2\n"
+    assert m.print_figures("t", {"a_db": 1.5, "b_ns": float("nan")}) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "b_ns" in captured.err

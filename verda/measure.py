@@ -5,6 +5,7 @@ looks for: a figure that cannot be measured is never printed as zero or as a pas
 """
 import math
 import re
+import sys
 
 import numpy as np
 
@@ -55,6 +56,17 @@ def read_wrdata(path):
 
 
 _FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def print_figures(tag, figures):
+    """Print each figure as "name = value" for signoff; 1 and nothing printed if any is not finite."""
+    bad = [name for name, value in figures.items() if not np.isfinite(value)]
+    if bad:
+        print(f"{tag}: {', '.join(bad)} not finite", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 def read_log_values(path, names):

@@ -381,13 +381,7 @@ def main(argv=None):
         figs[f"cell{k}_gm_ms"] = cell.gm * 1e3
         figs[f"cell{k}_cg_pf"] = cell.c_gate * 1e12
         figs[f"cell{k}_cd_pf"] = cell.c_drain * 1e12
-    for k, val in figs.items():
-        if not np.isfinite(val):
-            print(f"verda.model_bench: {k} is not finite", file=sys.stderr)
-            return 1
-    for k, val in figs.items():
-        print(f"{k} = {val:.6g}")
-    return 0
+    return m.print_figures("verda.model_bench", figs)
 
 
 if __name__ == "__main__":

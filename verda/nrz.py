@@ -216,12 +216,7 @@ def main(argv):
     except m.MeasureError as e:
         print(f"verda.nrz: {e}", file=sys.stderr)
         return 1
-    for name, value in out.items():
-        if not np.isfinite(value):
-            print(f"verda.nrz: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return m.print_figures("verda.nrz", out)
 
 
 if __name__ == "__main__":

@@ -354,12 +354,7 @@ def main(argv):
     except m.MeasureError as e:
         print(f"verda.post {argv[1]}: {e}", file=sys.stderr)
         return 1
-    for k, v in figs.items():
-        if not np.isfinite(v):
-            print(f"verda.post {argv[1]}: {k} is not finite", file=sys.stderr)
-            return 1
-        print(f"{k} = {v:.6g}")
-    return 0
+    return m.print_figures(f"verda.post {argv[1]}", figs)
 
 
 if __name__ == "__main__":

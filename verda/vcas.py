@@ -67,12 +67,7 @@ def main():
     except m.MeasureError as e:
         print(f"verda.vcas: {e}", file=sys.stderr)
         return 1
-    for name, value in out.items():
-        if not np.isfinite(value):
-            print(f"verda.vcas: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return m.print_figures("verda.vcas", out)
 
 
 if __name__ == "__main__":
