@@ -282,12 +282,13 @@ These came up in the runs themselves, not from a reviewer.
        Listed in signoff/pending; the datasheet shows the response.
      - nrz bench (tests/cases/datasheet.toml) at tt, ss_cold, ss_hot and ff_hot.
    * - D4
-     - The flow bench does not time the clock gate's enable path: OpenSTA breaks the gated-clock loop
+     - The flow bench did not time the clock gate's enable path: OpenSTA breaks the gated-clock loop
        at the enable gate.
      - low
-     - none; a hand estimate from OpenSTA's arrival times gives 0.65 ns of setup margin at ss, -40 C,
-       and hold is safe since the enable is launched on the falling edge. Listed.
-     - flow bench log.
+     - flow/enable.tcl times the enable on a copy of the routed netlist with u_cg/A cut from cg_en and
+       held high, against CLK's edges at the gate: 0.43 ns setup slack at ss, -40 C; 0.47 ns hold slack
+       at ff, -40 C. Both count in flow.slack_slow_ns and flow.slack_fast_ns.
+     - flow bench; tests/test_flow_report.py.
    * - D5
      - The model's group-delay spread, 0.1 to 3 GHz, is 145 to 228 ps against the stretch row's
        100 ps.

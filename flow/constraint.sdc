@@ -8,8 +8,8 @@ create_clock -name clk -period 5.0 [get_ports CLK]
 create_generated_clock -name gclk -source [get_ports CLK] -combinational [get_pins u_cg/X]
 
 # Note that the enable comes from flops on gclk, so OpenSTA breaks that loop
-# at u_cg_en and the enable path to u_cg/A is left untimed. It is launched on
-# the falling edge, as are the timed half-cycle paths from cold_done.
+# at u_cg_en and leaves the enable path to u_cg/A untimed here. flow/enable.tcl
+# times it on a copy with the loop cut at u_cg/A.
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

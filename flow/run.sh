@@ -57,7 +57,11 @@ while [ $# -gt 0 ]; do
   FLOW_SDC=$root/flow/constraint.sdc FLOW_CORNER=$corner \
     openroad -no_init -threads 2 -exit flow/sta.tcl > "$report" 2>&1 ||
     die "OpenSTA stopped at $view, see $report"
-  echo "flow: $view $(grep '^worst slack' "$report" | tr '\n' ' ')"
+  FLOW_ODB=$results/6_final.odb FLOW_SPEF=$results/6_final.spef FLOW_LIB=$lib/sky130_fd_sc_hd__$view.lib \
+  FLOW_SDC=$root/flow/constraint.sdc \
+    openroad -no_init -threads 2 -exit flow/enable.tcl >> "$report" 2>&1 ||
+    die "OpenSTA stopped on the clock gate's enable at $view, see $report"
+  echo "flow: $view $(grep -E '^(worst|enable) slack' "$report" | tr '\n' ' ')"
   args="$args --$corner $report"
 done
 

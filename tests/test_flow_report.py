@@ -16,11 +16,12 @@ DRC_ENTRY = """violation type: Short
 """
 
 
-def sta(corner, setup, hold, antenna=0):
+def sta(corner, setup, hold, antenna=0, enable=("2.0", "2.0")):
     return (f"corner {corner}\nStartpoint: _70_\n   0.07   slack (MET)\n\n"
             f"worst slack max {setup}\nworst slack min {hold}\n"
             f"[INFO ANT-0002] Found {antenna} net violations.\n"
-            f"[INFO ANT-0001] Found {antenna} pin violations.\n")
+            f"[INFO ANT-0001] Found {antenna} pin violations.\n"
+            f"Endpoint: cg_en_out\nenable slack max {enable[0]}\nenable slack min {enable[1]}\n")
 
 
 def test_clean_layout_and_known_slacks():
@@ -50,6 +51,12 @@ def test_worst_of_setup_and_hold_in_both_orders():
     assert fr.worst_slack(sta("fast", "2.5", "1.25"), "fast") == pytest.approx(1.25)
 
 
+def test_enable_path_counts_in_the_worst_slack():
+    assert fr.worst_slack(sta("slow", "0.30", "0.20", enable=("-0.05", "1.5")), "slow") == pytest.approx(-0.05)
+    assert fr.worst_slack(sta("slow", "0.30", "0.20", enable=("1.5", "-0.05")), "slow") == pytest.approx(-0.05)
+    assert fr.worst_slack(sta("slow", "0.30", "0.20", enable=("0.48", "0.6")), "slow") == pytest.approx(0.20)
+
+
 @pytest.mark.parametrize("report", [
     "",
     sta("slow", "0.1", "0.1").replace("worst slack min 0.1\n", ""),
@@ -60,6 +67,9 @@ def test_worst_of_setup_and_hold_in_both_orders():
     sta("slow", "0.1", "abc"),
     sta("fast", "0.1", "0.1"),
     sta("slow", "0.1", "0.1").replace("corner slow\n", ""),
+    sta("slow", "0.1", "0.1").replace("enable slack max 2.0\n", ""),
+    sta("slow", "0.1", "0.1").replace("enable slack min 2.0\n", ""),
+    sta("slow", "0.1", "0.1", enable=("nan", "2.0")),
 ])
 def test_garbled_or_missing_slack_fails(report):
     with pytest.raises(fr.ReportError):

@@ -13,7 +13,7 @@ class ReportError(ValueError):
 
 _ROUTE_COUNT = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$")
 _DRC_ENTRY = re.compile(r"^\s*violation type:")
-_SLACK = re.compile(r"^worst slack (max|min) (\S+)$")
+_SLACK = re.compile(r"^(worst|enable) slack (max|min) (\S+)$")
 _ANTENNA = re.compile(r"^\[INFO ANT-0002\] Found (\d+) net violations\.$")
 _CORNER = re.compile(r"^corner (\S+)$")
 
@@ -45,22 +45,24 @@ def antenna_violations(sta_report):
 
 
 def worst_slack(sta_report, corner):
-    """Worst of setup and hold slack (ns) in one corner's report."""
+    """Worst setup and hold slack (ns) in one corner's report: the design's, and the clock gate's
+    enable path that flow/enable.tcl times on its own."""
     lines = sta_report.splitlines()
     named = [m.group(1) for m in map(_CORNER.match, lines) if m]
     if _one(named, "'corner'") != corner:
         raise ReportError(f"report is for corner {named[0]}, expected {corner}")
-    slack = {"max": [], "min": []}
+    slack = {(kind, delay): [] for kind in ("worst", "enable") for delay in ("max", "min")}
     for m in map(_SLACK.match, lines):
         if m:
+            kind, delay, text = m.groups()
             try:
-                value = float(m.group(2))
+                value = float(text)
             except ValueError:
-                raise ReportError(f"worst slack {m.group(1)}: '{m.group(2)}' is not a number") from None
+                raise ReportError(f"{kind} slack {delay}: '{text}' is not a number") from None
             if not math.isfinite(value) or abs(value) > 1e6:
-                raise ReportError(f"worst slack {m.group(1)} is {m.group(2)}: nothing timed")
-            slack[m.group(1)].append(value)
-    return min(_one(slack["max"], "worst slack max"), _one(slack["min"], "worst slack min"))
+                raise ReportError(f"{kind} slack {delay} is {text}: nothing timed")
+            slack[kind, delay].append(value)
+    return min(_one(values, f"{kind} slack {delay}") for (kind, delay), values in slack.items())
 
 
 def figures(route_log, drc_report, slow_reports, fast_reports):

@@ -167,7 +167,10 @@ The sequencer passes its self-checking Icarus bench on the RTL and the gate-leve
 reset test that counts unknown outputs after every kind of reset (52 of 52 checks on each, no unknown output). The kit's OpenROAD flow
 for sky130hd places and routes it with no DRC or antenna violation and a 5% derate; the worst slack is
 0.089 ns at the slow Liberty and 0.101 ns at the fast one. The flow starts from the same Yosys netlist that
-the transistor benches simulate. The clock gate's enable path is not timed by OpenSTA (listed).
+the transistor benches simulate. OpenSTA cannot time the clock gate's enable in the full netlist, because
+the enable comes from flops on the gated clock, so the flow bench times it again on a copy cut at the gate's
+input (flow/enable.tcl): 0.43 ns of setup slack at ss, -40 C and 0.47 ns of hold slack at ff, -40 C
+(flow bench run on this revision's sources; these are counted in the slack figures above).
 
 ## Planted faults
 

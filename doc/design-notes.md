@@ -288,6 +288,21 @@ that file back, so mk/merge.mk extracts through a copy of the cell's configurati
   that the specification asks for. At 0.1 GHz the gate line's termination sees C_GB (136 pF, about
   12 ohm there) as a poor ground, so the low end loses delay. In the model a C_GB 100 times larger
   brings the spread to 99 ps at tt, which the core's area cannot hold.
+- Attempts, each on the model at tt with the block values of the datasheet's model run (C_GB 159.5 pF,
+  R_TG 45.6 ohm; spread 210.8 ps as drawn):
+  1. A larger C_GB. 300 pF gives 148.8 ps, 600 pF 111.9 ps, 1 nF 104.6 ps, and an ideal ground 99.2 ps.
+     Even the ideal ground only just meets the row. A 600 pF C_GB is four times the MIM that the
+     decoupling already holds (0.17 mm2), or about 0.07 mm2 of thin-oxide MOS capacitance, which would
+     hang on VGB the gate leakage and the VDD or VSS noise that its other plate sees.
+  2. The trims 3% and 5% low, which the ladder_nodes row still allows, pull the delay peak at 3 GHz
+     down by 8 and 14 ps. With C_GB at 600 pF this gives 107.8 and 104.8 ps.
+  3. A larger R_TG lifts the low end's delay. With C_GB at 600 pF, R_TG of 50 ohm gives 103.6 ps and
+     55 ohm 97.2 ps, but R_TG must stay near 40 ohm for the return loss at 0.1 GHz (the coils' 30.7 ohm
+     is in series with it), and 55 ohm nominal breaks R_TG's own window at the high corner.
+- Analysis: a single ideal, lossless seven-section 0.1 dB Chebyshev ladder at 4 GHz already spreads by
+  73.5 ps from 0.1 to 3 GHz (218 ps at 0.1 GHz, 289 ps at 3 GHz). The coil loss, the cells and the
+  termination's ground take the rest of the 100 ps, so the row cannot be met with this ladder and an
+  on-core C_GB.
 - Fix: none. The ladder is fixed by the specification and the row is a stretch row; it is printed as
   missed and listed.
 
