@@ -1,9 +1,5 @@
 * decap_z: C_GB, C_CAS and the damped C_DD, each pin driven alone
-* The kit model of res_generic_po leaves R_DD's contact heads out. Both heads of every unit are in series
-* with C_DD, so they are drawn here at the VDD pin as licons (rcp1 each) and mcons (rcl1 each) in parallel.
-* Each unit end has 147 licons and 828 mcons in the layout: two ends in series and four units in parallel
-* equal 294 licons and 1656 mcons in parallel.
-.param licons = 294 mcons = 1656
+* R_DD's contact heads are in the kit's high_po model.
 
 VGB1 gb1 0 dc 0 ac 1
 VGB1C cs1 0 dc 0
@@ -15,9 +11,7 @@ VCS2D dd2 0 dc 0
 X2 gb2 cs2 dd2 0 verda_decap
 VDD3G gb3 0 dc 0
 VDD3C cs3 0 dc 0
-VDD3 pin3 0 dc 0 ac 1
-RL3 pin3 lc3 mrcp1 m={licons}
-RM3 lc3 dd3 mrcl1 m={mcons}
+VDD3 dd3 0 dc 0 ac 1
 X3 gb3 cs3 dd3 0 verda_decap
 
 .control

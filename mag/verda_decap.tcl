@@ -6,15 +6,13 @@ set cas_side 28.72
 set dd_units 81
 set dd_side 30
 set rows 9
-set rdd_units 4
-set rdd_width 50
-set rdd_length 9.42
+set rdd_legs 35
+set rdd_length 0.52
 
 # Spacings in um
 set plate_gap 0.84
 set surround 0.2
 set contact_inset 0.2
-set rdd_gap 1.6
 set bar 5
 
 load verda_decap
@@ -116,15 +114,17 @@ set sheet_right [expr {$dd_right + [grid $surround]}]
 set sheet_top [expr {$top + [grid $surround]}]
 paint_box metal3 0 0 $sheet_right $sheet_top
 
-# R_DD upright beside C_DD
+# R_DD legs stacked beside C_DD
+# The right edge and the VDD pin (internal units) are fixed because the floorplan is drawn around them.
+set edge 120168
+set vdd_pin {119749 8853 120158 48971}
 box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__res_generic_po RDD w $rdd_width l $rdd_length nx $rdd_units guard 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_5p73 RDD l $rdd_length nx $rdd_legs guard 0
 select cell RDD
 rotate 90
 lassign [select bbox] rx1 ry1 rx2 ry2
-set rdd_x [expr {$sheet_right + [grid $rdd_gap]}]
 set rdd_y [expr {($y0 + $top - ($ry2 - $ry1)) / 2}]
-move e [expr {$rdd_x - $rx1}]
+move e [expr {$edge - $rx2}]
 move n [expr {$rdd_y - $ry1}]
 lassign [select bbox] rx1 ry1 rx2 ry2
 flatten -doinplace RDD
@@ -132,14 +132,17 @@ select clear
 set middle [expr {($rx1 + $rx2) / 2}]
 set right [expr {$rx2 + [grid $surround]}]
 
-# DDR heads strapped to the C_DD top plates over the whole column
+# DDR heads strapped to the C_DD top plates
 lassign [bounds metal1 $rx1 $ry1 $middle $ry2] hx1 hy1 hx2 hy2
 head_stack $hx1 $hy1 $hx2 $hy2
 paint_box metal4 $dd_right $hy1 $hx2 $hy2
 
+# VDD heads under the pin
 lassign [bounds metal1 $middle $ry1 $rx2 $ry2] hx1 hy1 hx2 hy2
 head_stack $hx1 $hy1 $hx2 $hy2
-box values $hx1 $hy1 $hx2 $hy2
+lassign $vdd_pin px1 py1 px2 py2
+paint_box metal4 [expr {min($hx1, $px1)}] [expr {min($hy1, $py1)}] [expr {max($hx2, $px2)}] [expr {max($hy2, $py2)}]
+box values {*}$vdd_pin
 label VDD c metal4
 port make
 

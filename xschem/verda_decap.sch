@@ -26,21 +26,22 @@ Top plate on VCAS, bottom plate on VSS.} 160 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 150 0 0 {name=C2 model=cap_mim_m3_1 W=28.72 L=28.72 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 0 120 0 0 {name=l3 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 0 180 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {R1 (R_DD): 2.8 ohm in series with C_DD, 4 units in parallel (mult=4) of W 50 um, L 9.42 um:
-body 2.27 ohm (kit model) + contact heads 0.53 ohm = 2.80 ohm at tt. The kit model leaves the
-heads out, so they are added in this sizing: each unit end is 147 licons (0.34 um pitch) at 145.3 ohm
-(kit rcp1) and 138 mcons at 9.3 ohm, 1.06 ohm. 2.8 ohm is about sqrt(1 nH / C_DD) = 2.6 ohm, which damps
-the package coil's resonance with C_DD: by hand, |Z| of VDD at the core stays near 4 ohm or less from
-0.1 to 3 GHz over R_DD 2.3 to 3.6 ohm and C_DD 130 to 165 pF. AC current only, no DC.
-R1 sits on the VDD side so that C_DD's bottom plate stays on VSS.} 160 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 0 300 0 0 {name=R1
-W=50
-L=9.42
-model=res_generic_po
+T {R1 (R_DD): 35 high_po legs of 5.73 x 0.52 um in parallel, 2.92 ohm at tt, in series with C_DD.
+Generic poly at this length is 18% contact head, and the heads (rcp1 61 to 229 ohm) move it 1.72 to 1
+over the res corners and temperature. In the kit's high_po model the head is more than half of a short
+leg, spreads 12.5% and has no temperature term, so R_DD moves 1.35 to 1 and stays within 2.3 to 3.6 ohm.
+2.9 ohm is about sqrt(1 nH / C_DD) = 2.6 ohm, which damps the package coil's resonance with C_DD: by
+hand, |Z| of VDD at the core stays near 4 ohm or less from 0.1 to 3 GHz over R_DD 2.3 to 3.6 ohm and
+C_DD 130 to 165 pF. AC current only, no DC.
+R1 sits on the VDD side so that C_DD's bottom plate stays on VSS. The legs' body pin is VSS.} 160 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 300 0 0 {name=R1[34:0]
+L=0.52
+model=res_high_po_5p73
 spiceprefix=X
-mult=4}
+mult=1}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l6 sig_type=std_logic lab=DDR}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l9 sig_type=std_logic lab=VSS}
 T {C3 (C_DD): 81 units of 30 x 30 um (a 9 x 9 array): 147.3 pF at tt,
 130.2 pF at cap low, 165.2 pF at cap high, so C_DD >= 130 pF at every corner.
 MIM, not thin-oxide MOS: MOS is about 4 times denser, but its capacitance and

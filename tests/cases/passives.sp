@@ -7,12 +7,13 @@
 * draws nothing or an undriven one draws current, if a capacitor reads resistive, or if a figure is not
 * a positive finite number. Missing or garbled netlists stop ngspice itself with an error.
 *
-* Resistances are printed twice: *_model_* is the kit model alone, which leaves the contact heads out;
-* the plain figure adds the heads estimated from the kit's own contact resistances of the loaded section
-* (rcp1 per licon on poly, rcl1 per mcon) and the contact count across the drawn width. The geometry
-* copies below give that count; each is checked against the cell by simulating a kit resistor of the
-* copied size beside it (they must agree to 1e-6). The heads' temperature coefficient is not in the kit,
-* so the head estimate is the section's value at every temperature.
+* Resistances are printed twice: *_model_* is the kit model alone; the plain figure adds the contact heads
+* where the model leaves them out. R_TD is generic poly, whose heads are estimated from the kit's own
+* contact resistances of the loaded section (rcp1 per licon on poly, rcl1 per mcon) and the contact count
+* across the drawn width. R_TG and R_DD are high_po legs, whose model holds the heads (estimate 0). The
+* geometry copies below give the sizes; each is checked against the cell by simulating kit resistors of
+* the copied size beside it (they must agree to 1e-6). The heads' temperature coefficient is not in the
+* kit, so the head estimate is the section's value at every temperature.
 *
 * Corners: the passives follow the res and cap corners, not the transistor corner, so tt is section tt,
 * ss_cold and ss_hot are section hh (res and cap high) at -40 and 85 C, ff_hot is section ll (res and cap
@@ -29,16 +30,37 @@
 .include build/xschem/verda_trim_d.spice
 .include build/xschem/verda_decap.spice
 
-* ---- Geometry copies for the contact-head estimate (W, L in um, units in parallel) -------------------
-.param w_tg = 30 l_tg = 28.33 m_tg = 1
+* ---- Geometry copies (W, L in um, units in parallel) -----------------------------------------------------
 .param w_td = 55 l_td = 54.80 m_td = 1
-.param w_dd = 50 l_dd = 9.42 m_dd = 4
-* Both heads of one unit: licons at 0.34 um pitch and mcons at 0.36 um pitch across W, 0.08 um poly
-* enclosure each side; rcp1 and rcl1 come from the loaded kit section.
+* R_TD's heads: licons at 0.34 um pitch and mcons at 0.36 um pitch across W, 0.08 um poly enclosure each
+* side; rcp1 and rcl1 come from the loaded kit section.
 .func heads(w) {2*(rcp1/(floor((w-0.33)/0.34)+1) + rcl1/(floor((w-0.33)/0.36)+1))}
-.csparam hd_tg = {heads(w_tg)/m_tg}
+.csparam hd_tg = 0
 .csparam hd_td = {heads(w_td)/m_td}
-.csparam hd_dd = {heads(w_dd)/m_dd}
+.csparam hd_dd = 0
+* R_TG: three high_po legs of 5.73 x 1.27 um. R_DD: 35 legs of 5.73 x 0.52 um, written as seven groups of
+* five, because m does not multiply the kit's high_po subcircuit in ngspice.
+.subckt tg_copy a b
+XL1 a b 0 sky130_fd_pr__res_high_po_5p73 L=1.27
+XL2 a b 0 sky130_fd_pr__res_high_po_5p73 L=1.27
+XL3 a b 0 sky130_fd_pr__res_high_po_5p73 L=1.27
+.ends
+.subckt dd_five a b
+XL1 a b 0 sky130_fd_pr__res_high_po_5p73 L=0.52
+XL2 a b 0 sky130_fd_pr__res_high_po_5p73 L=0.52
+XL3 a b 0 sky130_fd_pr__res_high_po_5p73 L=0.52
+XL4 a b 0 sky130_fd_pr__res_high_po_5p73 L=0.52
+XL5 a b 0 sky130_fd_pr__res_high_po_5p73 L=0.52
+.ends
+.subckt dd_copy a b
+XF1 a b dd_five
+XF2 a b dd_five
+XF3 a b dd_five
+XF4 a b dd_five
+XF5 a b dd_five
+XF6 a b dd_five
+XF7 a b dd_five
+.ends
 
 * ---- Devices under test ---------------------------------------------------------------------------------
 * Terminations: A driven, B at VSS (the kit's poly model is linear, so the drive level does not matter).
@@ -48,11 +70,11 @@ VTD td 0 dc 0.25 ac 1
 XTD td 0 verda_term_d
 * Kit resistors of the copied geometry, to check the copies.
 VTGK tgk 0 dc 0.1
-XTGK tgk 0 sky130_fd_pr__res_generic_po W={w_tg} L={l_tg} m={m_tg}
+XTGK tgk 0 tg_copy
 VTDK tdk 0 dc 0.25
 XTDK tdk 0 sky130_fd_pr__res_generic_po W={w_td} L={l_td} m={m_td}
 VDDK ddk 0 dc 0.1 ac 1
-XDDK ddk 0 sky130_fd_pr__res_generic_po W={w_dd} L={l_dd} m={m_dd}
+XDDK ddk 0 dd_copy
 * Trims: one node driven at a time, the other two held at AC ground through sources that must draw nothing.
 VG2 g2a 0 dc 0 ac 1
 VG2B g2b 0 dc 0
@@ -243,8 +265,10 @@ if abs(f_900/1e9 - 1) gt 1e-9
   echo "passives: FAIL sweep point 900 is not 1 GHz"
   let ok = 0
 end
-* The geometry copies must be the cells' geometry.
-if (abs(op1.r_tgk/op1.r_tg_m - 1) gt 1e-6) or (abs(op1.r_tdk/op1.r_td_m - 1) gt 1e-6) or (abs(real(ac1.z_ddk)/ac1.r_dd_m - 1) gt 1e-6)
+* The geometry copies must be the cells' geometry. R_DD is compared to 1e-3 because the legs' capacitance
+* to the substrate moves the 1 GHz real part by about 4e-4 between the copy alone and the legs behind C_DD;
+* one leg more or less is 3%.
+if (abs(op1.r_tgk/op1.r_tg_m - 1) gt 1e-6) or (abs(op1.r_tdk/op1.r_td_m - 1) gt 1e-6) or (abs(real(ac1.z_ddk)/ac1.r_dd_m - 1) gt 1e-3)
   echo "passives: FAIL the geometry copies in this bench differ from the cells"
   let ok = 0
 end

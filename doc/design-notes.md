@@ -306,3 +306,36 @@ that file back, so mk/merge.mk extracts through a copy of the cell's configurati
 - Fix: none. The ladder is fixed by the specification and the row is a stretch row; it is printed as
   missed and listed.
 
+
+## R_TG, R_TD and R_DD outside their windows at the crossings
+- Failed: `make crossings` on revision 4d5a855 put R_TG at 38.9 to 60.6 ohm (row 40 to 57), R_TD at
+  40.3 to 61.3 ohm (row 42.5 to 57.5) and R_DD at 2.06 ohm (row 2.3 to 3.6), extracted.
+- Cause: the kit's generic poly body moves 1.475 to 1 from res low at -40 C to res high at 85 C (about
+  14% for process and 5.5% for temperature each way), and its licon heads (61 to 229 ohm each) move more.
+  The R_TG and R_TD windows allow 1.425 and 1.353 to 1, so the body alone is too wide for them.
+- Attempt 1, re-centring: each resistor was scaled so that its extremes sat evenly in the window. This
+  gave R_TG 38.2 to 59.6 ohm, R_TD 40.1 to 60.9 ohm and R_DD 2.19 to 3.76 ohm (block benches on
+  schematic copies at tt, ss_cold, ff_hot and the four crossings). The spread is wider than each window,
+  so no nominal value fits.
+- Attempt 2, a temperature-compensated composite: xhigh_po is the only kit resistor with a negative
+  coefficient in its model card (-2.47e-3/K), so legs of it were put in parallel with generic poly.
+  ngspice drops that coefficient, and the body does not move with temperature at all. A sizing that
+  passes in simulation (R_TG 40.2 to 56.8 ohm) reads 39.1 to 59.2 ohm with the card's coefficient. The
+  best sizing that holds both ways spreads 1.447 to 1 (R_TG 39.0 to 59.1 ohm, R_TD 41.1 to 60.4 ohm). It
+  was not used.
+- Attempt 3, a resistor with a smaller spread: in the kit's high_po model the contact head is about half
+  of a short leg. The head spreads 12.5% and has no temperature term, so a 5.73 um leg 0.52 to 1.27 um
+  long moves only 1.35 to 1.37 to 1. R_TG is now three legs of 5.73 x 1.27 um, 40.8 to 55.8 ohm. R_DD is
+  35 legs of 5.73 x 0.52 um, 2.49 to 3.35 ohm. Both figures are from the block benches on the extracted
+  layouts at the seven corners, and both cells keep their outlines and pins. The block benches no
+  longer add contact heads by hand, because the high_po model holds them. The macro's sp bench after
+  the change gives a return loss of 13.02 dB at tt, 11.57 dB at ss_hot, 12.31 dB at ss_cold_rclow and
+  11.54 dB at ff_rchigh. `make zvdd` gives at most 3.91 ohm at ff_hot.
+- R_TD stays generic poly and misses. A high_po leg spreads at least 1.346 to 1 against its window's
+  1.353. The best sizing found (two legs of 5.73 x 0.52 um beside one of 1.41 x 8 um, schematic, 42.56
+  to 57.38 ohm) has 0.06 ohm to spare. R_TD also carries about 5 mA of DC, which would run at about
+  0.43 mA/um in 5.73 um legs, four times the current density that the R_TD sizing keeps to.
+- Note that the kit's generic_po generator leaves 1.9 um of plain poly between each licon row and the
+  resistor marker. Capacitance-only extraction takes it as wire, so every generic_po resistance reads low.
+  By hand this is about 3.3 ohm for R_TD at tt (4.1 ohm at ff_rchigh), so R_TD on silicon is nearer
+  53 ohm at tt and up to about 65 ohm at the high crossing. This was not simulated.
