@@ -6,6 +6,7 @@
 #   make mismatch-corners  wake and sp mismatch at ss_cold and ff_hot (R8; too long for CI)
 #   make crossings  each block's shortest bench at the specification's crossings
 #   make awake-range  the sp bench's awake state over process, supply and temperature
+#   make core-vcas-r  the VCAS routes' resistance in the drawn core (resistance extraction, tt)
 #   make model-records  the model at every corner: Touchstone, group delay and S21 spread in build/model/
 #   make datasheet-plots  the datasheet's benches into build/datasheet/, then the plots in doc/img/
 PDK_ROOT ?= /opt/pdk
@@ -20,7 +21,7 @@ LAYOUTS  := $(DRAWN:%=build/mag/%.mag)
 BENCHES  := sp lf nodes vcas noise pwr pd burst wake model
 
 .PHONY: all netlists layouts typical test pytest signoff clean zvdd mismatch-corners crossings awake-range model-records datasheet-plots
-all: netlists layouts seq build/seq/seq_awake.spice
+all: netlists layouts seq build/seq/seq_awake.spice build/mag/verda_core.mag
 
 netlists: $(NETLISTS)
 
@@ -34,6 +35,7 @@ build/xschem/%.spice: xschem/%.sch
 
 include mk/seq.mk
 include mk/layout.mk
+include mk/core.mk
 include mk/merge.mk
 
 # The sequencer's awake state for the small-signal benches' operating point (generated).
@@ -50,6 +52,7 @@ pytest:
 signoff: all
 	signoff run $(CONFIG)
 	@for c in $(DRAWN); do signoff run signoff/$$c.toml || exit 1; done
+	signoff run signoff/verda_core.toml
 
 test: all pytest seq-test signoff
 
