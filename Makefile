@@ -75,7 +75,7 @@ mismatch-corners: all
 
 # Crossings: slow and cold, fast and hot at low supply, each with the passives at the other extreme.
 CROSSINGS := ss_cold_rclow ff_lowv_hot ss_hot_rclow ff_rchigh
-CROSS_BENCHES := sp nodes vcas gc_gm term_g_r term_d_r trim_g_c trim_d_c decap_z
+CROSS_BENCHES := sp lf nodes vcas gc_gm term_g_r term_d_r trim_g_c trim_d_c decap_z
 crossings: all
 	@mkdir -p build/crossings
 	@for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \

@@ -1,4 +1,5 @@
-* nodes: each shunt node of the two ladders, summed from the cell, its trim and the route estimate
+* nodes: each shunt node of the two ladders, summed from the cell, its trim and its route in the core
+.include $ROOT/spice/verda_wires.spice
 * The cell is biased at 4.8 mA as gc_gm does it; capacitances are Im(Y) / w at 1 GHz.
 .param vcas_awake=1.285 vd_awake={vdd - 0.15}
 
@@ -16,6 +17,17 @@ VD2 D2 0 dc 0 ac 1
 VD4 D4 0 dc 0 ac 1
 VD6 D6 0 dc 0 ac 1
 XTD D2 D4 D6 0 verda_trim_d
+
+* routes, both ends of each on one source
+VRG2 RG2 0 dc 0 ac 1
+VRG4 RG4 0 dc 0 ac 1
+VRG6 RG6 0 dc 0 ac 1
+VRD2 RD2 0 dc 0 ac 1
+VRD4 RD4 0 dc 0 ac 1
+VRD6 RD6 0 dc 0 ac 1
+VRGB RGB 0 dc 0
+VRCAS RCAS 0 dc 0
+XW RG2 RG4 RG6 RD2 RD4 RD6 RG2 RG4 RG6 RD2 RD4 RD6 RGB RCAS RCAS RCAS RCAS 0 verda_wires
 
 .control
 set num_threads=1
@@ -64,7 +76,18 @@ ac lin 1 1g 1g
 let cell_d_pf = imag(-i(vd)) / (2 * pi * 1e9) * 1e12
 echo "cell_d_pf = $&cell_d_pf"
 
-* top-level route estimate of each shunt node, as in verda_wires
-echo "route_pf = 0.020"
+* routes
+let rg2_pf = imag(-i(vrg2)) / (2 * pi * 1e9) * 1e12
+echo "rg2_pf = $&rg2_pf"
+let rg4_pf = imag(-i(vrg4)) / (2 * pi * 1e9) * 1e12
+echo "rg4_pf = $&rg4_pf"
+let rg6_pf = imag(-i(vrg6)) / (2 * pi * 1e9) * 1e12
+echo "rg6_pf = $&rg6_pf"
+let rd2_pf = imag(-i(vrd2)) / (2 * pi * 1e9) * 1e12
+echo "rd2_pf = $&rd2_pf"
+let rd4_pf = imag(-i(vrd4)) / (2 * pi * 1e9) * 1e12
+echo "rd4_pf = $&rd4_pf"
+let rd6_pf = imag(-i(vrd6)) / (2 * pi * 1e9) * 1e12
+echo "rd6_pf = $&rd6_pf"
 .endc
 .end

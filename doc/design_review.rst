@@ -277,9 +277,10 @@ These came up in the runs themselves, not from a reviewer.
      - NRZ data from READY: the output's baseline drifts 74 to 111 mV over the first 43 ns against a
        data swing of 31 to 47 mV, so the eye is closed there.
      - high
-     - none in this revision. The cells' 14.4 mA step at wake flows through R_TD and the output
-       coupling until the 2.2 uH feed coil takes it; a smaller coil would miss the 10 MHz flatness.
-       Listed in signoff/pending; the datasheet shows the response.
+     - none landed. The cells' 14.4 mA step at wake flows through R_TD and the output coupling until
+       the 2.2 uH feed coil takes it. Three attempts (an active PMOS feed, current during the kick, a
+       0.9 uH coil with C_GB matched to the input coupling) are in the design notes; the best opens the
+       eye at every corner but takes C_GB under its 135 pF row. Listed in signoff/pending.
      - nrz bench (tests/cases/datasheet.toml) at tt, ss_cold, ss_hot and ff_hot.
    * - D4
      - The flow bench did not time the clock gate's enable path: OpenSTA breaks the gated-clock loop
@@ -293,8 +294,29 @@ These came up in the runs themselves, not from a reviewer.
      - The model's group-delay spread, 0.1 to 3 GHz, is 145 to 228 ps against the stretch row's
        100 ps.
      - low
-     - none: the Chebyshev ladders' delay peak near 3 GHz and C_GB's impedance at 0.1 GHz set it.
+     - none: the Chebyshev ladders' delay peak near 3 GHz and C_GB's impedance at 0.1 GHz set it. An
+       ideal lossless ladder alone spreads 73.5 ps; three attempts on the model are in the design notes.
      - model bench at the four corners; stretch row, listed.
+   * - D6
+     - The first top-level floorplan put the shunt-node pins on the core's edge: about 4.7 ohm of
+       metal4 in series with each whole node, some 0.4 dB a node at 3 GHz, invisible to
+       capacitance-only extraction.
+     - medium
+     - pads for the off-core coils beside each cell, 0.63 to 0.74 ohm; verda_wires carries each
+       route as a pi of its extracted C around its R, and so does the model.
+     - signoff/verda_core.toml (core_nodes); nodes and sp benches; model bench.
+   * - D7
+     - The cells' return current shares the VSS strap with the bias's ground: a cell's source may sit a
+       few mV from the replica's, about 1% of cell current a millivolt.
+     - medium
+     - none yet; Magic's resistance extraction of the core is unusable, and capacitance-only
+       extraction does not see it. Listed.
+     - estimate by squares (design notes).
+   * - D8
+     - lf_flatness at the crossing ss, 1.62 V, -40 C with res and cap low: 1.76 dB against 1.5 dB.
+     - low
+     - none yet; the lf bench was added to ``make crossings``. Listed.
+     - lf bench at the crossings.
 
 Runs outside CI
 ---------------

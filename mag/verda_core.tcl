@@ -149,40 +149,54 @@ set vdd_y1 [lindex $bias_pin(VDD) 1]
 set vdd_y2 [lindex $bias_pin(VDD) 3]
 
 # Shunt nodes
-# Each node runs on metal4 from its pin on the edge to the cell's terminal, which is lifted from metal2
-# below (gate) or above (drain) the cell. The middle trim plate sits on that route.
+# The coils land on a metal5 pad beside the trim, so the node's metal4 runs only from the cell and the
+# trim plates to that pad. Its width keeps the series R under an ohm, which at 3 GHz would otherwise act
+# as a loss across the whole node.
 set lift [internal 2.2]
 set overlap [internal 0.4]
-foreach k {1 2 3} node {2 4 6} {
+set node_w [internal 6]
+set node_half [expr {$node_w / 2}]
+set pad_half [internal 5]
+set branch_gap [expr {[internal 2] + $pad_half}]
+set branch_y(G) [expr {[lindex $trim_g_box 1] - $branch_gap}]
+set branch_y(D) [expr {[lindex $trim_d_box 3] + $branch_gap}]
+# Cell 2's route crosses its trims and stays narrow there, under the 3 um at which metal4's wide spacing applies.
+array set width_of [list 1 $node_half 2 $half 3 $node_half]
+foreach k {1 2 3} {
     set gx [centre_x [pin XGC$k G]]
-    rect metal2 [expr {$gx - $half}] [expr {$cell_bottom - $lift - $overlap}] [expr {$gx + $half}] [expr {$cell_bottom + $overlap}]
-    stack [expr {$gx - $half}] [expr {$cell_bottom - $lift - $overlap}] [expr {$gx + $half}] [expr {$cell_bottom - [internal 0.2]}] 2 4
-    rect metal4 [expr {$gx - $half}] 0 [expr {$gx + $half}] [expr {$cell_bottom - [internal 0.2]}]
-    set pin_box(G$node) [list [expr {$gx - $half}] 0 [expr {$gx + $half}] $route_w]
+    rect metal2 [expr {$gx - $node_half}] [expr {$cell_bottom - $lift - $overlap}] [expr {$gx + $node_half}] [expr {$cell_bottom + $overlap}]
+    stack [expr {$gx - $node_half}] [expr {$cell_bottom - $lift - $overlap}] [expr {$gx + $node_half}] [expr {$cell_bottom - [internal 0.2]}] 2 4
+    rect metal4 [expr {$gx - $width_of($k)}] [expr {$branch_y(G) - $node_half}] [expr {$gx + $width_of($k)}] [expr {$cell_bottom - [internal 0.2]}]
 
     set dx [centre_x [pin XGC$k D]]
-    rect metal2 [expr {$dx - $half}] [expr {$cell_top - $overlap}] [expr {$dx + $half}] [expr {$cell_top + $lift + $overlap}]
-    stack [expr {$dx - $half}] [expr {$cell_top + [internal 0.2]}] [expr {$dx + $half}] [expr {$cell_top + $lift + $overlap}] 2 4
-    rect metal4 [expr {$dx - $half}] [expr {$cell_top + [internal 0.2]}] [expr {$dx + $half}] $height
-    set pin_box(D$node) [list [expr {$dx - $half}] [expr {$height - $route_w}] [expr {$dx + $half}] $height]
+    rect metal2 [expr {$dx - $node_half}] [expr {$cell_top - $overlap}] [expr {$dx + $node_half}] [expr {$cell_top + $lift + $overlap}]
+    stack [expr {$dx - $node_half}] [expr {$cell_top + [internal 0.2]}] [expr {$dx + $node_half}] [expr {$cell_top + $lift + $overlap}] 2 4
+    rect metal4 [expr {$dx - $width_of($k)}] [expr {$cell_top + [internal 0.2]}] [expr {$dx + $width_of($k)}] [expr {$branch_y(D) + $node_half}]
 }
 
-# Outer trim plates
-# Their branches leave the trim on its outer side, because each MIM's bottom plate comes up to metal4
+# Outer trim plates down (gate) or up (drain) to a branch that runs across to the cell's route
+# The branches leave the trim on its outer side, because each MIM's bottom plate comes up to metal4
 # along its right edge and a branch straight out of N6 would touch VSS.
-set branch_gap [internal 3]
-foreach trim {XTRIMG XTRIMD} cell_pin {G D} trim_box [list $trim_g_box $trim_d_box] {
-    if {$trim eq "XTRIMG"} {
-        set y [expr {[lindex $trim_box 1] - $branch_gap}]
-    } else {
-        set y [expr {[lindex $trim_box 3] + $branch_gap}]
-    }
+foreach trim {XTRIMG XTRIMD} side {G D} {
+    set y $branch_y($side)
     foreach node {N2 N6} k {1 3} {
         set plate [pin $trim $node]
         set px [centre_x $plate]
-        set x [centre_x [pin XGC$k $cell_pin]]
-        rect metal4 [expr {$px - $half}] [centre_y $plate] [expr {$px + $half}] [expr {$y - $half}]
-        rect metal4 [expr {min($px, $x) - $half}] [expr {$y - $half}] [expr {max($px, $x) + $half}] [expr {$y + $half}]
+        set x [centre_x [pin XGC$k $side]]
+        rect metal4 [expr {$px - $node_half}] [centre_y $plate] [expr {$px + $node_half}] $y
+        rect metal4 [expr {min($px, $x) - $node_half}] [expr {$y - $node_half}] [expr {max($px, $x) + $node_half}] [expr {$y + $node_half}]
+        set pad_x($side$k) [expr {($px + $x) / 2}]
+    }
+    set pad_x(${side}2) [centre_x [pin XGC2 $side]]
+}
+
+# Coil pads, midway along each outer branch and on the end of the middle route
+foreach side {G D} {
+    set y $branch_y($side)
+    foreach k {1 2 3} node {2 4 6} {
+        set x $pad_x($side$k)
+        set pin_box($side$node) [list [expr {$x - $pad_half}] [expr {$y - $pad_half}] [expr {$x + $pad_half}] [expr {$y + $pad_half}]]
+        stack {*}$pin_box($side$node) 4 5
     }
 }
 
@@ -352,7 +366,7 @@ foreach name {PDA KICKR KICK} offset {3 6 9} {
 }
 
 # Pins in the order of the netlist's ports
-set layer_of [dict create VDD metal5 VSS metal5]
+set layer_of [dict create VDD metal5 VSS metal5 G2 metal5 G4 metal5 G6 metal5 D2 metal5 D4 metal5 D6 metal5]
 foreach name {G2 G4 G6 GT D2 D4 D6 DT IREF PDA KICK KICKR VDD VSS} {
     set layer metal4
     if {[dict exists $layer_of $name]} {set layer [dict get $layer_of $name]}

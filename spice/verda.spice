@@ -4,20 +4,20 @@
 XGL IN G2 G4 G6 VGB VSS verda_gate_line
 XDL OUT D2 D4 D6 VDD VSS verda_drain_line
 
-* gain cells, cell k from Gk to Dk
-XGC1 G2 D2 VCAS1 VSS verda_gc
-XGC2 G4 D4 VCAS2 VSS verda_gc
-XGC3 G6 D6 VCAS3 VSS verda_gc
+* gain cells and trims, behind the routes from the coils' pads
+XGC1 G2C D2C VCAS1 VSS verda_gc
+XGC2 G4C D4C VCAS2 VSS verda_gc
+XGC3 G6C D6C VCAS3 VSS verda_gc
+XTRIMG G2C G4C G6C VSS verda_trim_g
+XTRIMD D2C D4C D6C VSS verda_trim_d
 
 * bias, decoupling, sequencer
 XBIAS IREF VGB VCAS PDA KICK KICKR VDD VSS verda_bias
 XDEC VGB VCAS VDD VSS verda_decap
 XSEQ CLK PD RST_N READY KICK KICKR PDA VDD VSS verda_seq
 
-* top-level route estimates
-* The shunt-node and VGB capacitances cover routes between blocks, which are not drawn. The VCAS
-* route inductances stay after layout, since extraction gives none.
-XW G2 G4 G6 D2 D4 D6 VGB VCAS VCAS1 VCAS2 VCAS3 VSS verda_wires
+* routes of the drawn core
+XW G2 G4 G6 D2 D4 D6 G2C G4C G6C D2C D4C D6C VGB VCAS VCAS1 VCAS2 VCAS3 VSS verda_wires
 
 * off-core feed coil
 * 2.2 uH keeps the response flat down to 10 MHz. We pay with a 90 ns L/R: at wake the drain

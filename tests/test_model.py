@@ -160,7 +160,8 @@ def blocks(cell=CELL):
     gate = tuple(c - cell.c_gate - 20e-15 for c in lad.shunts)
     drain = tuple(c - cell.c_drain - 20e-15 for c in lad.shunts)
     return model.Blocks(cells=(cell,) * 3, gate_trims=gate, drain_trims=drain, gate_wires=(20e-15,) * 3,
-                        drain_wires=(20e-15,) * 3, vgb_wire=50e-15,
+                        drain_wires=(20e-15,) * 3, gate_wire_r=(0.6,) * 3, drain_wire_r=(0.6,) * 3,
+                        vgb_wire=50e-15,
                         term_gate=model.Termination(45.6, 16e-15, 16e-15),
                         term_drain=model.Termination(48.1, 29e-15, 29e-15),
                         c_gb=160e-12, c_dd=154e-12, r_dd=2.27)

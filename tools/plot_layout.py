@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the leaf cells' layouts side by side at one scale.
+"""Draw the drawn cells side by side at one scale (today the core, which holds every leaf cell).
 
 Usage: plot_layout.py WORK_DIR OUT_PNG
 """
@@ -16,7 +16,7 @@ import matplotlib.image as mpimg  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-CELLS = ["verda_gc", "verda_term_g", "verda_term_d", "verda_trim_g", "verda_trim_d", "verda_decap", "verda_bias"]
+CELLS = ["verda_core"]
 GAP_UM = 10.0
 LABEL_UM = 250.0
 AXES_WIDTH_IN = 7.6
@@ -63,6 +63,8 @@ def arrange(sizes):
     """
     largest = max(sizes, key=lambda c: sizes[c][0] * sizes[c][1])
     others = [c for c in CELLS if c != largest]
+    if not others:
+        return {largest: (0.0, 0.0)}, largest
     column = max(sizes[c][0] for c in others)
     top = max(sizes[largest][1], sum(sizes[c][1] for c in others) + GAP_UM * (len(others) - 1))
     corners = {}
@@ -147,7 +149,7 @@ def main(argv):
 
     ax.imshow(mpimg.imread(raw), extent=(extent.left, extent.right, extent.bottom, extent.top),
               interpolation="antialiased")
-    column = max(b.right for c, b in boxes.items() if c != largest)
+    column = max((b.right for c, b in boxes.items() if c != largest), default=0.0)
     for cell, box in boxes.items():
         label = f"{cell}\n{box.width() * box.height():,.0f} µm²"
         if cell == largest:

@@ -169,6 +169,8 @@ class Blocks:
     drain_trims: tuple
     gate_wires: tuple
     drain_wires: tuple
+    gate_wire_r: tuple
+    drain_wire_r: tuple
     vgb_wire: float
     term_gate: Termination
     term_drain: Termination
@@ -179,7 +181,8 @@ class Blocks:
 
 # --- the amplifier as a nodal admittance matrix -----------------------------------------------
 
-NODES = ["P1", "P2", "IN", "G2", "G4", "G6", "GT", "VGB", "OUT", "D2", "D4", "D6", "DT", "VDD"]
+NODES = ["P1", "P2", "IN", "G2", "G4", "G6", "GT", "VGB", "OUT", "D2", "D4", "D6", "DT", "VDD",
+         "G2C", "G4C", "G6C", "D2C", "D4C", "D6C"]
 
 
 class Nodal:
@@ -221,6 +224,12 @@ def amplifier(f, blocks, lad=None):
     cap = lambda c: capacitor_admittance(f, c)
     gates, drains = ["G2", "G4", "G6"], ["D2", "D4", "D6"]
 
+    def route(pad, inner, c, r):
+        """A route as a pi: half its capacitance at each end of its resistance."""
+        n.shunt(pad, cap(c / 2))
+        n.series(pad, inner, r)
+        n.shunt(inner, cap(c / 2))
+
     # test set's bias tees
     n.series("P1", "IN", 1 / cap(BIAS_TEE_C))
     n.series("P2", "OUT", 1 / cap(BIAS_TEE_C))
@@ -228,8 +237,9 @@ def amplifier(f, blocks, lad=None):
     # gate line, terminated by R_TG into VGB
     for a, b, l in zip(["IN"] + gates, gates + ["GT"], lad.coils):
         n.series(a, b, coil_impedance(f, l))
-    for node, trim, wire in zip(gates, blocks.gate_trims, blocks.gate_wires):
-        n.shunt(node, cap(trim + wire))
+    for node, trim, wire, r in zip(gates, blocks.gate_trims, blocks.gate_wires, blocks.gate_wire_r):
+        route(node, node + "C", wire, r)
+        n.shunt(node + "C", cap(trim))
     term = blocks.term_gate
     n.series("GT", "VGB", term.r)
     n.shunt("GT", cap(term.c_a))
@@ -238,8 +248,9 @@ def amplifier(f, blocks, lad=None):
     # drain line, from R_TD at VDD to OUT
     for a, b, l in zip(["DT"] + drains, drains + ["OUT"], lad.coils):
         n.series(a, b, coil_impedance(f, l))
-    for node, trim, wire in zip(drains, blocks.drain_trims, blocks.drain_wires):
-        n.shunt(node, cap(trim + wire))
+    for node, trim, wire, r in zip(drains, blocks.drain_trims, blocks.drain_wires, blocks.drain_wire_r):
+        route(node, node + "C", wire, r)
+        n.shunt(node + "C", cap(trim))
     term = blocks.term_drain
     n.series("VDD", "DT", term.r)
     n.shunt("VDD", cap(term.c_a))
@@ -252,7 +263,7 @@ def amplifier(f, blocks, lad=None):
 
     # gain cells
     for cell, g, d in zip(blocks.cells, gates, drains):
-        n.two_port(g, d, cell.y(f))
+        n.two_port(g + "C", d + "C", cell.y(f))
     return n
 
 

@@ -131,6 +131,7 @@ def wire_ports():
 
 
 WIRE_NODES = ["G2", "G4", "G6", "D2", "D4", "D6", "VGB"]
+ROUTES = ["G2", "G4", "G6", "D2", "D4", "D6"]
 
 
 def blocks_deck(header, netlist, bias, vdd):
@@ -168,13 +169,17 @@ def blocks_deck(header, netlist, bias, vdd):
     ports = wire_ports()
     if ports[-1] != "VSS":
         raise m.MeasureError("verda_wires must end on VSS")
-    for p in ports[:-1]:
-        net.append(f"VW{p} w{p} 0 dc 0 ac {int(p in WIRE_NODES)}")
-    net.append("XW " + " ".join(f"w{p}" for p in ports[:-1]) + " 0 verda_wires")
-    for p in WIRE_NODES:
+    # Both ends of a shunt-node route are driven for its C; its pad end sits 0.1 V up for its R.
+    driven = WIRE_NODES + [p + "C" for p in ROUTES]
+    for p in driven:
         if p not in ports:
             raise m.MeasureError(f"verda_wires has no port {p}")
-        control.append(echo(f"wire_{p.lower()}_c", f"imag(-i(vw{p})) / {w}"))
+    for p in ports[:-1]:
+        net.append(f"VW{p} w{p} 0 dc {0.1 if p in ROUTES else 0} ac {int(p in driven)}")
+    net.append("XW " + " ".join(f"w{p}" for p in ports[:-1]) + " 0 verda_wires")
+    for p in WIRE_NODES:
+        both = f"-i(vw{p}) - i(vw{p}c)" if p in ROUTES else f"-i(vw{p})"
+        control.append(echo(f"wire_{p.lower()}_c", f"imag({both}) / {w}"))
 
     # terminations: 0.1 V across at DC, each end driven at 1 GHz with the other at ground
     for t in ("g", "d"):
@@ -183,6 +188,7 @@ def blocks_deck(header, netlist, bias, vdd):
         control += [echo(f"term_{t}_ca", f"imag(-i(vr{t}a)) / {w}"), echo(f"term_{t}_cb", f"imag(-i(vs{t}b)) / {w}")]
     control.append("op")
     control += [echo(f"term_{t}_r", f"0.1 / (-i(vr{t}a))") for t in ("g", "d")]
+    control += [echo(f"wire_{p.lower()}_r", f"0.1 / (-i(vw{p}))") for p in ROUTES]
 
     # decoupling at the macro's VGB, VCAS and VDD
     net += [f"VXG xg 0 dc {bias['vgb']:.9g} ac 0", f"VXC xc 0 dc {bias['vcas']:.9g}",
@@ -203,6 +209,7 @@ CELL_KEYS = [f"cell{k}_{y}_{band}_{part}" for k in CELLS for y in ("y11", "y12",
              for band in ("low", "high") for part in ("re", "im")] + [f"cell{k}_id" for k in CELLS]
 PASSIVE_KEYS = ([f"trim_{line}{n}_c" for line in "gd" for n in NODES]
                 + [f"wire_{n}_c" for n in ("g2", "g4", "g6", "d2", "d4", "d6", "vgb")]
+                + [f"wire_{n}_r" for n in ("g2", "g4", "g6", "d2", "d4", "d6")]
                 + [f"term_{t}_{p}" for t in "gd" for p in ("r", "ca", "cb")]
                 + ["decap_gb_c", "decap_dd_r", "decap_dd_c"])
 
@@ -232,6 +239,8 @@ def blocks_from(v):
         drain_trims=tuple(v[f"trim_d{n}_c"] for n in NODES),
         gate_wires=tuple(v[f"wire_g{n}_c"] for n in NODES),
         drain_wires=tuple(v[f"wire_d{n}_c"] for n in NODES),
+        gate_wire_r=tuple(v[f"wire_g{n}_r"] for n in NODES),
+        drain_wire_r=tuple(v[f"wire_d{n}_r"] for n in NODES),
         vgb_wire=v["wire_vgb_c"],
         term_gate=model.Termination(v["term_g_r"], v["term_g_ca"], v["term_g_cb"]),
         term_drain=model.Termination(v["term_d_r"], v["term_d_ca"], v["term_d_cb"]),

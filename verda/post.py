@@ -101,7 +101,8 @@ def post_lf(d):
 
 
 LADDER_PF = {"2": 1.132, "4": 1.252, "6": 1.132}
-NODE_PARTS = ["cell_g_pf", "cell_d_pf", "route_pf"] + [f"t{line}{k}_pf" for line in "gd" for k in "246"]
+NODE_PARTS = (["cell_g_pf", "cell_d_pf"] + [f"t{line}{k}_pf" for line in "gd" for k in "246"]
+              + [f"r{line}{k}_pf" for line in "gd" for k in "246"])
 
 
 def node_figures(vals):
@@ -120,8 +121,8 @@ def post_nodes(d):
     p = m.read_log_values(os.path.join(d, "run.log"), NODE_PARTS)
     vals = {}
     for k in LADDER_PF:
-        vals[f"cg{k}_pf"] = p["cell_g_pf"] + p[f"tg{k}_pf"] + p["route_pf"]
-        vals[f"cd{k}_pf"] = p["cell_d_pf"] + p[f"td{k}_pf"] + p["route_pf"]
+        vals[f"cg{k}_pf"] = p["cell_g_pf"] + p[f"tg{k}_pf"] + p[f"rg{k}_pf"]
+        vals[f"cd{k}_pf"] = p["cell_d_pf"] + p[f"td{k}_pf"] + p[f"rd{k}_pf"]
     out = dict(vals)
     out.update(node_figures(vals))
     return out

@@ -15,7 +15,7 @@ of constant-k sections, so the stop band falls fast; it powers down between burs
                          │        │        │
                         gc1      gc2      gc3      gain cells: cascode nfet_01v8 (48 x 5 um / 0.15 um),
                          │        │        │       cascode gate damped by 62 ohm and 0.52 pF
-   gate line:  IN ──L1──G2──L3──G4──L5──G6──L7──[R_TG 49]── VGB
+   gate line:  IN ──L1──G2──L3──G4──L5──G6──L7──[R_TG 48]── VGB
    (136..150 pF coupling)                                   │
    IREF ──► [verda_bias: replica, VCAS stack, PD switches,  ├── VGB  (C_GB 153 pF)
              VCAS kick, gate-bias drive] ▲ PDA ▲ KICK ▲ KICKR └── VCAS (C_CAS 10 pF, routed to each cell)
@@ -23,7 +23,7 @@ of constant-k sections, so the stop band falls fast; it powers down between burs
 ```
 Coils: L1 = L7 = 2.35 nH, L3 = L5 = 4.17 nH, Q of 8 at 3 GHz, lumped models outside the drawn core.
 Each shunt node (1.132, 1.252, 1.132 pF) is the cell's own extracted capacitance plus a cap_mim_m3_1
-trim plus a route estimate; the trims are sized on the extracted cells.
+trim plus its route in the drawn core; the trims are sized on the extracted cells.
 
 ## Ports
 
@@ -44,8 +44,7 @@ From CI's whole `signoff run signoff/verda.toml` of revision 4d5a855 (`.ci/run` 
 ended SIGNOFF OPEN with every failure listed in `signoff/pending`). Every drawn block (the gain cells,
 the bias, the terminations, the trims and the decoupling) is extracted from its Magic layout
 (capacitance only, fingers merged), and the sequencer is its synthesised kit-cell netlist as
-transistors; signoff labels such a mixed netlist "schematic". The coils and the routes between blocks
-are models and estimates. "tt" is 1.8 V, 27 C; the worst is over tt, ss_cold (1.62 V, -40 C), ss_hot
+transistors; signoff labels such a mixed netlist "schematic". The coils are models, and the routes between blocks are those of the drawn core (extracted C, with R by squares and VCAS's inductance). "tt" is 1.8 V, 27 C; the worst is over tt, ss_cold (1.62 V, -40 C), ss_hot
 (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
 
 | row | limit | tt | worst of four corners | bench | status |
@@ -78,7 +77,10 @@ are models and estimates. "tt" is 1.8 V, 27 C; the worst is over tt, ss_cold (1.
 Each drawn block also passes its own configuration (SIGNOFF PASS: zero DRC errors, LVS match, its own
 rows, and for the bias and the gate-line trim a planted fault caught): verda_gc, verda_bias, verda_decap,
 verda_term_g, verda_term_d, verda_trim_g and verda_trim_d. The leaf cells cover 0.55 mm2 (the bias 0.365,
-the decoupling 0.170, the rest 0.011 with three gain cells); no top-level floorplan joins them yet.
+the decoupling 0.170, the rest 0.011 with three gain cells). The core's top level (mag/verda_core.tcl,
+1904 x 419 um) joins them and passes its own configuration (DRC, LVS, and its nodes within 3% of the
+ladder values); the macro's benches take its routes from spice/verda_wires.spice, which holds each
+route's extracted C with its R by squares and, for VCAS, its inductance.
 Outside CI, `make mismatch-corners` (READY margin at least 2.12 ns at ss_cold and 15.37 ns at ff_hot in 20
 samples each), `make crossings` and `make awake-range` ran on the same circuit; their results are in
 doc/design_review.rst. The four planted faults are caught: the coil loss written for 1 GHz by
@@ -131,8 +133,8 @@ plot generators in tools/ also need matplotlib and KLayout's Python module.
 | folder | what |
 |---|---|
 | xschem/ | leaf cells: verda_gc, verda_bias, verda_decap, verda_term_g, verda_term_d, verda_trim_g, verda_trim_d |
-| mag/ | one Magic Tcl script per drawn leaf cell, with the kit's device generators |
-| spice/ | hand-written SPICE above the leaves: coil model, gate and drain lines, route estimates, top `verda` |
+| mag/ | one Magic Tcl script per drawn cell (the leaf cells, with the kit's device generators, and the core) |
+| spice/ | hand-written SPICE above the leaves: coil model, gate and drain lines, the core, its routes, top `verda` |
 | rtl/, syn/, mk/ | the wake-up sequencer in SystemVerilog, its Yosys script, the make parts (sequencer, layout, merged netlists) |
 | benches/ | ngspice decks of the macro and of each drawn block, and the bench environment |
 | verda/ | Python: the benches' measurements and post-processing, the model and its bench |

@@ -9,7 +9,7 @@ has settled.
 The figures below come from the sign-off benches in ngspice. Every drawn block (the gain cells, the
 bias, the terminations, the trims and the decoupling) is extracted from its Magic layout with
 capacitance only and parallel fingers merged, the sequencer is its synthesised kit-cell netlist as
-transistors, and the coils and the routes between blocks are models and estimates. signoff labels such
+transistors, and the coils are models. The routes between blocks are those of the drawn core: extracted C, with R by squares and VCAS's inductance. signoff labels such
 a mixed netlist "schematic". Each figure names its bench. The table figures are those of CI's run of
 revision 4d5a855 (`signoff run signoff/verda.toml`); the plots come from `make datasheet-plots` on the same
 revision.
@@ -142,8 +142,7 @@ S21 relative to its 1 GHz value through the couplings and feed coil asked of the
 ## Model
 
 verda/model.py is a small-signal model of the amplifier: both ladders from the Chebyshev prototype,
-each coil with its fixed series resistance, each shunt node with the cell's capacitance, the trim and
-the route estimate, the terminations, the VDD network with the package and feed coil, and each cell as a
+each coil with its fixed series resistance, each shunt node with the cell's capacitance and the trim behind its route (its C around its R), the terminations, the VDD network with the package and feed coil, and each cell as a
 voltage-controlled current source with its output conductance and capacitances. The model bench takes
 gm, gds and the capacitances from the extracted gain cell at the macro's own operating point, and the
 passives from their extracted netlists, at the same corner. It agrees with the extracted transistors
@@ -183,17 +182,20 @@ input (flow/enable.tcl): 0.43 ns of setup slack at ss, -40 C and 0.47 ns of hold
 
 ## Layout
 
-![Drawn leaf cells](img/layout.png)
+![The drawn core](img/layout.png)
 
-The drawn leaf cells at one scale (`python3 tools/plot_layout.py build/w_plots/gds doc/img/layout.png`).
-Each is one Magic Tcl script in mag/ and passes its own sign-off: zero DRC errors, an LVS match, its own
-rows. Their areas are 0.365 mm2 for the bias, 0.170 mm2 for the decoupling (C_GB, C_CAS and the damped
-C_DD on one bottom-plate sheet), 1045 um2 for a gain cell, 980 and 3253 um2 for the terminations and
-1606 and 1993 um2 for the trims. No top-level floorplan joins them yet, and the routes between them are
-estimates.
+The drawn core (`python3 tools/plot_layout.py build/w_plots/gds doc/img/layout.png`). From the left:
+R_TD, the three gain cells on a 120 um pitch with the trims under and over the middle one and a 10 x 10 um
+metal5 pad for each shunt node's coil beside its cell, R_TG, the decoupling (C_GB, C_CAS and the damped
+C_DD on one bottom-plate sheet) and the bias on its side. The core is 1904 x 419 um; the sequencer is
+placed and routed by its own flow and is not inside it. Each leaf cell is one Magic Tcl script in mag/
+and passes its own sign-off (zero DRC errors, an LVS match, its own rows), and so does the core. The
+leaf areas are 0.365 mm2 for the bias, 0.170 mm2 for the decoupling, 1045 um2 for a gain cell, 979 and
+3253 um2 for the terminations and 1606 and 1993 um2 for the trims. The shunt-node routes add 8 to 23 fF
+and 0.63 to 0.74 ohm a node; the VCAS routes are 7.5 to 11 ohm and 0.8 to 1.1 nH to C_CAS.
 
 ## Open items
 
-All are listed in signoff/pending: the top-level floorplan, VGB's excursion in a quiet wake (1.6 to
+All are listed in signoff/pending: the cells' and the bias's shared VSS strap in the core, VGB's excursion in a quiet wake (1.6 to
 3.4 mV against the project's 0.5 mV), the output's baseline after a wake, the group-delay spread, the
-resistors' block rows at the crossings and the flow's untimed enable path.
+R_TD's block row and lf_flatness at the crossings.

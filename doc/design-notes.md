@@ -339,3 +339,58 @@ that file back, so mk/merge.mk extracts through a copy of the cell's configurati
   resistor marker. Capacitance-only extraction takes it as wire, so every generic_po resistance reads low.
   By hand this is about 3.3 ohm for R_TD at tt (4.1 ohm at ff_rchigh), so R_TD on silicon is nearer
   53 ohm at tt and up to about 65 ohm at the high crossing. This was not simulated.
+
+## Output baseline after a wake: three attempts
+Figures are from the nrz bench at tt on the extracted leaf cells unless a corner is named. The base
+drifts 87.6 mV (111.3 mV at ss_cold) against a 40.8 mV swing. A linear model of R_TD, the line's series R,
+the feed coil, the 1 nF coupling and the load, driven by the cells' current step, lands within 6 to 8 mV
+of the bench. It also shows the limit: no drive during the kick can bring both the coil's current and the
+coupling's charge to their final values by READY, since that would take +30 to +190 mA and then -20 to
+-170 mA, with OUT 0.4 to 5.8 V above VDD.
+- Attempt 1, an active DC feed. A PMOS mirror of 2400 x 0.5 um into DT, referenced to an eighth of a cell
+  cascoded by VCAS so that it turns on with the cells. The feed coil holds the line within about 60 mV of
+  VDD, so the PMOS sat in triode, carried 4.6 mA instead of 14.4 mA and put 14 ohm across R_TD. The
+  10 MHz gain fell by 5 dB (lf 5.02 dB) and the drift was 45.3 mV against a 32.5 mV swing. A PMOS in
+  saturation needs the line 0.3 V below VDD, and that step would reach the load at every wake. Dropped.
+- Attempt 2, extra current during the kick. A copy of 1.4 cells from OUT to VSS with its cascode gate on
+  KICK draws 8.5 mA more during the kick. The drift in the judged window fell to 13.4 mV and the eye
+  opened to 57%, but only because the window sits on the crest of a larger ring (the model gives 45 mV
+  over a later 43 ns window), and the READY margin lost 1.3 ns. Not kept.
+- Attempt 3, a smaller feed coil. 0.9 uH, with C_GB cut from 84 to 72 MIM units so that with its wiring
+  it matches the 136 pF input coupling and the gate side makes up the coil's 10 MHz droop. The drift fell
+  to 17.9 mV (36.7 mV at ss_cold, 29.0 at ss_hot, 11.1 at ff_hot) and the eye is open at the four corners.
+  The lf row held (1.39 dB at ff_hot), S21, return loss and stability moved little, and VGB's excursion
+  rose from 1.59 to 1.77 mV. It was not landed, because C_GB then falls to about 122 pF at cap low, under
+  the decoupling block's own 135 pF row, which the return loss at 0.1 GHz rests on.
+- The lf bench was also run at the crossings during these attempts. It gives 1.76 dB at ss, 1.62 V,
+  -40 C with res and cap low (1.44 dB at ss, 1.62 V, 85 C, low), over the 1.5 dB row. The crossings
+  target did not run lf before.
+
+## Drawing the core's top level
+The core (mag/verda_core.tcl, 1906 x 419 um) places the leaf layouts as subcells: the gain cells on a
+120 um pitch with the trims under and over cell 2, R_TG beside G6, R_TD in the top left corner, then the
+decoupling and the bias turned on its side. Figures are from `signoff run signoff/verda_core.toml` at tt on
+the extracted core (capacitance only).
+- Failed: LVS found the ports G6, D6 and VSS shorted. Cause: each MIM that the kit's generator draws brings
+  its bottom plate up to metal4 along the plate's right edge, and the metal4 branch from N6 to its node
+  crossed that strip. Fix: both outer branches leave their trim on the side away from the cells.
+- Failed: Magic reported capm.11 and met3.3c where the cell row's VSS met C_GB's bottom-plate sheet.
+  Cause: the via stack stopped 1 um short of the sheet, which left a notch of metal3 within 1.34 um of the
+  first MIM unit. Fix: the stack's metal3 joins the sheet over its whole height.
+- Failed: with wire resistance extracted (`make core-vcas-r`), the cells ran at 3.5 mA instead of 4.84 mA
+  and the nodes read 4 to 8% low. Cause: Magic's resistance extraction of the core joins some gate fingers
+  and many pieces of VSS through resistors of megohms up to 1e14 ohm; the gain cell alone shows it too
+  (46.2 mS with wire resistance against 50.0 mS without). Fix: the core is signed off on capacitance only,
+  as every leaf cell is, and the resistance run is read for the VCAS routes alone (12.7 ohm for cell 3,
+  against 12.1 ohm by squares plus vias).
+- Failed: the first floorplan put every shunt-node pin on the core's edge, 198 um of 2 um metal4 from its
+  cell. That is 20 to 32 fF a node and about 4.7 ohm in series with each whole node, which at 3 GHz acts
+  like some 470 ohm across the node, about 0.4 dB a node, and capacitance-only extraction cannot show it.
+  Fix: the coils are off-core, so each G and D pin is now a 10 x 10 um metal5 pad beside its cell and
+  trim, on 6 um metal4 (0.63 ohm to the farthest finger bus, 0.74 ohm for the middle cell, whose routes
+  over its trims stay 2 um because wider metal4 needs 0.4 um to the trims' own metal4). The nodes are
+  within 0.89% of the ladder values. verda_wires now holds each route as a pi of its C around its R.
+- Open: the cells' 14.4 mA returns along the bottom VSS strap to the VSS pin at its left end, and the bias,
+  whose replica sets VGB against its own ground, joins that strap at the far right. By squares the cells'
+  paths are about 1 ohm, so each cell's source can sit a few mV from the replica's ground, and 1 mV is
+  1% of cell current. Capacitance-only extraction does not see it, and the strap was not reworked.
