@@ -306,12 +306,12 @@ These came up in the runs themselves, not from a reviewer.
        route as a pi of its extracted C around its R, and so does the model.
      - signoff/verda_core.toml (core_nodes); nodes and sp benches; model bench.
    * - D7
-     - The cells' return current shares the VSS strap with the bias's ground: a cell's source may sit a
-       few mV from the replica's, about 1% of cell current a millivolt.
+     - The cells' return current shared the VSS strap with the bias's ground: a cell's source sat -1.8
+       to +0.9 mV from the replica's, about 1% of cell current a millivolt.
      - medium
-     - none yet; Magic's resistance extraction of the core is unusable, and capacitance-only
-       extraction does not see it. Listed.
-     - estimate by squares (design notes).
+     - a metal5 plane for the cells and a separate sheet for the bias and the decoupling, joined at one
+       tie: within 0.19 mV by squares. verda_wires carries the network.
+     - signoff/verda_core.toml; every macro bench through spice/verda_wires.spice.
    * - D8
      - lf_flatness at the crossing ss, 1.62 V, -40 C with res and cap low: 1.76 dB against 1.5 dB.
      - low

@@ -11,6 +11,7 @@ set channel 30
 set route 2
 set vdd_link 10
 set vgb_tap 100
+set vss_tie 5
 
 snap internal
 set um 200
@@ -137,7 +138,7 @@ set bias_box [place verda_bias XBIAS R270 $bias_left [internal $bias_margin]]
 set width [lindex $bias_box 2]
 
 # Terminations: R_TG right of G6 with GT below it, R_TD in the top left corner with DT above it
-place verda_term_g XTERMG FS [expr {[centre_x [pin XGC3 G]] + $half + [internal $term_gap]}] [internal $term_g_bottom]
+set term_g_box [place verda_term_g XTERMG FS [expr {[centre_x [pin XGC3 G]] + $half + [internal $term_gap]}] [internal $term_g_bottom]]
 lassign $outline(verda_term_d) rx1 ry1 rx2 ry2
 set term_d_box [place verda_term_d XTERMD FS [internal $term_d_left] [expr {$height - [internal $bias_margin] - ($ry2 - $ry1)}]]
 
@@ -238,50 +239,66 @@ stack [lindex $head 0] $vdd_y1 $link_right $vdd_y2 4 5
 rect metal5 [lindex $head 0] $vdd_y1 $link_right $height
 set pin_box(VDD) [list [lindex $head 0] [expr {$height - [internal 2]}] $link_right $height]
 
-# VSS strap along the bottom edge, mirroring the VDD strap in the strip, then over the decap's VSS bar to
-# the bias
-# The pin is at the strip's end, near the cells, so that their 14 mA does not flow through the bias's
-# ground, which the cells' gate bias is taken from.
-set vss_y1 [expr {$height - $vdd_y2}]
-set vss_y2 [expr {$height - $vdd_y1}]
-set vss_pin_x2 [expr {[lindex $cell_box(1) 0] - [internal 16]}]
-rect metal5 [internal 2] $vss_y1 $decap_x $vss_y2
-rect metal5 [internal 2] 0 $vss_pin_x2 $vss_y2
-set pin_box(VSS) [list [internal 2] 0 $vss_pin_x2 [internal 2]]
-stack [expr {$decap_x - [internal 6]}] $vss_y1 [expr {$decap_x - [internal 0.5]}] $vss_y2 3 5
-rect metal3 [expr {$decap_x - [internal 6]}] $vss_y1 [expr {$decap_x + [internal 0.5]}] $vss_y2
-lassign [pin XDEC VSS] - bar_y1 - bar_y2
-rect metal5 $decap_x 0 [expr {$bias_left - [internal 8]}] $vss_y2
-stack $decap_x $bar_y1 $decap_right $bar_y2 4 5
+# Cells' ground plane
+# The cells' 14.4 mA returns to the pin on a metal5 plane round the shunt-node routes, from both ends of
+# the strip. The bias and the decap have their own sheet, which meets the plane at one tie, so the
+# replica's ground carries no cell current. The tie is at the strip's right end because there, with the
+# bias's own drop added, the bias's ground comes within 0.2 mV of every cell's source.
+set plane_x2 [expr {$decap_x - [internal 1.8]}]
+set strip_y1 [expr {$cell_bottom + [internal 0.5]}]
+set strip_y2 [expr {$cell_top + [internal 0.8]}]
+set pads_y1 [expr {$branch_y(G) - $pad_half - [internal 2]}]
+set pads_y2 [expr {$branch_y(G) + $pad_half + [internal 2]}]
+set side_x2 [expr {[centre_x [pin XGC1 G]] - $node_half - [internal 2]}]
+set side_x1 [expr {[centre_x [pin XGC3 G]] + $node_half + [internal 2]}]
+set term_top [expr {[lindex $term_g_box 3] + [internal 2.4]}]
 
-# VSS through the cell row, on the cells' source bars, into the decap's bottom plate sheet
+# Below the gate pads, up both sides, along the strip and into the gaps
+rect metal5 [internal 2] 0 [expr {[lindex $term_g_box 0] - [internal 2]}] $term_top
+rect metal5 [internal 2] $term_top $plane_x2 $pads_y1
+rect metal5 [internal 2] 0 $side_x2 $strip_y2
+rect metal5 $side_x1 $term_top $plane_x2 $strip_y2
+rect metal5 [internal 2] $strip_y1 $plane_x2 $strip_y2
+stack [expr {[lindex $cell_box(1) 2] + [internal 1]}] $pads_y2 [expr {min([lindex $trim_g_box 0], [lindex $trim_d_box 0]) - [internal 1]}] $strip_y2 4 5
+stack [expr {max([lindex $trim_g_box 2], [lindex $trim_d_box 2]) + [internal 1]}] $pads_y2 [expr {[lindex $cell_box(3) 0] - [internal 1]}] $strip_y2 4 5
+set pin_box(VSS) [list [internal 2] 0 [expr {[lindex $cell_box(1) 0] - [internal 16]}] [internal 2]]
+
+# Bias and decap sheet
+# Its top stays 1.6 um under the VGB route. It leaves C_CAS uncovered, so that VCAS, which the wake
+# is timed on, gains no capacitance.
+set sheet_y2 [expr {[lindex $decap_box 3] + [internal 6] - [internal 1.6]}]
+set sheet_x2 [expr {$bias_left - [internal 8]}]
+lassign [pin XDEC VCAS] column_x1 column_y1 column_x2 -
+rect metal5 $decap_x 0 [expr {$column_x1 - [internal 1]}] $sheet_y2
+rect metal5 [expr {$column_x2 + [internal 1]}] 0 $sheet_x2 $sheet_y2
+rect metal5 $decap_x 0 $sheet_x2 [expr {$column_y1 - [internal 2]}]
+lassign [pin XDEC VSS] - bar_y1 - bar_y2
+stack $decap_x $bar_y1 $decap_right $bar_y2 4 5
+set tie_y [expr {$strip_y2 - [internal $vss_tie]}]
+rect metal5 $plane_x2 [expr {$tie_y - [internal 10]}] $decap_x $tie_y
+
+# VSS through the cell row, on the cells' source bars, up to the plane
 lassign [pin XGC1 VSS] - row_y1 - row_y2
 set row_x1 [expr {[lindex $cell_box(1) 0] - [internal 6]}]
-rect metal3 $row_x1 $row_y1 [expr {$decap_x + [internal 0.5]}] $row_y2
-rect metal5 $row_x1 $row_y1 [expr {$decap_x - [internal 1]}] $row_y2
+rect metal3 $row_x1 $row_y1 $plane_x2 $row_y2
 set gap_left $row_x1
 foreach k {1 2 3 end} {
     if {$k eq "end"} {
-        set gap_right [expr {$decap_x - [internal 1]}]
+        set gap_right $plane_x2
     } else {
-        set gap_right [expr {[lindex $cell_box($k) 0] - [internal 0.5]}]
+        set x [lindex $cell_box($k) 0]
+        set gap_right [expr {$x - [internal 0.5]}]
         lassign [pin XGC$k VSS] bar_x1 bar_y1 - bar_y2
-        rect via2 [expr {[lindex $cell_box($k) 0] + [internal 0.6]}] [expr {$bar_y1 + [internal 0.2]}] \
-            [expr {[lindex $cell_box($k) 0] + [internal 30]}] [expr {$bar_y2 - [internal 0.2]}]
+        rect via2 [expr {$x + [internal 0.6]}] [expr {$bar_y1 + [internal 0.2]}] [expr {$x + [internal 30]}] [expr {$bar_y2 - [internal 0.2]}]
+        stack [expr {$x + [internal 0.6]}] $row_y1 [expr {$x + [internal 26]}] $row_y2 3 5
+        # Metal4 runs 1.8 um past the bar, over the cell's X fingers, for a second row of via4.
+        stack [expr {$x + [internal 0.6]}] $row_y1 [expr {$x + [internal 26]}] [expr {$row_y2 + [internal 1.8]}] 4 5
     }
-    stack $gap_left [expr {$row_y1 - [internal 3]}] $gap_right [expr {$row_y2 + [internal 3]}] 3 5
-    if {$k eq "end"} {
-        # The sheet is joined over the stack's whole height: a notch beside C_GB breaks capm.11.
-        rect metal3 $gap_right [expr {$row_y1 - [internal 3]}] [expr {$decap_x + [internal 0.5]}] [expr {$row_y2 + [internal 3]}]
-    }
+    stack $gap_left $strip_y1 $gap_right $strip_y2 3 5
     if {$k ne "end"} {
         set gap_left [expr {[lindex $cell_box($k) 2] + [internal 0.5]}]
     }
 }
-
-# The row down to the bottom strap at both ends of the strip
-stack [expr {[lindex $cell_box(1) 0] - [internal 16]}] $vss_y1 [expr {[lindex $cell_box(1) 0] - [internal 5]}] [expr {$row_y2 + [internal 3]}] 5 5
-stack [expr {$cell3_right + [internal 10]}] $vss_y1 [expr {$cell3_right + [internal 22]}] [expr {$row_y2 + [internal 3]}] 5 5
 
 # Trim bars down and up to the row, beside cell 2
 set tie_x1 [expr {[lindex $cell_box(2) 0] - [internal 3]}]
@@ -340,7 +357,7 @@ rect metal4 $x1 $pin_y1 [expr {$bias_left + [internal 0.2]}] $pin_y2
 rect metal4 $x1 0 $x2 $pin_y2
 set pin_box(IREF) [list $x1 0 $x2 [internal 1]]
 
-# Bias VSS down the channel to the decap's VSS bar
+# Bias VSS down the channel onto its sheet and the decap's VSS bar
 lassign $bias_pin(VSS) - pin_y1 - pin_y2
 set x1 [expr {$bias_left - [internal 16]}]
 set x2 [expr {$bias_left - [internal 8]}]
@@ -348,7 +365,7 @@ rect metal4 $x1 $pin_y1 [expr {$bias_left + [internal 0.2]}] $pin_y2
 rect metal4 $x1 0 $x2 $pin_y2
 lassign [pin XDEC VSS] - bar_y1 - bar_y2
 rect metal4 [expr {$decap_right - [internal 5]}] $bar_y1 $x2 $bar_y2
-stack $x1 0 $x2 $vss_y2 4 5
+stack $x1 0 $x2 $sheet_y2 4 5
 
 # Sequencer inputs up the channel on metal3, under VCAS and VDD, to the top edge
 # The highest pin turns up nearest the bias, so no stub crosses another input's riser.

@@ -265,3 +265,14 @@ def test_macro_deck_is_the_sp_deck_with_the_bias_printed(tmp_path):
 def test_a_cell_the_kit_lacks_fails():
     with pytest.raises(m.MeasureError):
         bench.kit_cells({"sky130_fd_sc_hd__nokit_1"}, set())
+
+
+def test_wire_ports_read_across_continuation_lines(tmp_path, monkeypatch):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "verda_wires.spice").write_text(
+        "* routes\n.subckt verda_wires G2 G4\n+ VSSB VSS\nR1 G2 G4 1\n.ends verda_wires\n")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    assert bench.wire_ports() == ["G2", "G4", "VSSB", "VSS"]
+    (tmp_path / "spice" / "verda_wires.spice").write_text("* routes\n.subckt other A B\n.ends other\n")
+    with pytest.raises(m.MeasureError):
+        bench.wire_ports()

@@ -123,10 +123,16 @@ def echo(name, expr):
 def wire_ports():
     """Port names of verda_wires, in order."""
     path = ROOT / "spice" / "verda_wires.spice"
-    for ln in path.read_text().splitlines():
+    lines = path.read_text().splitlines()
+    for k, ln in enumerate(lines):
         words = ln.split()
         if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == "verda_wires":
-            return words[2:]
+            ports = words[2:]
+            for more in lines[k + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return ports
     raise m.MeasureError(f"{path} defines no verda_wires")
 
 

@@ -192,10 +192,12 @@ placed and routed by its own flow and is not inside it. Each leaf cell is one Ma
 and passes its own sign-off (zero DRC errors, an LVS match, its own rows), and so does the core. The
 leaf areas are 0.365 mm2 for the bias, 0.170 mm2 for the decoupling, 1045 um2 for a gain cell, 979 and
 3253 um2 for the terminations and 1606 and 1993 um2 for the trims. The shunt-node routes add 8 to 23 fF
-and 0.63 to 0.74 ohm a node; the VCAS routes are 7.5 to 11 ohm and 0.8 to 1.1 nH to C_CAS.
+and 0.63 to 0.74 ohm a node, and the VCAS routes are 7.5 to 11 ohm and 0.8 to 1.1 nH to C_CAS. The cells
+return on a metal5 plane, and the bias and the decoupling on their own sheet joined to it at one point, so
+each cell's source stays within 0.2 mV of the bias's ground (by squares).
 
 ## Open items
 
-All are listed in signoff/pending: the cells' and the bias's shared VSS strap in the core, VGB's excursion in a quiet wake (1.6 to
+All are listed in signoff/pending: VGB's excursion in a quiet wake (1.6 to
 3.4 mV against the project's 0.5 mV), the output's baseline after a wake, the group-delay spread, the
 R_TD's block row and lf_flatness at the crossings.

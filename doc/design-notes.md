@@ -390,7 +390,12 @@ the extracted core (capacitance only).
   trim, on 6 um metal4 (0.63 ohm to the farthest finger bus, 0.74 ohm for the middle cell, whose routes
   over its trims stay 2 um because wider metal4 needs 0.4 um to the trims' own metal4). The nodes are
   within 0.89% of the ladder values. verda_wires now holds each route as a pi of its C around its R.
-- Open: the cells' 14.4 mA returns along the bottom VSS strap to the VSS pin at its left end, and the bias,
-  whose replica sets VGB against its own ground, joins that strap at the far right. By squares the cells'
-  paths are about 1 ohm, so each cell's source can sit a few mV from the replica's ground, and 1 mV is
-  1% of cell current. Capacitance-only extraction does not see it, and the strap was not reworked.
+- Failed: the cells' 14.4 mA returned along the bottom VSS strap to the VSS pin at its left end, about
+  3 mA of it through the decoupling's sheet, which was also the bias's route to the pin, and the bias had
+  its own 1.6 ohm metal4 riser. By squares the cells' sources sat -1.8 to +0.9 mV from the bias's ground,
+  where the replica sets VGB, and 1 mV is about 1% of cell current. Capacitance-only extraction does not
+  see it. Fix: the cells return on a metal5 plane round the shunt-node routes, and the bias and the
+  decoupling have their own sheet, which meets the plane at one tie at the strip's right end. By squares
+  the cells' sources are now within 0.19 mV of the bias's ground, for any bias current from 0.5 to 1.5 mA.
+  verda_wires carries this network (by squares, checked against a 1 um grid solve of the same sheets),
+  and the sheet over the decoupling adds 5.2 pF to VGB.
