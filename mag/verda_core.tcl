@@ -240,10 +240,11 @@ rect metal5 [lindex $head 0] $vdd_y1 $link_right $height
 set pin_box(VDD) [list [lindex $head 0] [expr {$height - [internal 2]}] $link_right $height]
 
 # Cells' ground plane
-# The cells' 14.4 mA returns to the pin on a metal5 plane round the shunt-node routes, from both ends of
-# the strip. The bias and the decap have their own sheet, which meets the plane at one tie, so the
-# replica's ground carries no cell current. The tie is at the strip's right end because there, with the
-# bias's own drop added, the bias's ground comes within 0.2 mV of every cell's source.
+# The cells' 14.4 mA returns on a metal5 plane round the shunt-node routes, down both sides and the
+# gaps to a pin along the bottom edge, where the chip's ground grid lands. The bias and the decap have
+# their own sheet, which meets the plane at one tie, so the replica's ground carries no cell current.
+# The tie is at the strip's right end because there, with the bias's own drop added, the bias's ground
+# comes within 0.2 mV of every cell's source.
 set plane_x2 [expr {$decap_x - [internal 1.8]}]
 set strip_y1 [expr {$cell_bottom + [internal 0.5]}]
 set strip_y2 [expr {$cell_top + [internal 0.8]}]
@@ -261,7 +262,25 @@ rect metal5 $side_x1 $term_top $plane_x2 $strip_y2
 rect metal5 [internal 2] $strip_y1 $plane_x2 $strip_y2
 stack [expr {[lindex $cell_box(1) 2] + [internal 1]}] $pads_y2 [expr {min([lindex $trim_g_box 0], [lindex $trim_d_box 0]) - [internal 1]}] $strip_y2 4 5
 stack [expr {max([lindex $trim_g_box 2], [lindex $trim_d_box 2]) + [internal 1]}] $pads_y2 [expr {[lindex $cell_box(3) 0] - [internal 1]}] $strip_y2 4 5
-set pin_box(VSS) [list [internal 2] 0 [expr {[lindex $cell_box(1) 0] - [internal 16]}] [internal 2]]
+
+# Bridges across the gate pads' row, either side of the trim, from the gaps down to the plane
+# They give cell 2 a short way down. The branches to the shunt nodes run on metal4 along that row, so
+# each bridge passes under them on metal1 and metal2, which adds about 6 fF to G2 and to G6. Metal5
+# over a branch would add twice that. Cells 1 and 3 go down the sides and get no bridge.
+set branch_y1 [expr {$branch_y(G) - $node_half - [internal 1]}]
+set branch_y2 [expr {$branch_y(G) + $node_half + [internal 1]}]
+set bridges [list \
+    [expr {[lindex $pin_box(G2) 2] + [internal 2]}] [expr {min([lindex $trim_g_box 0], [lindex $trim_d_box 0]) - [internal 1]}] \
+    [expr {max([lindex $trim_g_box 2], [lindex $trim_d_box 2]) + [internal 1]}] [expr {[lindex $pin_box(G6) 0] - [internal 2]}]]
+foreach {x1 x2} $bridges {
+    stack $x1 $pads_y1 $x2 $branch_y1 1 5
+    stack $x1 $branch_y2 $x2 $pads_y2 1 5
+    rect metal1 $x1 $pads_y1 $x2 $pads_y2
+    rect metal2 $x1 $pads_y1 $x2 $pads_y2
+}
+
+# The pin runs along the bottom edge under the whole strip, up to R_TG.
+set pin_box(VSS) [list [internal 2] 0 [expr {[lindex $term_g_box 0] - [internal 2]}] [internal 2]]
 
 # Bias and decap sheet
 # Its top stays 1.6 um under the VGB route. It leaves C_CAS uncovered, so that VCAS, which the wake

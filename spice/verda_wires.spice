@@ -5,9 +5,9 @@
 + VSSC1 VSSC2 VSSC3 VSST2 VSSB VSSD VSS
 * Shunt-node routes, from the coil's pad (Gk, Dk) to the cell's finger bus and the trim (GkC, DkC).
 * C is the extracted node less the cell and trim; R is by squares of 6 um metal4 (2 um over cell 2's trims).
-XRG2 G2 G2C VSS verda_route r=0.63 c=27f
+XRG2 G2 G2C VSS verda_route r=0.63 c=33f
 XRG4 G4 G4C VSS verda_route r=0.74 c=11f
-XRG6 G6 G6C VSS verda_route r=0.63 c=27f
+XRG6 G6 G6C VSS verda_route r=0.63 c=33f
 XRD2 D2 D2C VSS verda_route r=0.63 c=23f
 XRD4 D4 D4C VSS verda_route r=0.74 c=11f
 XRD6 D6 D6C VSS verda_route r=0.63 c=25f
@@ -28,13 +28,16 @@ LWCAS3 VCAS WCAS3 0.8n
 RWCAS3 WCAS3 VCAS3 7.5
 CWCAS3 VCAS3 VSS 4f
 
-* VSS, by squares: the cells return on a metal5 plane to the pin, and the bias and the decoupling on
-* their own sheet, which meets the plane at one tie (VSSQ). Each cell's source stays within 0.2 mV of
-* the bias's ground at 14.4 mA.
-RVL VSS VSST1 0.090
-RS12 VSST1 VSST2 0.076
-RVR VSS VSSQ 0.171
-RS3 VSSQ VSST3 0.027
+* VSS, from a sheet solve of the drawn metal: the cells return on a metal5 plane to a pin along the
+* bottom edge, and the bias and the decoupling on their own sheet, which meets the plane at one tie
+* (VSSQ). The segments are a tree fitted to the solve. Each cell's source stays within 0.1 mV of the
+* bias's ground at 14.4 mA.
+RVP VSS VSSP 0.017
+RV1 VSSP VSST1 0.022
+RV2 VSSP VSST2 0.053
+RVR VSSP VSSN 0.015
+RS3 VSSN VSST3 0.021
+RQ VSSN VSSQ 0.043
 RT1 VSST1 VSSC1 0.038
 RT2 VSST2 VSSC2 0.038
 RT3 VSST3 VSSC3 0.038

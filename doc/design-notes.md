@@ -399,3 +399,21 @@ the extracted core (capacitance only).
   the cells' sources are now within 0.19 mV of the bias's ground, for any bias current from 0.5 to 1.5 mA.
   verda_wires carries this network (by squares, checked against a 1 um grid solve of the same sheets),
   and the sheet over the decoupling adds 5.2 pF to VGB.
+
+## Ground bounce at wake through the core's VSS network
+- Failed: with the core's VSS network in the macro, the wake with a 50 mV input step settled later:
+  READY margin 5.03 ns at tt against 15.6 ns with one ground node, 1.70 ns at ss_cold against 3.5 ns, and
+  VGB's excursion in a quiet wake rose from 1.56 to 2.51 mV at tt (wake bench at tt and ss_cold; every
+  row still met).
+- Cause: the cells' current step at wake lifts the plane, the bias's sheet and the decoupling's ground by
+  about 1 mV against the VSS pin, where the previous stage's input coupling is referenced. VGB is held by
+  that coupling and by C_GB while the cells' sources rise, so the cells start about 1% low and recover
+  through the replica. Runs at tt that isolate it: the extra 5.2 pF on VGB alone changes nothing (margin
+  5.03 ns to VSS or to the decoupling's ground), and the same netlist with the VSS network shorted gives
+  15.6 ns back.
+- Fix: the VSS pin is now a metal5 strip 333 um long along the bottom edge under the cells, with two
+  bridges beside cell 2's gate trim that pass under the gate-side pad wiring on metal1 and metal2. A sheet
+  solve of the drawn metal puts the cells' sources 0.55 to 0.70 mV over the pin (from 1.05 to 1.41 mV)
+  and within 0.08 mV of the bias's ground. The wake at tt then gives a READY margin of 17.1 ns and 17.8 ns
+  after the input step, and VGB's excursion is 1.89 mV. The bridges add 6 fF to G2 and G6, which puts the
+  nodes 1.30% off their ladder values and 0.85% apart between the lines (nodes bench at tt).
