@@ -5,7 +5,7 @@ Every finding of the reviews of the plan and of the first cut, with its failing 
 the fix (or the reason there is none) and the test or run that covers it. Severity is high where a
 binding row of the specification could fail, medium where a budget or port condition fails, and low
 for a weakness with margin. Figures come from CI's ``signoff run signoff/verda.toml`` of revision
-4d5a855, or from the runs named in the row. Every drawn block (gain cell, bias, terminations, trims and
+4d5a855, or from the runs named in the row; rows D6 to D8 from revision 16804bb. Every drawn block (gain cell, bias, terminations, trims and
 decoupling) is extracted from its Magic layout, and the sequencer is its kit-cell netlist. Corners are
 tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C) and ff_hot (ff, 1.98 V, 85 C).
 
@@ -167,8 +167,9 @@ Review of the first cut
      - medium
      - cold start 80 cycles, wake bench 1.375 us, merged gain-cell netlist (96 fingers into 2),
        wakestep folded into wake.
-     - ``make test`` in ``.ci/run`` took 1330 s (22 minutes) on 8 cores with every drawn block
-       extracted in the macro and signed off alone. One wake run takes 5.0 min at tt with the drawn bias
+     - ``make test`` in ``.ci/run`` took 1551 s (26 minutes) on 8 cores on revision 16804bb, with every
+       drawn block extracted in the macro and signed off alone, and the core signed off (1330 s before
+       the core). One wake run takes 5.0 min at tt with the drawn bias
        (3.3 to 4.2 min with its schematic), over the 4-minute goal; grounding the bias's couplings under
        0.5 fF would save 10% and move VGB's excursion by 4%, so it was not done.
    * - F11
@@ -309,8 +310,9 @@ These came up in the runs themselves, not from a reviewer.
      - The cells' return current shared the VSS strap with the bias's ground: a cell's source sat -1.8
        to +0.9 mV from the replica's, about 1% of cell current a millivolt.
      - medium
-     - a metal5 plane for the cells and a separate sheet for the bias and the decoupling, joined at one
-       tie: within 0.19 mV by squares. verda_wires carries the network.
+     - a metal5 plane for the cells with the VSS pin along their edge, and a separate sheet for the bias
+       and the decoupling joined to it at one tie: within 0.08 mV (sheet solve). verda_wires carries
+       the network; without the edge pin the ground bounce at wake cost 10 ns of READY margin.
      - signoff/verda_core.toml; every macro bench through spice/verda_wires.spice.
    * - D8
      - lf_flatness at the crossing ss, 1.62 V, -40 C with res and cap low: 1.76 dB against 1.5 dB.

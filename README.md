@@ -40,53 +40,55 @@ trim plus its route in the drawn core; the trims are sized on the extracted cell
 
 ## Results
 
-From CI's whole `signoff run signoff/verda.toml` of revision 4d5a855 (`.ci/run` in a clean clone, which
+From CI's whole `signoff run signoff/verda.toml` of revision 16804bb (`.ci/run` in a clean clone, which
 ended SIGNOFF OPEN with every failure listed in `signoff/pending`). Every drawn block (the gain cells,
 the bias, the terminations, the trims and the decoupling) is extracted from its Magic layout
 (capacitance only, fingers merged), and the sequencer is its synthesised kit-cell netlist as
-transistors; signoff labels such a mixed netlist "schematic". The coils are models, and the routes between blocks are those of the drawn core (extracted C, with R by squares and VCAS's inductance). "tt" is 1.8 V, 27 C; the worst is over tt, ss_cold (1.62 V, -40 C), ss_hot
+transistors; signoff labels such a mixed netlist "schematic". The coils are models, and the routes
+between blocks are those of the drawn core (extracted C, with R, VSS network and VCAS inductance from
+the drawn metal). "tt" is 1.8 V, 27 C; the worst is over tt, ss_cold (1.62 V, -40 C), ss_hot
 (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
 
 | row | limit | tt | worst of four corners | bench | status |
 |---|---|---|---|---|---|
-| s21_1g: S21 at 1 GHz | >= 7 dB | 11.55 dB | 9.77 dB (ff_hot) | sp | met |
-| bw_3db: -3 dB bandwidth vs 1 GHz | >= 3 GHz | 4.36 GHz | 4.13 GHz (ss_hot) | sp | met |
-| stopband_8g: S21(1 GHz) - S21(8 GHz) | >= 20 dB | 60.6 dB | 56.2 dB (ff_hot) | sp | met |
-| s11_band: worst return loss 0.1 to 2.5 GHz | >= 10 dB | 13.54 dB | 11.60 dB (ss_hot) | sp | met |
-| stability: mu, 0.1 to 20 GHz | >= 1 | 1.0067 | 1.0066 (ss_hot) | sp | met |
-| ready_after_settle: READY minus last cell outside 2% | >= 0 ns | 15.5 ns | 3.7 ns (ss_cold) | wake | met |
-| ready_time: READY after PD release | <= 100 ns | 80.6 ns | 83.9 ns (ss_cold) | wake | met |
+| s21_1g: S21 at 1 GHz | >= 7 dB | 11.55 dB | 9.73 dB (ff_hot) | sp | met |
+| bw_3db: -3 dB bandwidth vs 1 GHz | >= 3 GHz | 4.29 GHz | 4.06 GHz (ss_hot) | sp | met |
+| stopband_8g: S21(1 GHz) - S21(8 GHz) | >= 20 dB | 60.3 dB | 56.2 dB (ff_hot) | sp | met |
+| s11_band: worst return loss 0.1 to 2.5 GHz | >= 10 dB | 12.96 dB | 11.52 dB (ss_hot) | sp | met |
+| stability: mu, 0.1 to 20 GHz | >= 1 | 1.0075 | 1.0075 (ss_hot) | sp | met |
+| ready_after_settle: READY minus last cell outside 2% | >= 0 ns | 17.1 ns | 4.3 ns (ss_cold) | wake | met |
+| ready_time: READY after PD release | <= 100 ns | 80.7 ns | 83.9 ns (ss_cold) | wake | met |
 | power_active (tt only) | <= 55 mW | 26.7 mW | | pwr | met |
 | idd_powered_down (ff_hot only) | <= 5 uA | | 0.198 uA (ff_hot) | pd | met |
-| function_typical: 1 GHz tone after READY (tt) | >= 7 dB | 11.46 dB | | burst | met |
-| function: the same at every corner | >= 7 dB | 11.46 dB | 9.72 dB (ff_hot) | burst | met |
-| s21_1g_mismatch: 30 samples at tt | >= 7 dB | worst sample 11.19 dB | | sp | met |
-| ready_mismatch: 20 samples at tt | >= 0 ns | worst sample 13.7 ns | | wake | met |
-| model_agreement: model against transistors, S21 at 1 GHz | <= 0.5 dB | 0.054 dB | 0.109 dB (ff_hot) | model | met |
+| function_typical: 1 GHz tone after READY (tt) | >= 7 dB | 11.54 dB | | burst | met |
+| function: the same at every corner | >= 7 dB | 11.54 dB | 9.76 dB (ff_hot) | burst | met |
+| s21_1g_mismatch: 30 samples at tt | >= 7 dB | worst sample 10.59 dB | | sp | met |
+| ready_mismatch: 20 samples at tt | >= 0 ns | worst sample 15.6 ns | | wake | met |
+| model_agreement: model against transistors, S21 at 1 GHz | <= 0.5 dB | 0.122 dB | 0.175 dB (ff_hot) | model | met |
 | logic_bench, logic_reset: failed checks, unknown outputs | 0, 0 | 0, 0 | | seq | met |
 | logic_routed: routed DRC and antenna violations | 0 | 0 | | flow | met |
-| logic_slack_slow, logic_slack_fast (5% derate) | >= 0 ns | 0.089, 0.101 ns | | flow | met |
-| noise_figure at 1 GHz (stretch) | <= 7 dB | 4.91 dB | 5.90 dB (ff_hot) | noise | met |
-| group_delay_spread, 0.1 to 3 GHz (stretch) | <= 100 ps | 211 ps | 228 ps (ff_hot) | model | missed (listed) |
-| own: ready_after_dc_step, 50 mV input step | >= 0 ns | 18.0 ns | 16.5 ns (ss_hot) | wake | met |
-| own: lf_flatness, 10 MHz to 3 GHz | <= 1.5 dB | 1.00 dB | 1.42 dB (ff_hot) | lf | met |
-| own: vcas_stability, least Re(Z) at each VCAS pin | >= 0 ohm | 6.10 ohm | 6.10 ohm (ss_cold) | vcas | met |
-| own: ladder_nodes, ladder_lines_equal (tt) | <= 3%, <= 1% | 0.20%, 0.04% | | nodes | met |
-| own: vgb_still_on_wake | <= 0.5 mV | 1.57 mV | 3.39 mV (ss_cold) | wake | missed (listed) |
+| logic_slack_slow, logic_slack_fast (5% derate, clock gate's enable included) | >= 0 ns | 0.089, 0.101 ns | | flow | met |
+| noise_figure at 1 GHz (stretch) | <= 7 dB | 4.92 dB | 5.94 dB (ff_hot) | noise | met |
+| group_delay_spread, 0.1 to 3 GHz (stretch) | <= 100 ps | 195 ps | 224 ps (ff_hot) | model | missed (listed) |
+| own: ready_after_dc_step, 50 mV input step | >= 0 ns | 17.8 ns | 7.4 ns (ff_hot) | wake | met |
+| own: lf_flatness, 10 MHz to 3 GHz | <= 1.5 dB | 0.96 dB | 1.38 dB (ff_hot) | lf | met |
+| own: vcas_stability, least Re(Z) at each VCAS pin | >= 0 ohm | 7.65 ohm | 7.65 ohm (tt) | vcas | met |
+| own: ladder_nodes, ladder_lines_equal (tt) | <= 3%, <= 1% | 1.30%, 0.85% | | nodes | met |
+| own: vgb_still_on_wake | <= 0.5 mV | 1.89 mV | 3.65 mV (ss_hot) | wake | missed (listed) |
 
 Each drawn block also passes its own configuration (SIGNOFF PASS: zero DRC errors, LVS match, its own
 rows, and for the bias and the gate-line trim a planted fault caught): verda_gc, verda_bias, verda_decap,
-verda_term_g, verda_term_d, verda_trim_g and verda_trim_d. The leaf cells cover 0.55 mm2 (the bias 0.365,
+verda_term_g, verda_term_d, verda_trim_g, verda_trim_d and the core, verda_core. The leaf cells cover 0.55 mm2 (the bias 0.365,
 the decoupling 0.170, the rest 0.011 with three gain cells). The core's top level (mag/verda_core.tcl,
 1904 x 419 um) joins them and passes its own configuration (DRC, LVS, and its nodes within 3% of the
 ladder values); the macro's benches take its routes from spice/verda_wires.spice, which holds each
 route's extracted C with its R by squares and, for VCAS, its inductance.
 Outside CI, `make mismatch-corners` (READY margin at least 2.12 ns at ss_cold and 15.37 ns at ff_hot in 20
-samples each), `make crossings` and `make awake-range` ran on the same circuit; their results are in
-doc/design_review.rst. The four planted faults are caught: the coil loss written for 1 GHz by
+samples each), `make crossings` and `make awake-range` ran on revision 4d5a855, before the core's top level
+and its VSS network, and were not repeated since; their results are in doc/design_review.rst. The four planted faults are caught: the coil loss written for 1 GHz by
 model_agreement, KICK one cycle short by logic_bench, the VCAS diode with one finger by the bias block's
-vcas row, and a trim drawn at another node's size by LVS. CI time: `make test` in `.ci/run` took 1330 s
-(22 minutes) on 8 cores in a clean clone.
+vcas row, and a trim drawn at another node's size by LVS. CI time: `make test` in `.ci/run` took 1551 s
+(26 minutes) on 8 cores in a clean clone.
 
 signoff notes that the noise bench's operating point converged only by ngspice's transient fallback: that
 is the first of the bench's two noise analyses, which it discards because that fallback finds a
@@ -95,6 +97,7 @@ powered-down state; the post checks the second one's gain against an .ac run (do
 `signoff run signoff/verda.toml --release`, run once on revision 4d5a855, ended SIGNOFF FAIL: at a release
 nothing may be open, and the one spec item that failed is vgb_still_on_wake (the project's own 0.5 mV row,
 3.39 mV at ss_cold). The other 24 spec items and both planted faults of the macro's configuration passed.
+It was not run again on this revision, whose ordinary run fails the same single item.
 
 The output's baseline is still moving when READY rises: the cells' current step at wake flows through
 R_TD and the output coupling until the 2.2 uH feed coil takes it, so NRZ data right after READY sees a

@@ -11,8 +11,8 @@ bias, the terminations, the trims and the decoupling) is extracted from its Magi
 capacitance only and parallel fingers merged, the sequencer is its synthesised kit-cell netlist as
 transistors, and the coils are models. The routes between blocks are those of the drawn core: extracted C, with R by squares and VCAS's inductance. signoff labels such
 a mixed netlist "schematic". Each figure names its bench. The table figures are those of CI's run of
-revision 4d5a855 (`signoff run signoff/verda.toml`); the plots come from `make datasheet-plots` on the same
-revision.
+revision 16804bb (`signoff run signoff/verda.toml`); the plots come from `make datasheet-plots` on revision
+4d5a855, before the core's top level was drawn.
 
 ## Block diagram
 
@@ -104,31 +104,32 @@ Limits are the specification's, or the project's own where marked. The worst cor
 
 | figure | limit | tt | worst corner | bench, source |
 |---|---|---|---|---|
-| S21 at 1 GHz | >= 7 dB | 11.55 dB | 9.77 dB (ff_hot) | sp, extracted |
-| -3 dB bandwidth relative to 1 GHz | >= 3 GHz | 4.36 GHz | 4.13 GHz (ss_hot) | sp, extracted |
-| S21(1 GHz) - S21(8 GHz) | >= 20 dB | 60.6 dB | 56.2 dB (ff_hot) | sp, extracted |
-| worst return loss, 0.1 to 2.5 GHz | >= 10 dB | 13.54 dB | 11.60 dB (ss_hot) | sp, extracted |
-| mu, lowest from 0.1 to 20 GHz | >= 1 | 1.0067 | 1.0066 (ss_hot) | sp, extracted |
-| S21 within its 1 GHz value, 10 MHz to 3 GHz | <= 1.5 dB (own) | 1.00 dB | 1.42 dB (ff_hot) | lf, extracted |
-| least Re(Z) at a cell's VCAS pin, 0.1 to 30 GHz | >= 0 ohm (own) | 6.10 ohm | 6.10 ohm (ss_cold) | vcas, extracted |
-| READY after PD's release | <= 100 ns | 80.6 ns | 83.9 ns (ss_cold) | wake, extracted |
-| READY minus the last moment a cell is outside 2% | >= 0 ns | 15.5 ns | 3.7 ns (ss_cold) | wake, extracted |
-| the same with the 50 mV input step | >= 0 ns (own) | 18.0 ns | 16.5 ns (ss_hot) | wake, extracted |
-| VGB's excursion in a quiet wake | <= 0.5 mV (own) | 1.57 mV | 3.39 mV (ss_cold), missed | wake, extracted |
-| 1 GHz tone gain after READY | >= 7 dB | 11.46 dB | 9.72 dB (ff_hot) | burst, extracted |
+| S21 at 1 GHz | >= 7 dB | 11.55 dB | 9.73 dB (ff_hot) | sp, extracted |
+| -3 dB bandwidth relative to 1 GHz | >= 3 GHz | 4.29 GHz | 4.06 GHz (ss_hot) | sp, extracted |
+| S21(1 GHz) - S21(8 GHz) | >= 20 dB | 60.3 dB | 56.2 dB (ff_hot) | sp, extracted |
+| worst return loss, 0.1 to 2.5 GHz | >= 10 dB | 12.96 dB | 11.52 dB (ss_hot) | sp, extracted |
+| mu, lowest from 0.1 to 20 GHz | >= 1 | 1.0075 | 1.0075 (ss_hot) | sp, extracted |
+| S21 within its 1 GHz value, 10 MHz to 3 GHz | <= 1.5 dB (own) | 0.96 dB | 1.38 dB (ff_hot) | lf, extracted |
+| least Re(Z) at a cell's VCAS pin, 0.1 to 30 GHz | >= 0 ohm (own) | 7.65 ohm | 7.65 ohm (tt) | vcas, extracted |
+| READY after PD's release | <= 100 ns | 80.7 ns | 83.9 ns (ss_cold) | wake, extracted |
+| READY minus the last moment a cell is outside 2% | >= 0 ns | 17.1 ns | 4.3 ns (ss_cold) | wake, extracted |
+| the same with the 50 mV input step | >= 0 ns (own) | 17.8 ns | 7.4 ns (ff_hot) | wake, extracted |
+| VGB's excursion in a quiet wake | <= 0.5 mV (own) | 1.89 mV | 3.65 mV (ss_hot), missed | wake, extracted |
+| 1 GHz tone gain after READY | >= 7 dB | 11.54 dB | 9.76 dB (ff_hot) | burst, extracted |
 | active power | <= 55 mW at tt | 26.7 mW | | pwr, extracted |
 | powered-down VDD current, clock running | <= 5 uA at ff_hot | | 0.198 uA | pd, extracted |
-| noise figure at 1 GHz, 290 K | <= 7 dB (stretch) | 4.91 dB | 5.90 dB (ff_hot) | noise, extracted |
-| model S21 against the transistors at 1 GHz | <= 0.5 dB | 0.054 dB | 0.109 dB (ff_hot) | model |
-| group-delay spread, 0.1 to 3 GHz | <= 100 ps (stretch) | 211 ps | 228 ps (ff_hot), missed | model |
+| noise figure at 1 GHz, 290 K | <= 7 dB (stretch) | 4.92 dB | 5.94 dB (ff_hot) | noise, extracted |
+| model S21 against the transistors at 1 GHz | <= 0.5 dB | 0.122 dB | 0.175 dB (ff_hot) | model |
+| group-delay spread, 0.1 to 3 GHz | <= 100 ps (stretch) | 195 ps | 224 ps (ff_hot), missed | model |
 
-Mismatch with fixed seeds in CI: S21 at 1 GHz at least 11.19 dB in 30 samples at tt and the READY margin
-at least 13.7 ns in 20. Outside CI, `make mismatch-corners` gave a READY margin of at least 2.12 ns at
+Mismatch with fixed seeds in CI: S21 at 1 GHz at least 10.59 dB in 30 samples at tt and the READY margin
+at least 15.6 ns in 20. Outside CI, `make mismatch-corners` gave a READY margin of at least 2.12 ns at
 ss_cold and 15.37 ns at ff_hot in 20 samples each, and S21 of at least 12.01 and 9.49 dB in 30. The
 specification's crossings (`make crossings`) keep every macro row, with S21 of 9.36 dB or more and
-return loss of 11.61 dB or more; the resistors' own block rows and the trims' tt-only node rows are
-missed there (listed). The sp bench is awake at all 27 points of process, supply and temperature (`make
-awake-range`), S21 at least 9.36 dB (ff, 1.62 V, 85 C). These runs are on revision 4d5a855's circuit.
+return loss of 11.61 dB or more; R_TD's own block row and lf_flatness (1.76 dB at ss, 1.62 V, -40 C, res
+and cap low) are missed there (listed). The sp bench is awake at all 27 points of process, supply and temperature (`make
+awake-range`), S21 at least 9.36 dB (ff, 1.62 V, 85 C). These runs are on revision 4d5a855's circuit, before the core's top level and its VSS network, and were
+not repeated since.
 
 ![S-parameters over the corners](img/s_corners.png)
 
@@ -146,7 +147,7 @@ each coil with its fixed series resistance, each shunt node with the cell's capa
 voltage-controlled current source with its output conductance and capacitances. The model bench takes
 gm, gds and the capacitances from the extracted gain cell at the macro's own operating point, and the
 passives from their extracted netlists, at the same corner. It agrees with the extracted transistors
-on S21 at 1 GHz within 0.11 dB (0.03 to 0.11 dB) at every corner (limit 0.5 dB).
+on S21 at 1 GHz within 0.18 dB (0.08 to 0.18 dB) at every corner (limit 0.5 dB).
 
 ![Model against transistors](img/model_vs_macro.png)
 
@@ -156,7 +157,7 @@ Model S21 against the sp bench at the four corners, and their difference (runs
 ![Group delay from the model](img/group_delay.png)
 
 Group delay from the model at the four corners (runs `build/datasheet/model_*`). Its spread from 0.1
-to 3 GHz is 145 (ss_hot) to 228 ps (ff_hot), over the stretch row's 100 ps: the ladders' delay peak near 3 GHz and C_GB's
+to 3 GHz is 139 (ss_hot) to 224 ps (ff_hot), over the stretch row's 100 ps: the ladders' delay peak near 3 GHz and C_GB's
 impedance at 0.1 GHz set it. `make model-records` writes a Touchstone file and the group delay for
 each corner.
 
@@ -193,8 +194,9 @@ and passes its own sign-off (zero DRC errors, an LVS match, its own rows), and s
 leaf areas are 0.365 mm2 for the bias, 0.170 mm2 for the decoupling, 1045 um2 for a gain cell, 979 and
 3253 um2 for the terminations and 1606 and 1993 um2 for the trims. The shunt-node routes add 8 to 23 fF
 and 0.63 to 0.74 ohm a node, and the VCAS routes are 7.5 to 11 ohm and 0.8 to 1.1 nH to C_CAS. The cells
-return on a metal5 plane, and the bias and the decoupling on their own sheet joined to it at one point, so
-each cell's source stays within 0.2 mV of the bias's ground (by squares).
+return on a metal5 plane to a VSS pin along their edge, and the bias and the decoupling on their own sheet
+joined to it at one point, so each cell's source stays within 0.1 mV of the bias's ground (a sheet solve
+of the drawn metal).
 
 ## Open items
 

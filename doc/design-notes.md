@@ -416,4 +416,6 @@ the extracted core (capacitance only).
   solve of the drawn metal puts the cells' sources 0.55 to 0.70 mV over the pin (from 1.05 to 1.41 mV)
   and within 0.08 mV of the bias's ground. The wake at tt then gives a READY margin of 17.1 ns and 17.8 ns
   after the input step, and VGB's excursion is 1.89 mV. The bridges add 6 fF to G2 and G6, which puts the
-  nodes 1.30% off their ladder values and 0.85% apart between the lines (nodes bench at tt).
+  nodes 1.30% off their ladder values and 0.85% apart between the lines (nodes bench at tt). In CI on
+  revision 16804bb the wake after the input step still reads 7.4 ns at ff_hot (16.5 ns with one ground
+  node), so some bounce is left there, and VGB's quiet-wake excursion is 1.9 to 3.7 mV.
