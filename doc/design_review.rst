@@ -326,6 +326,10 @@ Runs outside CI
 The crossings (``make crossings``), the awake range (``make awake-range``) and mismatch at ss_cold and
 ff_hot (``make mismatch-corners``) are too long for CI. Their results are below, each with the revision it ran on.
 
+The wake half at ss_cold was run again on revision c41b82d, with the core's routes and VSS network in the
+macro: every one of 20 samples met, the worst READY margin 0.21 ns (sample 8), up to 7.76 ns. That margin
+is thin; the other three runs below were not repeated.
+
 ``make mismatch-corners`` (revision 4d5a855, every drawn block extracted in the macro). On the earlier
 revision d91ae21, with the bias as schematic, the wake margins were at least 11.35 ns (ss_cold) and
 7.32 ns (ff_hot):

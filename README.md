@@ -85,7 +85,8 @@ ladder values); the macro's benches take its routes from spice/verda_wires.spice
 route's extracted C with its R by squares and, for VCAS, its inductance.
 Outside CI, `make mismatch-corners` (READY margin at least 2.12 ns at ss_cold and 15.37 ns at ff_hot in 20
 samples each), `make crossings` and `make awake-range` ran on revision 4d5a855, before the core's top level
-and its VSS network, and were not repeated since; their results are in doc/design_review.rst. The four planted faults are caught: the coil loss written for 1 GHz by
+and its VSS network; their results are in doc/design_review.rst. Of these only the wake at ss_cold with
+mismatch was run again on this revision: all 20 samples met, the worst with 0.21 ns of READY margin. The four planted faults are caught: the coil loss written for 1 GHz by
 model_agreement, KICK one cycle short by logic_bench, the VCAS diode with one finger by the bias block's
 vcas row, and a trim drawn at another node's size by LVS. CI time: `make test` in `.ci/run` took 1551 s
 (26 minutes) on 8 cores in a clean clone.

@@ -124,7 +124,8 @@ Limits are the specification's, or the project's own where marked. The worst cor
 
 Mismatch with fixed seeds in CI: S21 at 1 GHz at least 10.59 dB in 30 samples at tt and the READY margin
 at least 15.6 ns in 20. Outside CI, `make mismatch-corners` gave a READY margin of at least 2.12 ns at
-ss_cold and 15.37 ns at ff_hot in 20 samples each, and S21 of at least 12.01 and 9.49 dB in 30. The
+ss_cold and 15.37 ns at ff_hot in 20 samples each on revision 4d5a855; the ss_cold wake run again on revision
+c41b82d gave at least 0.21 ns, and S21 of at least 12.01 and 9.49 dB in 30. The
 specification's crossings (`make crossings`) keep every macro row, with S21 of 9.36 dB or more and
 return loss of 11.61 dB or more; R_TD's own block row and lf_flatness (1.76 dB at ss, 1.62 V, -40 C, res
 and cap low) are missed there (listed). The sp bench is awake at all 27 points of process, supply and temperature (`make

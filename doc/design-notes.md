@@ -419,3 +419,5 @@ the extracted core (capacitance only).
   nodes 1.30% off their ladder values and 0.85% apart between the lines (nodes bench at tt). In CI on
   revision 16804bb the wake after the input step still reads 7.4 ns at ff_hot (16.5 ns with one ground
   node), so some bounce is left there, and VGB's quiet-wake excursion is 1.9 to 3.7 mV.
+  The wake with mismatch at ss_cold (20 samples, revision c41b82d) met in every sample, but the worst
+  READY margin fell to 0.21 ns, from 2.12 ns before the core's routes and VSS network entered the macro.
