@@ -214,8 +214,8 @@ def blocks_deck(header, netlist, bias, vdd):
 CELL_KEYS = [f"cell{k}_{y}_{band}_{part}" for k in CELLS for y in ("y11", "y12", "y21", "y22")
              for band in ("low", "high") for part in ("re", "im")] + [f"cell{k}_id" for k in CELLS]
 PASSIVE_KEYS = ([f"trim_{line}{n}_c" for line in "gd" for n in NODES]
-                + [f"wire_{n}_c" for n in ("g2", "g4", "g6", "d2", "d4", "d6", "vgb")]
-                + [f"wire_{n}_r" for n in ("g2", "g4", "g6", "d2", "d4", "d6")]
+                + [f"wire_{p.lower()}_c" for p in WIRE_NODES]
+                + [f"wire_{p.lower()}_r" for p in ROUTES]
                 + [f"term_{t}_{p}" for t in "gd" for p in ("r", "ca", "cb")]
                 + ["decap_gb_c", "decap_dd_r", "decap_dd_c"])
 
