@@ -315,10 +315,29 @@ These came up in the runs themselves, not from a reviewer.
        the network; without the edge pin the ground bounce at wake cost 10 ns of READY margin.
      - signoff/verda_core.toml; every macro bench through spice/verda_wires.spice.
    * - D8
-     - lf_flatness at the crossing ss, 1.62 V, -40 C with res and cap low: 1.76 dB against 1.5 dB.
+     - lf_flatness at the crossing ss, 1.62 V, -40 C with res and cap low: 1.76 dB against 1.5 dB (1.90 dB
+       with R_TG generic poly, D9). Res low takes the low end down against the 1 GHz value.
+     - medium
+     - a shelf in verda_term_d: R_SH 12.9 ohm with C_SH 10.9 pF between R_TD and VDD, which lifts the low
+       end and centres the row between res high and res low. 0.67 to 1.22 dB at the four corners and 0.85
+       to 1.19 dB at the crossings. Three attempts are in the design notes.
+     - lf bench at the corners (CI) and the crossings (``make crossings``); verda_term_d's rows r_sh and
+       c_sh; the model carries the shelf.
+   * - D9
+     - R_TG was drawn as high_po legs to meet its 40 to 57 ohm window at the crossings, but the
+       terminations are res_generic_po.
+     - medium
+     - R_TG is generic poly again (30 x 28.33 um). It reads 60.8 ohm with res high at 85 C (the passives
+       of ss_hot and of a crossing) and 38.9 ohm at the low crossing, outside its window; listed. The
+       macro's return loss holds: 11.54 dB at ss_hot.
+     - ``make zvdd``; term_g_r at the crossings; sp bench.
+   * - D10
+     - R_DD, planned as about 2.8 ohm of res_generic_po, spread to 2.06 ohm at the low crossing against
+       its 2.3 to 3.6 ohm window.
      - low
-     - none yet; the lf bench was added to ``make crossings``. Listed.
-     - lf bench at the crossings.
+     - R_DD is 35 high_po legs of 5.73 x 0.52 um, 2.49 to 3.35 ohm, because its contact heads spread less
+       and have no temperature term. R_DD is not a termination.
+     - decap_z at the corners and crossings; ``make zvdd`` (at most 3.91 ohm at ff_hot).
 
 Runs outside CI
 ---------------

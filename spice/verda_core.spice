@@ -11,7 +11,7 @@ XGC3 G6 D6 VCAS VSS verda_gc
 XTRIMG G2 G4 G6 VSS verda_trim_g
 XTRIMD D2 D4 D6 VSS verda_trim_d
 XTERMG GT VGB verda_term_g
-XTERMD VDD DT verda_term_d
+XTERMD VDD DT DS verda_term_d
 
 * bias and decoupling
 XBIAS IREF VGB VCAS PDA KICK KICKR VDD VSS verda_bias

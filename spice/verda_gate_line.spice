@@ -4,7 +4,7 @@
 * Shunt nodes G2, G4, G6 are the coils' pads on the core. Each node's total is the cell's gate
 * capacitance (0.345 pF), the MIM trim (verda_trim_g) and the route (verda_wires), summing to the ladder
 * value (1.132, 1.252, 1.132 pF); the cells and trims are placed in verda.spice.
-* The far end is terminated by R_TG (verda_term_g, three high_po legs, 48 ohm at tt) to VGB, whose AC ground
+* The far end is terminated by R_TG (verda_term_g, generic poly, about 49 ohm with contact heads at tt) to VGB, whose AC ground
 * is C_GB; VGB also sets the gate line's DC, so the cells' gates sit at the replica's bias.
 .subckt verda_gate_line IN G2 G4 G6 VGB VSS
 XL1 IN G2 verda_coil l=2.35n

@@ -1,5 +1,6 @@
 """Tests of the small-signal model (verda.model), its bench's parsing, and the S-parameter measurement
 against scikit-rf on a matched through, a 6 dB pad and simple ladders."""
+import dataclasses
 import math
 
 import numpy as np
@@ -164,6 +165,7 @@ def blocks(cell=CELL):
                         vgb_wire=50e-15,
                         term_gate=model.Termination(45.6, 16e-15, 16e-15),
                         term_drain=model.Termination(48.1, 29e-15, 29e-15),
+                        drain_shelf=model.Shelf(12.9, 10.9e-12),
                         c_gb=160e-12, c_dd=154e-12, r_dd=2.27)
 
 
@@ -175,6 +177,14 @@ def test_amplifier_gain_follows_gm():
     half = model.s_parameters(f, blocks(model.GainCell(**{**CELL.__dict__, "gm": 25e-3})))[0, 1, 0]
     assert m.db(s21) - m.db(half) == pytest.approx(6.0, abs=0.3)
     assert np.angle(s21) != 0
+
+
+def test_drain_shelf_lifts_the_low_end():
+    f = np.array([50e6])
+    shelved = model.s_parameters(f, blocks())[0, 1, 0]
+    flat = model.s_parameters(f, dataclasses.replace(blocks(), drain_shelf=model.Shelf(1e-3, 10.9e-12)))[0, 1, 0]
+    # 12.9 ohm more behind R_TD: 62.9 || 50 against 48.1 || 50, less the coils' share
+    assert 0.3 < m.db(shelved) - m.db(flat) < 1.5
 
 
 def test_model_touchstone_reads_back_with_scikit_rf(tmp_path):

@@ -162,6 +162,13 @@ class Termination:
 
 
 @dataclass(frozen=True)
+class Shelf:
+    """R_SH bypassed by C_SH, between VDD and R_TD."""
+    r: float
+    c: float
+
+
+@dataclass(frozen=True)
 class Blocks:
     """What the block simulations give at one corner; index k is cell k, on nodes G2k and D2k."""
     cells: tuple
@@ -174,6 +181,7 @@ class Blocks:
     vgb_wire: float
     term_gate: Termination
     term_drain: Termination
+    drain_shelf: Shelf
     c_gb: float
     c_dd: float
     r_dd: float
@@ -181,7 +189,7 @@ class Blocks:
 
 # --- the amplifier as a nodal admittance matrix -----------------------------------------------
 
-NODES = ["P1", "P2", "IN", "G2", "G4", "G6", "GT", "VGB", "OUT", "D2", "D4", "D6", "DT", "VDD",
+NODES = ["P1", "P2", "IN", "G2", "G4", "G6", "GT", "VGB", "OUT", "D2", "D4", "D6", "DT", "DS", "VDD",
          "G2C", "G4C", "G6C", "D2C", "D4C", "D6C"]
 
 
@@ -245,16 +253,17 @@ def amplifier(f, blocks, lad=None):
     n.shunt("GT", cap(term.c_a))
     n.shunt("VGB", cap(term.c_b + blocks.c_gb + blocks.vgb_wire))
 
-    # drain line, from R_TD at VDD to OUT
+    # drain line, from R_TD and its shelf at VDD to OUT
     for a, b, l in zip(["DT"] + drains, drains + ["OUT"], lad.coils):
         n.series(a, b, coil_impedance(f, l))
     for node, trim, wire, r in zip(drains, blocks.drain_trims, blocks.drain_wires, blocks.drain_wire_r):
         route(node, node + "C", wire, r)
         n.shunt(node + "C", cap(trim))
-    term = blocks.term_drain
-    n.series("VDD", "DT", term.r)
-    n.shunt("VDD", cap(term.c_a))
+    term, shelf = blocks.term_drain, blocks.drain_shelf
+    n.series("DS", "DT", term.r)
+    n.shunt("DS", cap(term.c_a))
     n.shunt("DT", cap(term.c_b))
+    n.series("VDD", "DS", 1 / (1 / shelf.r + cap(shelf.c)))
 
     # VDD network: package to the board, damped C_DD, feed coil to OUT
     n.shunt("VDD", 1 / (PACKAGE_R + 1j * omega(f) * PACKAGE_L))

@@ -188,12 +188,18 @@ def blocks_deck(header, netlist, bias, vdd):
         control.append(echo(f"wire_{p.lower()}_c", f"imag({both}) / {w}"))
 
     # terminations: 0.1 V across at DC, each end driven at 1 GHz with the other at ground
-    for t in ("g", "d"):
-        net += [f"VR{t}a r{t}a 0 dc 0.1 ac 1", f"VR{t}b r{t}b 0 dc 0", f"XR{t} r{t}a r{t}b verda_term_{t}",
-                f"VS{t}a s{t}a 0 dc 0", f"VS{t}b s{t}b 0 dc 0 ac 1", f"XS{t} s{t}a s{t}b verda_term_{t}"]
+    # verda_term_d's tap T is tied to A for R_TD alone, and to B for its shelf alone.
+    for t, ports in (("g", "{a} {b}"), ("d", "{a} {b} {a}")):
+        net += [f"VR{t}a r{t}a 0 dc 0.1 ac 1", f"VR{t}b r{t}b 0 dc 0",
+                f"XR{t} " + ports.format(a=f"r{t}a", b=f"r{t}b") + f" verda_term_{t}",
+                f"VS{t}a s{t}a 0 dc 0", f"VS{t}b s{t}b 0 dc 0 ac 1",
+                f"XS{t} " + ports.format(a=f"s{t}a", b=f"s{t}b") + f" verda_term_{t}"]
         control += [echo(f"term_{t}_ca", f"imag(-i(vr{t}a)) / {w}"), echo(f"term_{t}_cb", f"imag(-i(vs{t}b)) / {w}")]
+    net += ["VHa ha 0 dc 0.1 ac 1", "VHt ht 0 dc 0", "XH ha ht ht verda_term_d"]
+    control.append(echo("shelf_c", f"imag(-i(vha)) / {w}"))
     control.append("op")
     control += [echo(f"term_{t}_r", f"0.1 / (-i(vr{t}a))") for t in ("g", "d")]
+    control.append(echo("shelf_r", "0.1 / (-i(vha))"))
     control += [echo(f"wire_{p.lower()}_r", f"0.1 / (-i(vw{p}))") for p in ROUTES]
 
     # decoupling at the macro's VGB, VCAS and VDD
@@ -216,7 +222,7 @@ CELL_KEYS = [f"cell{k}_{y}_{band}_{part}" for k in CELLS for y in ("y11", "y12",
 PASSIVE_KEYS = ([f"trim_{line}{n}_c" for line in "gd" for n in NODES]
                 + [f"wire_{p.lower()}_c" for p in WIRE_NODES]
                 + [f"wire_{p.lower()}_r" for p in ROUTES]
-                + [f"term_{t}_{p}" for t in "gd" for p in ("r", "ca", "cb")]
+                + [f"term_{t}_{p}" for t in "gd" for p in ("r", "ca", "cb")] + ["shelf_r", "shelf_c"]
                 + ["decap_gb_c", "decap_dd_r", "decap_dd_c"])
 
 
@@ -250,6 +256,7 @@ def blocks_from(v):
         vgb_wire=v["wire_vgb_c"],
         term_gate=model.Termination(v["term_g_r"], v["term_g_ca"], v["term_g_cb"]),
         term_drain=model.Termination(v["term_d_r"], v["term_d_ca"], v["term_d_cb"]),
+        drain_shelf=model.Shelf(v["shelf_r"], v["shelf_c"]),
         c_gb=v["decap_gb_c"], c_dd=v["decap_dd_c"], r_dd=v["decap_dd_r"])
 
 

@@ -8,9 +8,9 @@
 * a positive finite number. Missing or garbled netlists stop ngspice itself with an error.
 *
 * Resistances are printed twice: *_model_* is the kit model alone; the plain figure adds the contact heads
-* where the model leaves them out. R_TD is generic poly, whose heads are estimated from the kit's own
-* contact resistances of the loaded section (rcp1 per licon on poly, rcl1 per mcon) and the contact count
-* across the drawn width. R_TG and R_DD are high_po legs, whose model holds the heads (estimate 0). The
+* where the model leaves them out. R_TG and R_TD are generic poly, whose heads are estimated from the kit's
+* own contact resistances of the loaded section (rcp1 per licon on poly, rcl1 per mcon) and the contact
+* count across the drawn width. R_DD is 35 high_po legs, whose model holds the heads (estimate 0). The
 * geometry copies below give the sizes; each is checked against the cell by simulating kit resistors of
 * the copied size beside it (they must agree to 1e-6). The heads' temperature coefficient is not in the
 * kit, so the head estimate is the section's value at every temperature.
@@ -31,20 +31,16 @@
 .include build/xschem/verda_decap.spice
 
 * ---- Geometry copies (W, L in um, units in parallel) -----------------------------------------------------
+.param w_tg = 30 l_tg = 28.33 m_tg = 1
 .param w_td = 55 l_td = 54.80 m_td = 1
-* R_TD's heads: licons at 0.34 um pitch and mcons at 0.36 um pitch across W, 0.08 um poly enclosure each
+* Heads of R_TG and R_TD: licons at 0.34 um pitch and mcons at 0.36 um pitch across W, 0.08 um poly enclosure each
 * side; rcp1 and rcl1 come from the loaded kit section.
 .func heads(w) {2*(rcp1/(floor((w-0.33)/0.34)+1) + rcl1/(floor((w-0.33)/0.36)+1))}
-.csparam hd_tg = 0
+.csparam hd_tg = {heads(w_tg)/m_tg}
 .csparam hd_td = {heads(w_td)/m_td}
 .csparam hd_dd = 0
-* R_TG: three high_po legs of 5.73 x 1.27 um. R_DD: 35 legs of 5.73 x 0.52 um, written as seven groups of
-* five, because m does not multiply the kit's high_po subcircuit in ngspice.
-.subckt tg_copy a b
-XL1 a b 0 sky130_fd_pr__res_high_po_5p73 L=1.27
-XL2 a b 0 sky130_fd_pr__res_high_po_5p73 L=1.27
-XL3 a b 0 sky130_fd_pr__res_high_po_5p73 L=1.27
-.ends
+* R_DD: 35 high_po legs of 5.73 x 0.52 um, written as seven groups of five, because m does not multiply
+* the kit's high_po subcircuit in ngspice.
 .subckt dd_five a b
 XL1 a b 0 sky130_fd_pr__res_high_po_5p73 L=0.52
 XL2 a b 0 sky130_fd_pr__res_high_po_5p73 L=0.52
@@ -67,10 +63,11 @@ XF7 a b dd_five
 VTG tg 0 dc 0.1 ac 1
 XTG tg 0 verda_term_g
 VTD td 0 dc 0.25 ac 1
-XTD td 0 verda_term_d
+* R_TD from T to B; A, behind the shelf, left open
+XTD tda 0 td verda_term_d
 * Kit resistors of the copied geometry, to check the copies.
 VTGK tgk 0 dc 0.1
-XTGK tgk 0 tg_copy
+XTGK tgk 0 sky130_fd_pr__res_generic_po W={w_tg} L={l_tg} m={m_tg}
 VTDK tdk 0 dc 0.25
 XTDK tdk 0 sky130_fd_pr__res_generic_po W={w_td} L={l_td} m={m_td}
 VDDK ddk 0 dc 0.1 ac 1

@@ -331,6 +331,12 @@ that file back, so mk/merge.mk extracts through a copy of the cell's configurati
   longer add contact heads by hand, because the high_po model holds them. The macro's sp bench after
   the change gives a return loss of 13.02 dB at tt, 11.57 dB at ss_hot, 12.31 dB at ss_cold_rclow and
   11.54 dB at ff_rchigh. `make zvdd` gives at most 3.91 ohm at ff_hot.
+- R_TG went back to generic poly (30 x 28.33 um) afterwards, because the terminations are res_generic_po
+  in the specification and high_po is a different resistor. R_TG is again 43.5 to 55.0 ohm at the block's
+  three corners and 60.8 ohm with res high at 85 C (`make zvdd`, schematic with head estimates), which is
+  the passives of the macro's ss_hot corner and of the crossings. The macro's rows hold there (return
+  loss 11.54 dB at ss_hot), and the miss is listed. The high_po legs stay the best figure for R_TG.
+  R_DD is not a termination and keeps its high_po legs.
 - R_TD stays generic poly and misses. A high_po leg spreads at least 1.346 to 1 against its window's
   1.353. The best sizing found (two legs of 5.73 x 0.52 um beside one of 1.41 x 8 um, schematic, 42.56
   to 57.38 ohm) has 0.06 ohm to spare. R_TD also carries about 5 mA of DC, which would run at about
@@ -421,3 +427,26 @@ the extracted core (capacitance only).
   node), so some bounce is left there, and VGB's quiet-wake excursion is 1.9 to 3.7 mV.
   The wake with mismatch at ss_cold (20 samples, revision c41b82d) met in every sample, but the worst
   READY margin fell to 0.21 ns, from 2.12 ns before the core's routes and VSS network entered the macro.
+
+## Low-frequency flatness at the crossings
+- Failed: the lf bench at ss, 1.62 V, -40 C with res and cap low gave 1.76 dB against the 1.5 dB row, and
+  1.90 dB once R_TG was generic poly again. The shortfall is a plateau from 20 to 200 MHz, 1.9 dB under
+  the 1 GHz value, while the four corners stay within 1.38 dB.
+- Cause: below a few hundred MHz the gain is set by R_TG and R_TD against the 50 ohm ports, and at 1 GHz by
+  the ladders. Res low takes both resistors down by about 19% at -40 C, which drops the low end by 1.9 dB
+  between res high and res low while the 1 GHz gain moves by 0.1 dB. At tt the low end already sat 0.7 dB
+  under 1 GHz, so the window was not centred.
+- Attempt 1, a longer R_TD: 8% and 16% longer gave 1.73 and 1.57 dB at the crossing (lf bench, layout
+  rebuilt). The coils' series R takes most of the lift, and R_TD would move further out of its window.
+- Attempt 2, a shelf behind R_TD: R_SH of about 13 ohm bypassed by 83 pF of MIM (45 units), so R_TD sees
+  VDD through 63 ohm at low frequency and through 50 ohm near 1 GHz. The crossing read 1.36 dB, but the low
+  corner put a new dip at 250 MHz, and the capacitor would take 0.04 mm2.
+- Attempt 3, the same shelf with its corner near 1 GHz. A sweep of R_SH (8 to 22 ohm) and C_SH (4 to 60
+  units) on the lf bench at ss_hot and the crossing found a smaller capacitor better, because the shelf
+  then also trims the rise towards 1 GHz. R_SH 12.5 x 55 um (12.9 ohm at tt) with six 30 x 30 um units
+  (10.9 pF) balances res high against res low. It is drawn in verda_term_d, between R_TD and VDD, with the
+  bottom plates on VDD, and the block's bench judges R_SH and C_SH. On the extracted core the lf bench now
+  gives 0.73 dB at tt, 0.67 to 1.22 dB at the four corners (ss_hot the worst) and 0.85 to 1.19 dB at the
+  four crossings. The sp rows moved little (return loss 13.59 dB at tt, 11.54 dB at ss_hot), the model
+  agreed within 0.16 dB, and its group-delay spread fell to 177 to 202 ps. The price is on the output's
+  baseline at wake, which the shelf's R carries too: 97.8 mV of drift at tt against 87.6 mV.
