@@ -343,15 +343,13 @@ Runs outside CI
 ---------------
 
 The crossings (``make crossings``), the awake range (``make awake-range``) and mismatch at ss_cold and
-ff_hot (``make mismatch-corners``) are too long for CI. Their results are below, each with the revision it ran on.
+ff_hot (``make mismatch-corners``) are too long for CI. Their results are below, each with the revision it
+ran on. All three ran on revision 33a65b2, with the drawn core's routes and VSS network, R_TD's shelf and
+R_TG in generic poly.
 
-The wake half at ss_cold was run again on revision c41b82d, with the core's routes and VSS network in the
-macro: every one of 20 samples met, the worst READY margin 0.21 ns (sample 8), up to 7.76 ns. That margin
-is thin; the other three runs below were not repeated.
-
-``make mismatch-corners`` (revision 4d5a855, every drawn block extracted in the macro). On the earlier
-revision d91ae21, with the bias as schematic, the wake margins were at least 11.35 ns (ss_cold) and
-7.32 ns (ff_hot):
+``make mismatch-corners`` (revision 33a65b2, its four ``signoff sim`` runs; the ff_hot pair was started by
+hand beside the ss_cold pair to share the cores). The wake at ss_cold on revision c41b82d, before R_TD's
+shelf, had a worst READY margin of 0.21 ns:
 
 .. list-table::
    :header-rows: 1
@@ -362,55 +360,57 @@ revision d91ae21, with the bias as schematic, the wake margins were at least 11.
      - result
    * - wake at ss_cold
      - 20
-     - READY margin 2.12 ns (sample 18), up to 7.16 ns
-     - every sample met, with little margin (the wake after a 2 ns PD pulse)
+     - READY margin 3.43 ns (sample 20), up to 7.19 ns
+     - every sample met
    * - wake at ff_hot
      - 20
-     - READY margin 15.37 ns (sample 6)
+     - READY margin 7.31 ns (sample 11), up to 16.65 ns
      - every sample met
    * - sp at ss_cold
      - 30
-     - S21 12.01 dB (sample 20)
+     - S21 11.50 dB (sample 20)
      - every sample met
    * - sp at ff_hot
      - 30
-     - S21 9.49 dB (sample 22)
+     - S21 9.19 dB (sample 20)
      - every sample met
 
-``make crossings`` (revision 4d5a855, drawn bias in the macro; each block's own bench, blocks extracted; sp,
-nodes and vcas on the macro):
+``make crossings`` (revision 33a65b2; each block's own bench, blocks extracted; sp, lf, nodes and vcas on
+the macro):
 
 .. list-table::
    :header-rows: 1
 
    * - crossing
-     - macro (sp, vcas)
+     - macro (sp, lf, vcas)
      - blocks and the nodes bench
    * - ss, 1.62 V, -40 C, res and cap low
-     - S21 12.25 dB, bandwidth 4.61 GHz, return loss 11.76 dB, mu 1.0068, VCAS Re(Z) 6.07 ohm
-     - gm 55.1 mS; R_TG 38.9 ohm and R_TD 40.3 ohm (under their block rows, listed); R_DD 2.06 ohm
-       (under its row, listed); ladder_nodes 9.2%, ladder_lines_equal 2.1%
+     - S21 12.17 dB, bandwidth 4.55 GHz, return loss 11.80 dB, mu 1.0077, lf 1.19 dB, VCAS Re(Z)
+       7.65 ohm
+     - gm 55.1 mS; R_TG 38.9 ohm and R_TD 40.3 ohm (under their block rows, listed); R_SH 9.73 ohm,
+       C_SH 10.2 pF; R_DD 2.49 ohm; ladder_nodes 9.9%, ladder_lines_equal 2.9%
    * - ff, 1.62 V, 85 C, res and cap low
-     - S21 9.36 dB, 4.59 GHz, 12.45 dB, 1.0068, 6.13 ohm
-     - gm 40.8 mS; R_TG 43.5, R_TD 45.1 ohm; ladder_nodes 8.7%, ladder_lines_equal 0.82%
+     - S21 9.27 dB, 4.52 GHz, 12.52 dB, 1.0076, 0.85 dB, 7.70 ohm
+     - gm 40.8 mS; R_TG 43.5, R_TD 45.1, R_SH 10.9 ohm; ladder_nodes 9.4%, ladder_lines_equal 1.7%
    * - ss, 1.62 V, 85 C, res and cap low
-     - S21 10.98 dB, 4.60 GHz, 12.41 dB, 1.0068, 6.09 ohm
-     - gm 46.4 mS; R_TG 43.5, R_TD 45.1 ohm; ladder_nodes 9.3%, ladder_lines_equal 1.6%
+     - S21 10.88 dB, 4.53 GHz, 12.47 dB, 1.0076, 0.87 dB, 7.67 ohm
+     - gm 46.4 mS; R_TG 43.5, R_TD 45.1, R_SH 10.9 ohm; ladder_nodes 10.1%, ladder_lines_equal 2.5%
    * - ff, 1.98 V, 85 C, res and cap high
-     - S21 9.85 dB, 4.14 GHz, 11.61 dB, 1.0066, 6.10 ohm
-     - gm 41.2 mS; R_TG 60.6 and R_TD 61.3 ohm (over their block rows, listed); ladder_nodes 10.5%,
-       ladder_lines_equal 3.2%
+     - S21 9.62 dB, 4.08 GHz, 11.56 dB, 1.0074, 1.18 dB, 7.73 ohm
+     - gm 41.2 mS; R_TG 60.6 and R_TD 61.3 ohm (over their block rows, listed); R_SH 16.2 ohm,
+       C_SH 12.8 pF; R_DD 3.35 ohm; ladder_nodes 10.9%, ladder_lines_equal 2.9%
 
 The nodes bench's two rows are judged at tt only: the MIM trims move 11% with the cap corner while the
 cells' own capacitance does not, so the nodes leave their ladder values at every crossing. The
 S-parameter rows hold there.
 
-The bias block bench at ff, 1.62 V, 85 C: drive error -0.13 mV, quiet-wake VGB 0.36 mV, steps of +-50
-mV within 1.14% after READY, cold start 125 ns.
+The bias block bench at ff, 1.62 V, 85 C (an earlier revision, not repeated): drive error -0.13 mV,
+quiet-wake VGB 0.36 mV, steps of +-50 mV within 1.14% after READY, cold start 125 ns.
 
-``make awake-range`` (revision a7a0633, drawn bias): the sp bench is awake at all 27 points of tt, ss
-and ff over 1.62, 1.8 and 1.98 V and -40, 27 and 85 C, every S-parameter row met (S21 from 9.36 dB at
-ff, 1.62 V, 85 C).
+``make awake-range`` (revision 33a65b2): the sp bench is awake at all 27 points of tt, ss and ff over 1.62,
+1.8 and 1.98 V and -40, 27 and 85 C, every S-parameter row met (S21 from 9.27 dB at ff, 1.62 V, 85 C;
+return loss from 11.54 dB at ss, 1.98 V, 85 C).
 
-``make zvdd``: worst VDD impedance at the core from 0.1 to 3 GHz 3.74 ohm (tt), 3.37 (ss_cold), 3.32
-(ss_hot), 4.26 ohm (ff_hot), against the 5 ohm budget.
+``make zvdd`` (the passives of revision 33a65b2): worst VDD impedance at the core from 0.1 to 3 GHz
+3.52 ohm (tt), 3.39 (ss_cold), 3.43 (ss_hot), 3.91 ohm (ff_hot), against the 5 ohm budget. R_TG reads
+49.1, 55.0, 60.8 and 43.5 ohm there, with head estimates.

@@ -10,12 +10,12 @@ of constant-k sections, so the stop band falls fast; it powers down between burs
 
 ```
             VDD ──┬───────────────┬──────────────────────────────┐
-                  │ R_TD 50       │                              │ L_FEED 2.2u, 2 ohm (off-core)
+                  │ R_TD 50+shelf │                              │ L_FEED 2.2u, 2 ohm (off-core)
    drain line:  [term]─L1─D2──L3──D4──L5──D6──L7──────────────────┴── OUT (50 ohm, 1 nF coupling)
                          │        │        │
                         gc1      gc2      gc3      gain cells: cascode nfet_01v8 (48 x 5 um / 0.15 um),
                          │        │        │       cascode gate damped by 62 ohm and 0.52 pF
-   gate line:  IN ──L1──G2──L3──G4──L5──G6──L7──[R_TG 48]── VGB
+   gate line:  IN ──L1──G2──L3──G4──L5──G6──L7──[R_TG 49]── VGB
    (136..150 pF coupling)                                   │
    IREF ──► [verda_bias: replica, VCAS stack, PD switches,  ├── VGB  (C_GB 153 pF)
              VCAS kick, gate-bias drive] ▲ PDA ▲ KICK ▲ KICKR └── VCAS (C_CAS 10 pF, routed to each cell)

@@ -21,7 +21,7 @@ revision 16804bb (`signoff run signoff/verda.toml`); the plots come from `make d
                │        │        │
               gc1      gc2      gc3        cascode nfet_01v8 cells, 4.8 mA each
                │        │        │
-   VDD ─R_TD─[drain ladder: L1 D2 L3 D4 L5 D6 L7]──── OUT ◄── feed coil 2.2 uH ── VDD
+   VDD ─shelf─R_TD─[drain ladder: L1 D2 L3 D4 L5 D6 L7]── OUT ◄── feed coil 2.2 uH ── VDD
    CLK, PD, RST_N ──► sequencer ──► KICK, KICKR, PDA to the bias; READY out
 ```
 
@@ -74,7 +74,7 @@ pulsed at 250 ns, then five wakes, the third with the 50 mV input step.
 ## Output after a wake
 
 READY certifies the cell currents, not the output's baseline. At wake the cells' 14.4 mA step flows
-through R_TD and the 1 nF output coupling until the 2.2 uH feed coil takes it over (an L/R of about
+through R_TD, its shelf and the 1 nF output coupling until the 2.2 uH feed coil takes it over (an L/R of about
 90 ns, ringing near 3 MHz with the coupling). The output therefore starts some 290 mV low at tt and is
 still moving when READY rises. The nrz bench sends PRBS7 data at 2.5 Gb/s (+-10 mV from 50 ohm) from
 READY on and reads the output at the bit centres (runs `build/datasheet/nrz_CORNER`, with
@@ -83,14 +83,15 @@ centres, in % of the mean data swing; a negative value means the drift is larger
 
 | corner | gain | baseline drift over the first 43 ns | eye opening | eye with the drift removed |
 |---|---|---|---|---|
-| tt | 12.10 dB | 87.6 mV | -125% | 84% |
-| ss_cold | 13.51 dB | 111.4 mV | -143% | 90% |
-| ss_hot | 12.39 dB | 108.7 mV | -170% | 80% |
-| ff_hot | 9.95 dB | 74.4 mV | -149% | 86% |
+| tt | 12.47 dB | 97.3 mV | -140% | 83% |
+| ss_cold | 13.82 dB | 123.1 mV | -161% | 85% |
+| ss_hot | 12.82 dB | 119.6 mV | -185% | 79% |
+| ff_hot | 10.31 dB | 81.7 mV | -160% | 86% |
 
+These are from revision 33a65b2. R_TD's shelf, which keeps the low end flat, adds about 10% to the drift.
 The eye is closed in absolute terms until the baseline settles, so a receiver after Verda must track
-its baseline or wait for it. A smaller feed coil would settle sooner but misses the 10 MHz flatness
-below; this is listed as open in signoff/pending.
+its baseline or wait for it. A smaller feed coil settles sooner, but the 10 MHz end then needs a C_GB
+below its own row; this is listed as open in signoff/pending.
 
 ![NRZ data after READY at tt](img/nrz.png)
 
@@ -122,15 +123,14 @@ Limits are the specification's, or the project's own where marked. The worst cor
 | model S21 against the transistors at 1 GHz | <= 0.5 dB | 0.122 dB | 0.175 dB (ff_hot) | model |
 | group-delay spread, 0.1 to 3 GHz | <= 100 ps (stretch) | 195 ps | 224 ps (ff_hot), missed | model |
 
-Mismatch with fixed seeds in CI: S21 at 1 GHz at least 10.59 dB in 30 samples at tt and the READY margin
-at least 15.6 ns in 20. Outside CI, `make mismatch-corners` gave a READY margin of at least 2.12 ns at
-ss_cold and 15.37 ns at ff_hot in 20 samples each on revision 4d5a855; the ss_cold wake run again on revision
-c41b82d gave at least 0.21 ns, and S21 of at least 12.01 and 9.49 dB in 30. The
-specification's crossings (`make crossings`) keep every macro row, with S21 of 9.36 dB or more and
-return loss of 11.61 dB or more; R_TD's own block row and lf_flatness (1.76 dB at ss, 1.62 V, -40 C, res
-and cap low) are missed there (listed). The sp bench is awake at all 27 points of process, supply and temperature (`make
-awake-range`), S21 at least 9.36 dB (ff, 1.62 V, 85 C). These runs are on revision 4d5a855's circuit, before the core's top level and its VSS network, and were
-not repeated since.
+Mismatch with fixed seeds in CI: S21 at 1 GHz at least CI_SP_MM dB in 30 samples at tt and the READY margin
+at least CI_READY_MM ns in 20. Outside CI, `make mismatch-corners` on revision 33a65b2 gave a READY margin of
+at least 3.43 ns at ss_cold and 7.31 ns at ff_hot in 20 samples each, and S21 of at least 11.50 and
+9.19 dB in 30. The specification's crossings (`make crossings`, revision 33a65b2) keep every macro row,
+with S21 of 9.27 dB or more, return loss of 11.56 dB or more and lf_flatness of 1.19 dB or less; R_TG's
+and R_TD's own block rows are missed there (listed). The sp bench is awake at all 27 points of process,
+supply and temperature (`make awake-range`, revision 33a65b2), with S21 of at least 9.27 dB (ff, 1.62 V,
+85 C).
 
 ![S-parameters over the corners](img/s_corners.png)
 

@@ -427,6 +427,8 @@ the extracted core (capacitance only).
   node), so some bounce is left there, and VGB's quiet-wake excursion is 1.9 to 3.7 mV.
   The wake with mismatch at ss_cold (20 samples, revision c41b82d) met in every sample, but the worst
   READY margin fell to 0.21 ns, from 2.12 ns before the core's routes and VSS network entered the macro.
+  On revision 33a65b2, with R_TD's shelf and R_TG in generic poly, the same run gives 3.43 ns at worst
+  (nominal 5.29 ns); the runs do not separate the two changes.
 
 ## Low-frequency flatness at the crossings
 - Failed: the lf bench at ss, 1.62 V, -40 C with res and cap low gave 1.76 dB against the 1.5 dB row, and
