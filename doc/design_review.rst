@@ -5,7 +5,8 @@ Every finding of the reviews of the plan and of the first cut, with its failing 
 the fix (or the reason there is none) and the test or run that covers it. Severity is high where a
 binding row of the specification could fail, medium where a budget or port condition fails, and low
 for a weakness with margin. Figures come from CI's ``signoff run signoff/verda.toml`` of revision
-4d5a855, or from the runs named in the row; rows D6 to D8 from revision 16804bb. Every drawn block (gain cell, bias, terminations, trims and
+4d5a855, or from the runs named in the row; rows D6 and D7 from revision 16804bb, rows D8 to D10 from
+revisions 33a65b2 and ad01a97 (the same circuit). Every drawn block (gain cell, bias, terminations, trims and
 decoupling) is extracted from its Magic layout, and the sequencer is its kit-cell netlist. Corners are
 tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C) and ff_hot (ff, 1.98 V, 85 C).
 
@@ -297,7 +298,8 @@ These came up in the runs themselves, not from a reviewer.
      - low
      - none: the Chebyshev ladders' delay peak near 3 GHz and C_GB's impedance at 0.1 GHz set it. An
        ideal lossless ladder alone spreads 73.5 ps; three attempts on the model are in the design notes.
-     - model bench at the four corners; stretch row, listed.
+     - model bench at the four corners; stretch row, listed. With R_TD's shelf (D8): 108 (ss_hot) to
+       202 ps (ff_hot), CI on revision ad01a97.
    * - D6
      - The first top-level floorplan put the shunt-node pins on the core's edge: about 4.7 ohm of
        metal4 in series with each whole node, some 0.4 dB a node at 3 GHz, invisible to

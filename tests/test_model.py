@@ -183,8 +183,8 @@ def test_drain_shelf_lifts_the_low_end():
     f = np.array([50e6])
     shelved = model.s_parameters(f, blocks())[0, 1, 0]
     flat = model.s_parameters(f, dataclasses.replace(blocks(), drain_shelf=model.Shelf(1e-3, 10.9e-12)))[0, 1, 0]
-    # 12.9 ohm more behind R_TD: 62.9 || 50 against 48.1 || 50, less the coils' share
-    assert 0.3 < m.db(shelved) - m.db(flat) < 1.5
+    # 12.9 ohm more behind R_TD: 61.0 || 50 against 48.1 || 50 is 0.99 dB, less the coils' share (0.78 dB)
+    assert 0.55 < m.db(shelved) - m.db(flat) < 1.0
 
 
 def test_model_touchstone_reads_back_with_scikit_rf(tmp_path):

@@ -24,6 +24,8 @@ of constant-k sections, so the stop band falls fast; it powers down between burs
 Coils: L1 = L7 = 2.35 nH, L3 = L5 = 4.17 nH, Q of 8 at 3 GHz, lumped models outside the drawn core.
 Each shunt node (1.132, 1.252, 1.132 pF) is the cell's own extracted capacitance plus a cap_mim_m3_1
 trim plus its route in the drawn core; the trims are sized on the extracted cells.
+R_TG and R_TD are res_generic_po. R_TD reaches VDD through a shelf of 12.9 ohm bypassed by 10.9 pF of
+MIM, which holds the gain below a few hundred MHz level with the 1 GHz value over the resistor corners.
 
 ## Ports
 
@@ -40,7 +42,7 @@ trim plus its route in the drawn core; the trims are sized on the extracted cell
 
 ## Results
 
-From CI's whole `signoff run signoff/verda.toml` of revision 16804bb (`.ci/run` in a clean clone, which
+From CI's whole `signoff run signoff/verda.toml` of revision ad01a97 (`.ci/run` in a clean clone, which
 ended SIGNOFF OPEN with every failure listed in `signoff/pending`). Every drawn block (the gain cells,
 the bias, the terminations, the trims and the decoupling) is extracted from its Magic layout
 (capacitance only, fingers merged), and the sequencer is its synthesised kit-cell netlist as
@@ -51,58 +53,59 @@ the drawn metal). "tt" is 1.8 V, 27 C; the worst is over tt, ss_cold (1.62 V, -4
 
 | row | limit | tt | worst of four corners | bench | status |
 |---|---|---|---|---|---|
-| s21_1g: S21 at 1 GHz | >= 7 dB | 11.55 dB | 9.73 dB (ff_hot) | sp | met |
-| bw_3db: -3 dB bandwidth vs 1 GHz | >= 3 GHz | 4.29 GHz | 4.06 GHz (ss_hot) | sp | met |
-| stopband_8g: S21(1 GHz) - S21(8 GHz) | >= 20 dB | 60.3 dB | 56.2 dB (ff_hot) | sp | met |
-| s11_band: worst return loss 0.1 to 2.5 GHz | >= 10 dB | 12.96 dB | 11.52 dB (ss_hot) | sp | met |
+| s21_1g: S21 at 1 GHz | >= 7 dB | 11.39 dB | 9.68 dB (ff_hot) | sp | met |
+| bw_3db: -3 dB bandwidth vs 1 GHz | >= 3 GHz | 4.29 GHz | 4.07 GHz (ss_hot) | sp | met |
+| stopband_8g: S21(1 GHz) - S21(8 GHz) | >= 20 dB | 60.2 dB | 56.2 dB (ff_hot) | sp | met |
+| s11_band: worst return loss 0.1 to 2.5 GHz | >= 10 dB | 13.59 dB | 11.54 dB (ss_hot) | sp | met |
 | stability: mu, 0.1 to 20 GHz | >= 1 | 1.0075 | 1.0075 (ss_hot) | sp | met |
-| ready_after_settle: READY minus last cell outside 2% | >= 0 ns | 17.1 ns | 4.3 ns (ss_cold) | wake | met |
+| ready_after_settle: READY minus last cell outside 2% | >= 0 ns | 17.3 ns | 5.3 ns (ss_cold) | wake | met |
 | ready_time: READY after PD release | <= 100 ns | 80.7 ns | 83.9 ns (ss_cold) | wake | met |
 | power_active (tt only) | <= 55 mW | 26.7 mW | | pwr | met |
 | idd_powered_down (ff_hot only) | <= 5 uA | | 0.198 uA (ff_hot) | pd | met |
-| function_typical: 1 GHz tone after READY (tt) | >= 7 dB | 11.54 dB | | burst | met |
-| function: the same at every corner | >= 7 dB | 11.54 dB | 9.76 dB (ff_hot) | burst | met |
-| s21_1g_mismatch: 30 samples at tt | >= 7 dB | worst sample 10.59 dB | | sp | met |
-| ready_mismatch: 20 samples at tt | >= 0 ns | worst sample 15.6 ns | | wake | met |
-| model_agreement: model against transistors, S21 at 1 GHz | <= 0.5 dB | 0.122 dB | 0.175 dB (ff_hot) | model | met |
+| function_typical: 1 GHz tone after READY (tt) | >= 7 dB | 11.38 dB | | burst | met |
+| function: the same at every corner | >= 7 dB | 11.38 dB | 9.71 dB (ff_hot) | burst | met |
+| s21_1g_mismatch: 30 samples at tt | >= 7 dB | worst sample 10.74 dB | | sp | met |
+| ready_mismatch: 20 samples at tt | >= 0 ns | worst sample 15.7 ns | | wake | met |
+| model_agreement: model against transistors, S21 at 1 GHz | <= 0.5 dB | 0.114 dB | 0.164 dB (ff_hot) | model | met |
 | logic_bench, logic_reset: failed checks, unknown outputs | 0, 0 | 0, 0 | | seq | met |
 | logic_routed: routed DRC and antenna violations | 0 | 0 | | flow | met |
 | logic_slack_slow, logic_slack_fast (5% derate, clock gate's enable included) | >= 0 ns | 0.089, 0.101 ns | | flow | met |
-| noise_figure at 1 GHz (stretch) | <= 7 dB | 4.92 dB | 5.94 dB (ff_hot) | noise | met |
-| group_delay_spread, 0.1 to 3 GHz (stretch) | <= 100 ps | 195 ps | 224 ps (ff_hot) | model | missed (listed) |
+| noise_figure at 1 GHz (stretch) | <= 7 dB | 4.88 dB | 5.86 dB (ff_hot) | noise | met |
+| group_delay_spread, 0.1 to 3 GHz (stretch) | <= 100 ps | 177 ps | 202 ps (ff_hot) | model | missed (listed) |
 | own: ready_after_dc_step, 50 mV input step | >= 0 ns | 17.8 ns | 7.4 ns (ff_hot) | wake | met |
-| own: lf_flatness, 10 MHz to 3 GHz | <= 1.5 dB | 0.96 dB | 1.38 dB (ff_hot) | lf | met |
+| own: lf_flatness, 10 MHz to 3 GHz | <= 1.5 dB | 0.73 dB | 1.22 dB (ss_hot) | lf | met |
 | own: vcas_stability, least Re(Z) at each VCAS pin | >= 0 ohm | 7.65 ohm | 7.65 ohm (tt) | vcas | met |
 | own: ladder_nodes, ladder_lines_equal (tt) | <= 3%, <= 1% | 1.30%, 0.85% | | nodes | met |
-| own: vgb_still_on_wake | <= 0.5 mV | 1.89 mV | 3.65 mV (ss_hot) | wake | missed (listed) |
+| own: vgb_still_on_wake | <= 0.5 mV | 1.89 mV | 3.64 mV (ss_hot) | wake | missed (listed) |
 
 Each drawn block also passes its own configuration (SIGNOFF PASS: zero DRC errors, LVS match, its own
 rows, and for the bias and the gate-line trim a planted fault caught): verda_gc, verda_bias, verda_decap,
 verda_term_g, verda_term_d, verda_trim_g, verda_trim_d and the core, verda_core. The leaf cells cover 0.55 mm2 (the bias 0.365,
-the decoupling 0.170, the rest 0.011 with three gain cells). The core's top level (mag/verda_core.tcl,
+the decoupling 0.170, the rest 0.018 with three gain cells and R_TD's shelf). The core's top level (mag/verda_core.tcl,
 1904 x 419 um) joins them and passes its own configuration (DRC, LVS, and its nodes within 3% of the
 ladder values); the macro's benches take its routes from spice/verda_wires.spice, which holds each
 route's extracted C with its R by squares and, for VCAS, its inductance.
-Outside CI, `make mismatch-corners` (READY margin at least 2.12 ns at ss_cold and 15.37 ns at ff_hot in 20
-samples each), `make crossings` and `make awake-range` ran on revision 4d5a855, before the core's top level
-and its VSS network; their results are in doc/design_review.rst. Of these only the wake at ss_cold with
-mismatch was run again on this revision: all 20 samples met, the worst with 0.21 ns of READY margin. The four planted faults are caught: the coil loss written for 1 GHz by
+Outside CI, `make mismatch-corners` (READY margin at least 3.43 ns at ss_cold and 7.31 ns at ff_hot in 20
+samples each, S21 at least 11.50 and 9.19 dB in 30), `make crossings` (every macro row met; R_TG's and
+R_TD's own block rows missed, listed) and `make awake-range` (awake at all 27 points) ran on revision 33a65b2,
+the circuit of this CI run; their results are in doc/design_review.rst. The four planted faults are caught: the coil loss written for 1 GHz by
 model_agreement, KICK one cycle short by logic_bench, the VCAS diode with one finger by the bias block's
-vcas row, and a trim drawn at another node's size by LVS. CI time: `make test` in `.ci/run` took 1551 s
-(26 minutes) on 8 cores in a clean clone.
+vcas row, and a trim drawn at another node's size by LVS. CI time: `make test` in `.ci/run` took 1497 s
+(25 minutes) on 8 cores in a clean clone of ad01a97; the revision after it changes only documents, the
+pending list and the bounds of one model test.
 
 signoff notes that the noise bench's operating point converged only by ngspice's transient fallback: that
 is the first of the bench's two noise analyses, which it discards because that fallback finds a
 powered-down state; the post checks the second one's gain against an .ac run (doc/design-notes.md).
 
-`signoff run signoff/verda.toml --release`, run once on revision 4d5a855, ended SIGNOFF FAIL: at a release
-nothing may be open, and the one spec item that failed is vgb_still_on_wake (the project's own 0.5 mV row,
-3.39 mV at ss_cold). The other 24 spec items and both planted faults of the macro's configuration passed.
-It was not run again on this revision, whose ordinary run fails the same single item.
+`signoff run signoff/verda.toml --release`, run once on revision ad01a97 in the clean clone after CI, ended
+SIGNOFF FAIL: at a release nothing may be open, and the one spec item that failed is vgb_still_on_wake
+(the project's own 0.5 mV row, 3.64 mV at ss_hot). The other 24 spec items and both planted faults of the
+macro's configuration passed. The same run on revision 4d5a855 had ended the same way.
 
 The output's baseline is still moving when READY rises: the cells' current step at wake flows through
-R_TD and the output coupling until the 2.2 uH feed coil takes it, so NRZ data right after READY sees a
-baseline drift of 74 to 111 mV against a data swing of 31 to 47 mV (nrz bench, doc/datasheet.md). This
+R_TD, its shelf and the output coupling until the 2.2 uH feed coil takes it, so NRZ data right after READY
+sees a baseline drift of 82 to 123 mV against a data swing of 33 to 49 mV (nrz bench, doc/datasheet.md). This
 is listed as open.
 
 ![S-parameters at tt](doc/img/s_parameters.png)

@@ -11,8 +11,8 @@ bias, the terminations, the trims and the decoupling) is extracted from its Magi
 capacitance only and parallel fingers merged, the sequencer is its synthesised kit-cell netlist as
 transistors, and the coils are models. The routes between blocks are those of the drawn core: extracted C, with R by squares and VCAS's inductance. signoff labels such
 a mixed netlist "schematic". Each figure names its bench. The table figures are those of CI's run of
-revision 16804bb (`signoff run signoff/verda.toml`); the plots come from `make datasheet-plots` on revision
-4d5a855, before the core's top level was drawn.
+revision ad01a97 (`signoff run signoff/verda.toml`); the plots come from `make datasheet-plots` on revision
+33a65b2, the same circuit.
 
 ## Block diagram
 
@@ -105,26 +105,26 @@ Limits are the specification's, or the project's own where marked. The worst cor
 
 | figure | limit | tt | worst corner | bench, source |
 |---|---|---|---|---|
-| S21 at 1 GHz | >= 7 dB | 11.55 dB | 9.73 dB (ff_hot) | sp, extracted |
-| -3 dB bandwidth relative to 1 GHz | >= 3 GHz | 4.29 GHz | 4.06 GHz (ss_hot) | sp, extracted |
-| S21(1 GHz) - S21(8 GHz) | >= 20 dB | 60.3 dB | 56.2 dB (ff_hot) | sp, extracted |
-| worst return loss, 0.1 to 2.5 GHz | >= 10 dB | 12.96 dB | 11.52 dB (ss_hot) | sp, extracted |
+| S21 at 1 GHz | >= 7 dB | 11.39 dB | 9.68 dB (ff_hot) | sp, extracted |
+| -3 dB bandwidth relative to 1 GHz | >= 3 GHz | 4.29 GHz | 4.07 GHz (ss_hot) | sp, extracted |
+| S21(1 GHz) - S21(8 GHz) | >= 20 dB | 60.2 dB | 56.2 dB (ff_hot) | sp, extracted |
+| worst return loss, 0.1 to 2.5 GHz | >= 10 dB | 13.59 dB | 11.54 dB (ss_hot) | sp, extracted |
 | mu, lowest from 0.1 to 20 GHz | >= 1 | 1.0075 | 1.0075 (ss_hot) | sp, extracted |
-| S21 within its 1 GHz value, 10 MHz to 3 GHz | <= 1.5 dB (own) | 0.96 dB | 1.38 dB (ff_hot) | lf, extracted |
+| S21 within its 1 GHz value, 10 MHz to 3 GHz | <= 1.5 dB (own) | 0.73 dB | 1.22 dB (ss_hot) | lf, extracted |
 | least Re(Z) at a cell's VCAS pin, 0.1 to 30 GHz | >= 0 ohm (own) | 7.65 ohm | 7.65 ohm (tt) | vcas, extracted |
 | READY after PD's release | <= 100 ns | 80.7 ns | 83.9 ns (ss_cold) | wake, extracted |
-| READY minus the last moment a cell is outside 2% | >= 0 ns | 17.1 ns | 4.3 ns (ss_cold) | wake, extracted |
+| READY minus the last moment a cell is outside 2% | >= 0 ns | 17.3 ns | 5.3 ns (ss_cold) | wake, extracted |
 | the same with the 50 mV input step | >= 0 ns (own) | 17.8 ns | 7.4 ns (ff_hot) | wake, extracted |
-| VGB's excursion in a quiet wake | <= 0.5 mV (own) | 1.89 mV | 3.65 mV (ss_hot), missed | wake, extracted |
-| 1 GHz tone gain after READY | >= 7 dB | 11.54 dB | 9.76 dB (ff_hot) | burst, extracted |
+| VGB's excursion in a quiet wake | <= 0.5 mV (own) | 1.89 mV | 3.64 mV (ss_hot), missed | wake, extracted |
+| 1 GHz tone gain after READY | >= 7 dB | 11.38 dB | 9.71 dB (ff_hot) | burst, extracted |
 | active power | <= 55 mW at tt | 26.7 mW | | pwr, extracted |
 | powered-down VDD current, clock running | <= 5 uA at ff_hot | | 0.198 uA | pd, extracted |
-| noise figure at 1 GHz, 290 K | <= 7 dB (stretch) | 4.92 dB | 5.94 dB (ff_hot) | noise, extracted |
-| model S21 against the transistors at 1 GHz | <= 0.5 dB | 0.122 dB | 0.175 dB (ff_hot) | model |
-| group-delay spread, 0.1 to 3 GHz | <= 100 ps (stretch) | 195 ps | 224 ps (ff_hot), missed | model |
+| noise figure at 1 GHz, 290 K | <= 7 dB (stretch) | 4.88 dB | 5.86 dB (ff_hot) | noise, extracted |
+| model S21 against the transistors at 1 GHz | <= 0.5 dB | 0.114 dB | 0.164 dB (ff_hot) | model |
+| group-delay spread, 0.1 to 3 GHz | <= 100 ps (stretch) | 177 ps | 202 ps (ff_hot), missed | model |
 
-Mismatch with fixed seeds in CI: S21 at 1 GHz at least CI_SP_MM dB in 30 samples at tt and the READY margin
-at least CI_READY_MM ns in 20. Outside CI, `make mismatch-corners` on revision 33a65b2 gave a READY margin of
+Mismatch with fixed seeds in CI: S21 at 1 GHz at least 10.74 dB in 30 samples at tt and the READY margin
+at least 15.7 ns in 20. Outside CI, `make mismatch-corners` on revision 33a65b2 gave a READY margin of
 at least 3.43 ns at ss_cold and 7.31 ns at ff_hot in 20 samples each, and S21 of at least 11.50 and
 9.19 dB in 30. The specification's crossings (`make crossings`, revision 33a65b2) keep every macro row,
 with S21 of 9.27 dB or more, return loss of 11.56 dB or more and lf_flatness of 1.19 dB or less; R_TG's
@@ -187,13 +187,13 @@ input (flow/enable.tcl): 0.43 ns of setup slack at ss, -40 C and 0.47 ns of hold
 ![The drawn core](img/layout.png)
 
 The drawn core (`python3 tools/plot_layout.py build/w_plots/gds doc/img/layout.png`). From the left:
-R_TD, the three gain cells on a 120 um pitch with the trims under and over the middle one and a 10 x 10 um
+R_TD with its shelf (R_SH and six MIM units below it), the three gain cells on a 120 um pitch with the trims under and over the middle one and a 10 x 10 um
 metal5 pad for each shunt node's coil beside its cell, R_TG, the decoupling (C_GB, C_CAS and the damped
 C_DD on one bottom-plate sheet) and the bias on its side. The core is 1904 x 419 um; the sequencer is
 placed and routed by its own flow and is not inside it. Each leaf cell is one Magic Tcl script in mag/
 and passes its own sign-off (zero DRC errors, an LVS match, its own rows), and so does the core. The
-leaf areas are 0.365 mm2 for the bias, 0.170 mm2 for the decoupling, 1045 um2 for a gain cell, 979 and
-3253 um2 for the terminations and 1606 and 1993 um2 for the trims. The shunt-node routes add 8 to 23 fF
+leaf areas are 0.365 mm2 for the bias, 0.170 mm2 for the decoupling, 1045 um2 for a gain cell, 980 and
+10521 um2 for the terminations (R_TD's with its shelf) and 1606 and 1993 um2 for the trims. The shunt-node routes add 8 to 23 fF
 and 0.63 to 0.74 ohm a node, and the VCAS routes are 7.5 to 11 ohm and 0.8 to 1.1 nH to C_CAS. The cells
 return on a metal5 plane to a VSS pin along their edge, and the bias and the decoupling on their own sheet
 joined to it at one point, so each cell's source stays within 0.1 mV of the bias's ground (a sheet solve
@@ -201,6 +201,6 @@ of the drawn metal).
 
 ## Open items
 
-All are listed in signoff/pending: VGB's excursion in a quiet wake (1.6 to
-3.4 mV against the project's 0.5 mV), the output's baseline after a wake, the group-delay spread, the
-R_TD's block row and lf_flatness at the crossings.
+All are listed in signoff/pending: VGB's excursion in a quiet wake (1.9 to 3.6 mV against the project's
+0.5 mV), the output's baseline after a wake, the group-delay spread (stretch), and R_TG's and R_TD's own
+block rows at the crossings and, for R_TG, with res high at 85 C.

@@ -450,5 +450,5 @@ the extracted core (capacitance only).
   bottom plates on VDD, and the block's bench judges R_SH and C_SH. On the extracted core the lf bench now
   gives 0.73 dB at tt, 0.67 to 1.22 dB at the four corners (ss_hot the worst) and 0.85 to 1.19 dB at the
   four crossings. The sp rows moved little (return loss 13.59 dB at tt, 11.54 dB at ss_hot), the model
-  agreed within 0.16 dB, and its group-delay spread fell to 177 to 202 ps. The price is on the output's
+  agreed within 0.16 dB, and its group-delay spread fell to 108 to 202 ps over the corners (177 ps at tt). The price is on the output's
   baseline at wake, which the shelf's R carries too: 97.8 mV of drift at tt against 87.6 mV.
