@@ -91,8 +91,10 @@ R_TD's own block rows missed, listed) and `make awake-range` (awake at all 27 po
 the circuit of this CI run; their results are in doc/design_review.rst. The four planted faults are caught: the coil loss written for 1 GHz by
 model_agreement, KICK one cycle short by logic_bench, the VCAS diode with one finger by the bias block's
 vcas row, and a trim drawn at another node's size by LVS. CI time: `make test` in `.ci/run` took 1497 s
-(25 minutes) on 8 cores in a clean clone of ad01a97; the revision after it changes only documents, the
-pending list and the bounds of one model test.
+(25 minutes) on 8 cores in a clean clone of ad01a97. A second run on ce538cc, which changes only documents,
+the pending list and the bounds of one model test, passed too but took 2157 s (36 minutes): every step ran
+30 to 45% slower (the macro's spec check 1692 s against 1143 s), with no other job of the project running,
+so the 30-minute aim is met only on the faster of the two runs.
 
 signoff notes that the noise bench's operating point converged only by ngspice's transient fallback: that
 is the first of the bench's two noise analyses, which it discards because that fallback finds a
