@@ -3,7 +3,7 @@
 #   make typical    the main job: the whole amplifier at the typical corner, every bench, figures printed
 #   make test       the project's tests and the whole sign-off run (what CI runs)
 #   make zvdd       the passive cells' block bench at every corner, with the VDD impedance at the core (R4)
-#   make mismatch-corners  wake and sp mismatch at ss_cold and ff_hot (R8; too long for CI)
+#   make mismatch-corners  wake and sp mismatch at ss_cold and ff_hot, wakecold at ff_hot (R8; too long for CI)
 #   make crossings  each block's shortest bench at the specification's crossings
 #   make awake-range  the sp bench's awake state over process, supply and temperature
 #   make core-vcas-r  the VCAS routes' resistance in the drawn core (resistance extraction, tt)
@@ -18,7 +18,7 @@ CELLS    := verda_gc verda_bias verda_decap verda_term_g verda_term_d verda_trim
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN    := verda_gc verda_bias verda_decap verda_term_g verda_term_d verda_trim_g verda_trim_d
 LAYOUTS  := $(DRAWN:%=build/mag/%.mag)
-BENCHES  := sp lf nodes vcas noise pwr pd burst wake model
+BENCHES  := sp lf nodes vcas noise pwr pd burst wake wakecold loop model
 
 .PHONY: all netlists layouts typical test pytest signoff clean zvdd mismatch-corners crossings awake-range model-records datasheet-plots
 all: netlists layouts seq build/seq/seq_awake.spice build/mag/verda_core.mag
@@ -64,18 +64,20 @@ zvdd: netlists
 	  > build/zvdd_$$n.sp && ngspice -b build/zvdd_$$n.sp > build/zvdd_$$n.log 2>&1 && grep -q "passives: PASS" build/zvdd_$$n.log \
 	  || { echo "zvdd: $$n failed, see build/zvdd_$$n.log"; exit 1; }; grep -E "^(z_vdd|r_tg_ohm|c_gb)" build/zvdd_$$n.log; done
 
-# Mismatch at the corners (design review R8): 20 wake and 30 sp samples at ss_cold and ff_hot.
-# About 40 wake runs of 4 minutes: run it outside CI and record its result in doc/design_review.rst.
+# Mismatch at the corners (design review R8): 20 wake and 30 sp samples at ss_cold and ff_hot, and 20
+# wakecold samples at ff_hot, where the cold start sets the worst margin. About 40 wake runs of 2 minutes
+# and 20 wakecold runs of 5: run it outside CI and record its result in doc/design_review.rst.
 MM_JOBS ?= 8
 mismatch-corners: all
 	@mkdir -p build/signoff
-	@for c in ss_cold ff_hot; do for b in wake sp; do \
-	  signoff sim $(CONFIG) $$b --corner $$c -j $(MM_JOBS) --out build/signoff/mm_$${b}_$$c \
-	    > build/signoff/mm_$${b}_$$c.log 2>&1; grep -E "^row" build/signoff/mm_$${b}_$$c.log; done; done
+	@for r in wake:ss_cold:20 sp:ss_cold:30 wake:ff_hot:20 sp:ff_hot:30 wakecold:ff_hot:20; do \
+	  b=$${r%%:*}; c=$${r#*:}; n=$${c#*:}; c=$${c%%:*}; \
+	  signoff sim $(CONFIG) $$b --corner $$c --samples $$n -j $(MM_JOBS) --out build/signoff/mm_$${b}_$$c \
+	    > build/signoff/mm_$${b}_$$c.log 2>&1; grep -E "^row" build/signoff/mm_$${b}_$$c.log; done
 
 # Crossings: slow and cold, fast and hot at low supply, each with the passives at the other extreme.
 CROSSINGS := ss_cold_rclow ff_lowv_hot ss_hot_rclow ff_rchigh
-CROSS_BENCHES := sp lf nodes vcas gc_gm term_g_r term_d_r trim_g_c trim_d_c decap_z
+CROSS_BENCHES := sp lf nodes vcas wake wakecold gc_gm term_g_r term_d_r trim_g_c trim_d_c decap_z
 crossings: all
 	@mkdir -p build/crossings
 	@for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \

@@ -8,11 +8,11 @@ LPKG M VDD 1n
 .ends bench_pkg
 
 * The system's 100 uA reference as the macro's IREF pin sees it: a kit PMOS mirror on its own supply at the
-* corner's VDD. The ideal 100 uA sink stands for the system's reference; it ramps with the supplies (tr).
+* corner's VDD. The ideal 100 uA sink stands for the system's reference; it ramps with the supplies (tr) from i0.
 * W/L 20/1: a long channel for output resistance; VSG about 0.75 V, so the mirror keeps about 0.3 V of
 * headroom at 1.62 V with the pin at 1.0 V.
-.subckt bench_iref IREF VSUP VSS tr=10n
-IREF0 PG VSS dc 100u PWL(0 0 {tr} 100u)
+.subckt bench_iref IREF VSUP VSS tr=10n i0=0
+IREF0 PG VSS dc 100u PWL(0 {i0} {tr} 100u)
 XMA PG PG VSUP VSUP sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=12.9 ps=25.8 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 XMB IREF PG VSUP VSUP sky130_fd_pr__pfet_01v8 L=1 W=20 nf=2 ad=2.9 as=5.8 pd=12.9 ps=25.8 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 .ends bench_iref

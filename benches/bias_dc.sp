@@ -8,7 +8,7 @@ CCAS VCAS 0 10p
 VPDA PDA 0 PWL(0 {vdd} 300n {vdd} 300.2n 0)
 VKICKR KICKR 0 PWL(0 0 50n 0 50.2n {vdd} 200n {vdd} 200.2n 0)
 VKICK KICK 0 PWL(0 0 320n 0 320.2n {vdd} 340n {vdd} 340.2n 0)
-XDUT IREF VGB VCAS PDA KICK KICKR VDD 0 verda_bias
+XDUT IREF VGB VCAS PDA KICK KICKR VDD 0 0 verda_bias
 
 .control
 set num_threads=1

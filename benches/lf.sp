@@ -36,6 +36,9 @@ let i_cell1 = i(l.xdut.xdl.xl1.l1) - i(l.xdut.xdl.xl3.l1)
 let i_cell2 = i(l.xdut.xdl.xl3.l1) - i(l.xdut.xdl.xl5.l1)
 let i_cell3 = i(l.xdut.xdl.xl5.l1) - i(l.xdut.xdl.xl7.l1)
 let vdd_bench = v(VBL)
+* gate-bias drive's enable, macro's current from the board
+let drive_en = v(xdut.xbias.en)
+let i_vdd = -i(VBRD)
 let v_iref = v(IREF)
 let p_vdd = -i(VBRD)*v(VBRD)
 echo "ready = $&ready"
@@ -49,6 +52,8 @@ echo "i_cell1 = $&i_cell1"
 echo "i_cell2 = $&i_cell2"
 echo "i_cell3 = $&i_cell3"
 echo "vdd_bench = $&vdd_bench"
+echo "drive_en = $&drive_en"
+echo "i_vdd = $&i_vdd"
 echo "v_iref_pin = $&v_iref"
 echo "p_vdd_w = $&p_vdd"
 sp dec 40 1meg 10g

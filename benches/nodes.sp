@@ -27,7 +27,7 @@ VRD4 RD4 0 dc 0 ac 1
 VRD6 RD6 0 dc 0 ac 1
 VRGB RGB 0 dc 0
 VRCAS RCAS 0 dc 0
-XW RG2 RG4 RG6 RD2 RD4 RD6 RG2 RG4 RG6 RD2 RD4 RD6 RGB RCAS RCAS RCAS RCAS 0 0 0 0 0 0 0 verda_wires
+XW RG2 RG4 RG6 RD2 RD4 RD6 RG2 RG4 RG6 RD2 RD4 RD6 RGB RCAS RCAS RCAS RCAS 0 0 0 0 0 0 0 0 verda_wires
 
 .control
 set num_threads=1

@@ -42,6 +42,9 @@ let i_cell1 = i(l.xdut.xdl.xl1.l1) - i(l.xdut.xdl.xl3.l1)
 let i_cell2 = i(l.xdut.xdl.xl3.l1) - i(l.xdut.xdl.xl5.l1)
 let i_cell3 = i(l.xdut.xdl.xl5.l1) - i(l.xdut.xdl.xl7.l1)
 let vdd_bench = v(VBL)
+* gate-bias drive's enable, macro's current from the board
+let drive_en = v(xdut.xbias.en)
+let i_vdd = -i(VBRD)
 echo "ready = $&ready"
 echo "kick = $&kick"
 echo "kickr = $&kickr"
@@ -53,6 +56,8 @@ echo "i_cell1 = $&i_cell1"
 echo "i_cell2 = $&i_cell2"
 echo "i_cell3 = $&i_cell3"
 echo "vdd_bench = $&vdd_bench"
+echo "drive_en = $&drive_en"
+echo "i_vdd = $&i_vdd"
 set wr_singlescale
 set wr_vecnames
 

@@ -341,6 +341,107 @@ These came up in the runs themselves, not from a reviewer.
        and have no temperature term. R_DD is not a termination.
      - decap_z at the corners and crossings; ``make zvdd`` (at most 3.91 ohm at ff_hot).
 
+Third review, of the drawn core
+-------------------------------
+
+These findings came from reading the drawn core's netlists, benches and posts, with a clean-clone CI run
+and runs at the corners. The wake figures below come from ``signoff sim`` runs of the wake and wakecold
+benches at each corner on the extracted blocks, after the changes in this section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result
+   * - W1
+     - The wake was judged against currents taken 15 to 68 ns after the previous READY, while the replica
+       restores VGB over 0.5 to 1 us. Judged against the awake circuit's DC, the old timeline missed the
+       READY rule at every corner (-29.0 ns at tt, -17.9 at ss_cold, -28.7 at ss_hot, -18.8 at ff_hot),
+       because the drive handed VGB over about 2 mV high: its own 7 mA lifted the replica's ground.
+     - high
+     - every wake judged against the DC cell currents of an awake operating point of the same netlist
+       and sample; the input step in both signs; a 0.5 us window after one READY. The drive's NMOS
+       sources return on their own pin, VSSO (design notes).
+     - wake bench (4 corners, 20 samples in CI): margins 14.9 (tt), 4.5 (ss_cold), 12.6 (ss_hot), 16.3 ns
+       (ff_hot). wakecold bench: see the README. tests/test_post.py: a slow tail that the old reference
+       passes fails against DC, and a missing or garbled reference fails.
+   * - W2
+     - The awake guard could not see the drive's latch: with it set the macro drew 39 mW and the
+       small-signal benches still printed figures.
+     - high
+     - the sp, lf, noise, vcas, pwr and model benches print the drive's enable and the VDD current; no
+       figure unless the enable is low and the VDD current less the cells is the bias's own 5 x IREF
+       within 50%.
+     - tests/test_awake.py: the drive-on state printed by the sp bench at tt (39.2 mW, 7.1 mA of bias
+       share) is refused; the four corners' awake states are accepted.
+   * - W3
+     - The drive's loop stability was never shown; it had rung at 24 MHz with a small input coupling.
+     - high
+     - the loop bench: a Tian probe at the drive's feedback node, the drive held on, both switch states,
+       input couplings over the range the datasheet allows; locked row drive_stability.
+     - loop bench at the four corners: see the README.
+   * - W4
+     - Every power-down lifts the drain line over VDD: M2's drain reaches 2.31 V at ff_hot.
+     - high
+     - open for the next work: the cells turned off over several L/R of the feed network, or the line
+       clamped at sleep entry.
+     - open; listed in signoff/pending.
+   * - W5
+     - CI had no room left: 39.7 minutes and about 265 CPU-minutes, 71% of it wake runs.
+     - medium
+     - the wake split in two benches: wake starts from the verified awake operating point and holds the
+       cases that set the worst margin (the input steps up and down, the 2 ns PD pulse), run at the four
+       corners and 20 samples; wakecold ramps the supplies, runs the cold start, the releases either side
+       of the synchroniser's edge and PD during KICK, at the four corners with its own rows.
+     - ``.ci/run`` time and the minutes by bench in the README.
+   * - W6
+     - The output is not usable at READY: the baseline drifts 82 to 123 mV against a 33 to 49 mV swing.
+     - high
+     - open for the next work: the feed network and the wake's current steps designed together.
+     - open; listed in signoff/pending (nrz_baseline).
+   * - W7
+     - ``signoff run --release`` failed on the project's row vgb_still_on_wake.
+     - medium
+     - the handover mended (W1); the quiet-wake excursion stays 1.1 to 3.3 mV, the drive's own switching,
+       and after four recorded attempts and the analysis in the design notes the row is marked out of
+       reach and stays printed as unmet.
+     - ``signoff run --release``: see the README.
+
+Review of the drive's own ground return
+---------------------------------------
+
+The change of W1 to the bias and the core (VSSO) was reviewed by a reviewer who had only the
+specification, the plan and the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result
+   * - V1
+     - The route model joined VSSO to the plane at VSSN, 0.043 ohm from the bias's tie, while the layout
+       lands it 4 um from the tie. With the drive held on, VGB rises 0.44 mV at tt and 0.71 mV at ff_hot
+       with VSSO at the tie, against 0.16 and 0.41 mV as modelled.
+     - medium
+     - RVO now joins VSSQ, the tie. The residual step is 0.4% of cell current or less; landing VSSO where
+       it shares no plane with the tie would take it lower and is not done.
+     - wake bench at the four corners on the corrected model (W1's figures).
+   * - V2
+     - No check can see a short between VSSO and VSS in the core: the core's LVS ties the two, and
+       capacitance-only extraction shows no resistance. Today a connectivity flood with the join cut finds
+       VSSO apart from the sheet.
+     - low
+     - none yet: it needs a layout test that cuts the join and floods VSSO; listed in signoff/pending.
+     - the reviewer's flood of build/mag/verda_core.mag.
+
 Runs outside CI
 ---------------
 

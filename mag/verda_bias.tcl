@@ -8,8 +8,8 @@ set track_gap 80
 set channel_margin 200
 
 # Net widths in internal units (5 nm), for tracks on metal3 and trunks on metal4
-set power_nets {VDD VSS}
-set heavy_nets {VD VGB VCAS SK OST1 OSF1 ONF OXF OXO OTAIL OTS OPT OPF}
+set power_nets {VDD VSS VSSO}
+set heavy_nets {VD VGB VCAS SK OST1 OSF1 OST1B OSF1B ONF OXF OXO OTAIL OTS OPT OPF}
 proc track_width {net} {
     global power_nets heavy_nets
     if {$net in $power_nets} {return 1000}
@@ -18,12 +18,13 @@ proc track_width {net} {
 }
 # The drive's target and loop nets sit first in every channel and among the trunks, with wide gaps and
 # the VSS track or trunk after them, so the logic's edges do not couple into the pin or VGB.
+# VSSO, the drive's own return, follows VSS, so its pin lands beside the bias's VSS pin.
 set quiet_nets {IREF VGB VD OFB VDZ}
 set quiet_gap 400
 proc net_order {nets} {
     global quiet_nets
     set result {}
-    foreach net [concat $quiet_nets VSS] {
+    foreach net [concat $quiet_nets VSS VSSO] {
         if {$net in $nets} {lappend result $net}
     }
     foreach net [lsort $nets] {
@@ -70,12 +71,12 @@ set replica {n 5 0.15 1}
 set row0 [list [list DA0 {*}$replica VSS VSS VSS] \
     [list MR1 {*}$replica XR IREF VSS] [list MQR1 {*}$replica XG IREF VSS] \
     [list MSR1 {*}$replica XF IREF VSS] {*}[copies 3 MQ1 {*}$replica XQ BQ VSS] \
-    {*}[copies 10 MK1 {*}$replica DQK BQ VSS] {*}[copies 10 MTL {*}$replica OTS IREF VSS] \
+    {*}[copies 10 MK1 {*}$replica DQK BQ VSS] {*}[copies 10 MTL {*}$replica OTS IREF VSSO] \
     [list DB0 {*}$replica VSS VSS VSS]]
 foreach row {1 2} first {1 16} {
     set copy_row$row [list [list DA$row {*}$replica VSS VSS VSS]]
     for {set k $first} {$k < $first + 15} {incr k} {
-        lappend copy_row$row [list MNF1_$k {*}$replica OXF ONF VSS] [list MNO1_$k {*}$replica OXO ONF VSS]
+        lappend copy_row$row [list MNF1_$k {*}$replica OXF ONF VSSO] [list MNO1_$k {*}$replica OXO ONF VSSO]
     }
     lappend copy_row$row [list DB$row {*}$replica VSS VSS VSS]
 }
@@ -91,7 +92,7 @@ set row3 {
     {MCP n 4 1 2 PDA IREF PDA} {MPD n 4 0.15 1 VCAS PDA VSS} {MS2 n 5 0.15 2 VCAS VCAS XQ}
     {MK2 n 5 0.15 10 VCAS VCAS SKS} {MKS2 n 5 0.15 20 SKS KICKD XQ} {MKQ n 5 0.15 20 XQ KICKD DQK}
     {MKSD n 2 0.15 1 SK KICKB VSS} {MIKN n 4 0.15 3 KICKB KICK VSS} {MIDN n 4 0.15 1 KICKD KICKB VSS}
-    {MND n 1 0.15 1 ONF ONB VSS} {MTSW n 5 0.15 20 OTAIL ON OTS}
+    {MND n 1 0.15 1 ONF ONB VSSO} {MTSW n 5 0.15 20 OTAIL ON OTS}
 }
 
 # Drive output switch and trim
@@ -118,6 +119,7 @@ set row6 {
     {MIEN n 2 0.25 1 EN ENB VSS} {MID1N n 2 0.25 1 EDB EN VSS} {MID2N n 2 0.25 1 EDS EDR VSS}
     {MID3N n 2 0.25 1 EEB EDS VSS} {MID4N n 2 0.25 1 EES EER VSS} {MI3N n 4 0.25 1 SWPB EDS VSS}
     {MI4N n 8 0.25 1 SWN SWPB VSS} {MI5N n 2 0.25 1 SWPD SWN VSS} {MI6N n 2 0.25 1 SWD SWPD VSS}
+    {MIQN n 8 0.25 1 SWPQ SWN VSS}
     {MLON0 n 4 0.25 1 ONB EN VSS} {MLON1 n 4 0.25 1 ONB SWD VSS} {MION n 4 0.25 1 ON ONB VSS}
     {MLTN0 n 2 0.25 1 TGB EN VSS} {MLTN1 n 2 0.25 1 TGB EES VSS} {MITN n 2 0.25 1 TGO TGB VSS}
 }
@@ -132,6 +134,7 @@ set row7 {
     {MIEP p 4 0.25 1 EN ENB VDD} {MID1P p 4 0.25 1 EDB EN VDD} {MID2P p 4 0.25 1 EDS EDR VDD}
     {MID3P p 4 0.25 1 EEB EDS VDD} {MID4P p 4 0.25 1 EES EER VDD} {MI3P p 8 0.25 1 SWPB EDS VDD}
     {MI4P p 16 0.25 1 SWN SWPB VDD} {MI5P p 4 0.25 1 SWPD SWN VDD} {MI6P p 4 0.25 1 SWD SWPD VDD}
+    {MIQP p 16 0.25 1 SWPQ SWN VDD}
     {MLOP0 p 16 0.25 1 LO_0 EN VDD} {MLOP1 p 16 0.25 1 ONB SWD LO_0} {MIOP p 8 0.25 1 ON ONB VDD}
     {MLTP0 p 8 0.25 1 LT_0 EN VDD} {MLTP1 p 8 0.25 1 TGB EES LT_0} {MITP p 4 0.25 1 TGO TGB VDD}
 }
@@ -154,10 +157,11 @@ set row9 [list {MKS p 5 0.25 40 SK KICKB VDD} {*}[copies 6 MKP pl 5 0.5 20 VCAS 
     {MIKP p 4 0.15 6 KICKB KICK VDD} {MIDP p 4 0.25 2 KICKD KICKB VDD}]
 
 # Drive mirrors and their power-down switches
-set row10 [list {MPT0 pl 5 0.5 40 OPT OPT OST0} {*}[copies 6 MPT1 pl 5 0.5 40 VD OPT OST1]]
-set row11 [list {MPF0 pl 5 0.5 40 OPF OPF OSF0} {*}[copies 6 MPF1 pl 5 0.5 40 ONF OPF OSF1]]
-set row12 [list {MQT0 p 5 0.25 20 OST0 ONB VDD} {*}[copies 6 MQT1 p 5 0.25 20 OST1 ONB VDD]]
-set row13 [list {MQF0 p 5 0.25 20 OSF0 ONB VDD} {*}[copies 6 MQF1 p 5 0.25 20 OSF1 ONB VDD]]
+# One unit of each output mirror runs whenever the OTA does; the other five only while SWO is closed.
+set row10 [list {MPT0 pl 5 0.5 40 OPT OPT OST0} {MPT1 pl 5 0.5 40 VD OPT OST1} {*}[copies 5 MPT1B pl 5 0.5 40 VD OPT OST1B]]
+set row11 [list {MPF0 pl 5 0.5 40 OPF OPF OSF0} {MPF1 pl 5 0.5 40 ONF OPF OSF1} {*}[copies 5 MPF1B pl 5 0.5 40 ONF OPF OSF1B]]
+set row12 [list {MQT0 p 5 0.25 20 OST0 ONB VDD} {MQT1 p 5 0.25 20 OST1 ONB VDD} {*}[copies 5 MQT1B p 5 0.25 20 OST1B SWPQ VDD]]
+set row13 [list {MQF0 p 5 0.25 20 OSF0 ONB VDD} {MQF1 p 5 0.25 20 OSF1 ONB VDD} {*}[copies 5 MQF1B p 5 0.25 20 OSF1B SWPQ VDD]]
 set row14 {
     {MTP pl 6 0.35 8 IREF TGO VGB} {MSAP pl 4 0.35 2 OFB SWD VD} {MSBP pl 4 0.35 2 OFB SWPD VGB}
     {MOP pl 10 0.35 8 VGB SWPG VD} {MOPD pl 10 0.35 4 VGB SWNG VGB}
@@ -172,7 +176,7 @@ set row7r {
 
 # The drive's zero
 set row15 {
-    {RVZ res 20 50 1 VD VDZ} {CVD cap 28.33 28.33 6 VDZ VSS}
+    {RVZ res 20 75 1 VD VDZ} {CVD cap 28.33 28.33 6 VDZ VSS}
 }
 set rows [list $row0 $copy_row1 $copy_row2 $row2 $row3 $row4 $row5 $row6 $row7 $row7r $row8 $row9 $row10 $row11 \
     $row12 $row13 $row14 $row15]
@@ -428,7 +432,7 @@ foreach terminal $terminals {
 
 # Trunks right of the rows, one per net, with the tracks run out to them
 set x [expr {$right_edge + 400}]
-set ports {IREF VGB VCAS PDA KICK KICKR VDD VSS}
+set ports {IREF VGB VCAS PDA KICK KICKR VDD VSS VSSO}
 set nets {}
 foreach key [array names track] {
     set net [lindex [split $key ,] 2]

@@ -143,7 +143,7 @@ lassign $outline(verda_term_d) rx1 ry1 rx2 ry2
 set term_d_box [place verda_term_d XTERMD FS [internal $term_d_left] [expr {$height - [internal $bias_margin] - ($ry2 - $ry1)}]]
 
 # Bias pins
-foreach name {IREF VGB VCAS PDA KICK KICKR VDD VSS} {
+foreach name {IREF VGB VCAS PDA KICK KICKR VDD VSS VSSO} {
     set bias_pin($name) [pin XBIAS $name]
 }
 set vdd_y1 [lindex $bias_pin(VDD) 1]
@@ -385,6 +385,28 @@ rect metal4 $x1 0 $x2 $pin_y2
 lassign [pin XDEC VSS] - bar_y1 - bar_y2
 rect metal4 [expr {$decap_right - [internal 5]}] $bar_y1 $x2 $bar_y2
 stack $x1 0 $x2 $sheet_y2 4 5
+
+# Drive's return over the decap to the plane's right end
+# VSSO carries the gate-bias drive's 7 mA. It must not share the bias's VSS pin, riser, sheet or tie, or
+# that current lifts the replica's ground while the drive runs, so it has its own metal5 above the sheet
+# and joins the plane's top edge beside the tie. Over C_CAS's riser it narrows, to keep VCAS as it was.
+lassign $bias_pin(VSSO) - pin_y1 - pin_y2
+set x1 [expr {$link_right + [internal 1]}]
+set x2 [expr {$bias_left - [internal 0.6]}]
+set y2 [expr {[lindex $bias_pin(KICK) 1] - [internal 1]}]
+rect metal4 $x2 $pin_y1 [expr {$bias_left + [internal 0.2]}] $pin_y2
+rect metal4 $x1 $pin_y1 $x2 $y2
+set low [expr {$vgb_y2 + [internal 1.8]}]
+set high [expr {$top_y1 - [internal 1.8]}]
+set left [expr {$riser_x2 + [internal 1.8]}]
+set right [expr {$bias_left - [internal 9] - [internal 1.8]}]
+stack $x1 $low $x2 $y2 4 5
+set x [centre_x [pin XDEC VCAS]]
+set neck [internal 20]
+rect metal5 $left $low [expr {$x - [internal 4]}] $high
+rect metal5 [expr {$x - [internal 4]}] $low [expr {$x + [internal 4]}] [expr {$low + $neck}]
+rect metal5 [expr {$x + [internal 4]}] $low $right $high
+rect metal5 $left [expr {$strip_y2 - [internal 1]}] $plane_x2 $low
 
 # Sequencer inputs up the channel on metal3, under VCAS and VDD, to the top edge
 # The highest pin turns up nearest the bias, so no stub crosses another input's riser.

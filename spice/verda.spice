@@ -12,13 +12,13 @@ XTRIMG G2C G4C G6C VSST2 verda_trim_g
 XTRIMD D2C D4C D6C VSST2 verda_trim_d
 
 * bias, decoupling, sequencer
-XBIAS IREF VGB VCAS PDA KICK KICKR VDD VSSB verda_bias
+XBIAS IREF VGB VCAS PDA KICK KICKR VDD VSSB VSSO verda_bias
 XDEC VGB VCAS VDD VSSD verda_decap
 XSEQ CLK PD RST_N READY KICK KICKR PDA VDD VSS verda_seq
 
 * routes of the drawn core
 XW G2 G4 G6 D2 D4 D6 G2C G4C G6C D2C D4C D6C VGB VCAS VCAS1 VCAS2 VCAS3
-+ VSSC1 VSSC2 VSSC3 VSST2 VSSB VSSD VSS verda_wires
++ VSSC1 VSSC2 VSSC3 VSST2 VSSB VSSD VSS VSSO verda_wires
 
 * off-core feed coil
 * 2.2 uH keeps the response flat down to 10 MHz. We pay with a 90 ns L/R: at wake the drain

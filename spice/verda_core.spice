@@ -14,6 +14,6 @@ XTERMG GT VGB verda_term_g
 XTERMD VDD DT DS verda_term_d
 
 * bias and decoupling
-XBIAS IREF VGB VCAS PDA KICK KICKR VDD VSS verda_bias
+XBIAS IREF VGB VCAS PDA KICK KICKR VDD VSS VSS verda_bias
 XDEC VGB VCAS VDD VSS verda_decap
 .ends verda_core

@@ -2,7 +2,7 @@
 * Capacitance-only extraction gives C alone, so each route is written here as a pi of its extracted C
 * (core_nodes at tt, less the cell and trim) around its R by squares and, for VCAS, its loop inductance.
 .subckt verda_wires G2 G4 G6 D2 D4 D6 G2C G4C G6C D2C D4C D6C VGB VCAS VCAS1 VCAS2 VCAS3
-+ VSSC1 VSSC2 VSSC3 VSST2 VSSB VSSD VSS
++ VSSC1 VSSC2 VSSC3 VSST2 VSSB VSSD VSS VSSO
 * Shunt-node routes, from the coil's pad (Gk, Dk) to the cell's finger bus and the trim (GkC, DkC).
 * C is the extracted node less the cell and trim; R is by squares of 6 um metal4 (2 um over cell 2's trims).
 XRG2 G2 G2C VSS verda_route r=0.63 c=33f
@@ -44,6 +44,10 @@ RT3 VSST3 VSSC3 0.038
 RSH VSSQ VSSR 0.172
 RLK VSSR VSSB 0.067
 RD VSSQ VSSD 0.040
+* The gate-bias drive returns on its own metal5 over the decap and lands on the plane 4 um from the
+* tie, so its current stays off the bias's sheet; R from a 0.5 um grid solve of that metal4 and metal5
+* (47 and 29 mohm/sq). It shares the plane from the tie on (RQ) with the replica.
+RVO VSSQ VSSO 0.40
 .ends verda_wires
 
 .subckt verda_route A B VSS r=1 c=1f

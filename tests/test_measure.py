@@ -130,6 +130,9 @@ def test_log_values(tmp_path):
     assert m.read_log_values(p, ["ready", "kick"]) == {"ready": 1.8, "kick": 0.0}
     with pytest.raises(m.MeasureError):
         m.read_log_values(p, ["ready", "pd_a"])
+    p.write_text("ready = 1.2.3\nkick = 0\n")
+    with pytest.raises(m.MeasureError):
+        m.read_log_values(p, ["ready", "kick"])
 
 
 def test_wrdata_complex_named_twice(tmp_path):

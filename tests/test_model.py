@@ -286,3 +286,18 @@ def test_wire_ports_read_across_continuation_lines(tmp_path, monkeypatch):
     (tmp_path / "spice" / "verda_wires.spice").write_text("* routes\n.subckt other A B\n.ends other\n")
     with pytest.raises(m.MeasureError):
         bench.wire_ports()
+
+
+def test_routes_grounded_at_vss_wherever_it_stands(monkeypatch):
+    bias = {f"{k}{n}_v": 0.8 for k in ("gate", "drain", "cas") for n in bench.CELLS}
+    bias.update(vgb=0.84, vcas=1.28)
+    ports = ["G2", "G4", "G6", "D2", "D4", "D6", "G2C", "G4C", "G6C", "D2C", "D4C", "D6C", "VGB", "VSS", "VSSO"]
+    monkeypatch.setattr(bench, "wire_ports", lambda: ports)
+    deck = bench.blocks_deck("h.spice", "n.spice", bias, 1.8).splitlines()
+    assert [ln for ln in deck if ln.startswith("XW ")] == ["XW " + " ".join(
+        "0" if p == "VSS" else f"w{p}" for p in ports) + " verda_wires"]
+    assert "VWVSSO wVSSO 0 dc 0 ac 0" in deck
+    assert not any(ln.startswith("VWVSS ") for ln in deck)
+    monkeypatch.setattr(bench, "wire_ports", lambda: ports[:-2] + ["VSSO"])
+    with pytest.raises(m.MeasureError):
+        bench.blocks_deck("h.spice", "n.spice", bias, 1.8)

@@ -12,9 +12,11 @@ VDD = 1.8
 
 
 def _state(**kw):
-    s = dict(ready=1.8, kick=0.0, kickr=0.0, pd_a=0.0, i_iref=100e-6,
+    """An awake op; unless given, i_vdd is the cells' current plus the bias's 5 x IREF."""
+    s = dict(ready=1.8, kick=0.0, kickr=0.0, pd_a=0.0, drive_en=0.0, i_iref=100e-6,
              i_cell1=4.8e-3, i_cell2=4.8e-3, i_cell3=4.8e-3)
     s.update(kw)
+    s.setdefault("i_vdd", s["i_cell1"] + s["i_cell2"] + s["i_cell3"] + 5 * s["i_iref"])
     return s
 
 
@@ -23,6 +25,10 @@ def test_awake_passes_and_each_fault_is_named():
     assert post.check_awake(_state(ready=0.0), VDD)
     assert post.check_awake(_state(kick=1.8), VDD)
     assert post.check_awake(_state(pd_a=1.8), VDD)
+    assert post.check_awake(_state(kickr=1.8), VDD)
+    assert post.check_awake(_state(drive_en=1.8), VDD)
+    # the drive's 6.7 mA on top of the awake current, with every flag low
+    assert post.check_awake(_state(i_vdd=3 * 4.8e-3 + 0.5e-3 + 6.7e-3), VDD)
     # a cell 15% off the others in either direction, first or last
     assert post.check_awake(_state(i_cell1=4.8e-3 * 1.16), VDD)
     assert post.check_awake(_state(i_cell3=4.8e-3 * 0.85), VDD)
@@ -37,20 +43,26 @@ def test_awake_passes_and_each_fault_is_named():
     assert post.check_awake(_state(i_cell2=0.0), VDD)
 
 
+FINAL = [4.8e-3] * 3
+
+
 def _wake_signals(settle_taus, ready_delays):
-    """Two wakes after a cold start; cell current settles exponentially after each release."""
-    t = np.arange(0, 1200e-9, 0.05e-9)
+    """A cold start and wakes 400 ns apart; cell current settles exponentially to 4.8 mA after each release."""
+    n = len(settle_taus)
+    rel = [20e-9] + [100e-9 + 400e-9 * k for k in range(1, n)]
+    sleeps = [400e-9 * (k + 1) for k in range(n - 1)] + [rel[-1] + 700e-9]
+    t = np.arange(0, sleeps[-1], 0.05e-9)
     rst = np.where(t > 10e-9, VDD, 0.0)
-    # PD: high until 20 ns (cold start release), sleep 400-500 ns, sleep 800-900 ns
-    pd = np.where((t < 20e-9) | ((t > 400e-9) & (t < 500e-9)) | ((t > 800e-9) & (t < 900e-9)), VDD, 0.0)
-    rel = [20e-9, 500e-9, 900e-9]
-    sleeps = [400e-9, 800e-9, 1200e-9]
+    # PD high until the cold start's release, and from each sleep to the next release
+    pd = np.where(t < rel[0], VDD, 0.0)
+    for s, r in zip(sleeps[:-1], rel[1:]):
+        pd[(t > s) & (t < r)] = VDD
     cell = np.zeros_like(t)
     ready = np.zeros_like(t)
     for r, s, tau, dly in zip(rel, sleeps, settle_taus, ready_delays):
         sel = (t >= r) & (t < s)
         cell[sel] = 4.8e-3 * (1 - np.exp(-(t[sel] - r) / tau))
-        ready[(t >= r + dly) & (t < s)] = VDD
+        ready[(t >= r + dly) & (t < s + 1e-9)] = VDD
     return t, ready, pd, rst, cell
 
 
@@ -59,33 +71,81 @@ def test_wake_figures_known_answer():
     dlys = [200e-9, 85e-9, 90e-9]
     t, ready, pd, rst, cell = _wake_signals(taus, dlys)
     vgb = np.full_like(t, 0.83)
-    f = post.wake_figures(t, ready, pd, rst, vgb, [cell, cell, cell], VDD, 3)
+    f = post.wake_figures(t, ready, pd, rst, vgb, [cell, cell, cell], FINAL, VDD, 3)
     assert f["t_ready_ns"] == pytest.approx(90.0, abs=0.2)  # the worst of 85 and 90
     settle = [tau * math.log(50) for tau in taus]
     margins = [d - s for d, s in zip(dlys, settle)]
     assert f["ready_margin_ns"] == pytest.approx(min(margins) * 1e9, abs=0.3)
+    assert f["ready_margin_cold_ns"] == pytest.approx(margins[0] * 1e9, abs=0.3)
     assert f["vgb_excursion_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert f["longest_window_ns"] == pytest.approx(1600 - 990, abs=0.2)
 
 
 def test_wake_margin_worst_in_either_order():
     t, ready, pd, rst, cell = _wake_signals([20e-9, 10e-9, 25e-9], [200e-9, 85e-9, 85e-9])
-    a = post.wake_figures(t, ready, pd, rst, np.zeros_like(t), [cell] * 3, VDD, 3)
+    a = post.wake_figures(t, ready, pd, rst, np.zeros_like(t), [cell] * 3, FINAL, VDD, 3)
     t, ready, pd, rst, cell = _wake_signals([20e-9, 25e-9, 10e-9], [200e-9, 85e-9, 85e-9])
-    b = post.wake_figures(t, ready, pd, rst, np.zeros_like(t), [cell] * 3, VDD, 3)
+    b = post.wake_figures(t, ready, pd, rst, np.zeros_like(t), [cell] * 3, FINAL, VDD, 3)
     assert a["ready_margin_ns"] == pytest.approx(b["ready_margin_ns"], abs=0.2)
     assert a["ready_margin_ns"] == pytest.approx((85e-9 - 25e-9 * math.log(50)) * 1e9, abs=0.3)
 
 
+def test_worst_cell_in_either_order():
+    t, ready, pd, rst, cell = _wake_signals([20e-9, 10e-9, 10e-9], [200e-9, 85e-9, 85e-9])
+    slow = cell.copy()
+    sel = (t >= 500e-9) & (t < 800e-9)
+    slow[sel] = 4.8e-3 * (1 - np.exp(-(t[sel] - 500e-9) / 30e-9))
+    want = (85e-9 - 30e-9 * math.log(50)) * 1e9
+    for cells in ([slow, cell, cell], [cell, cell, slow]):
+        f = post.wake_figures(t, ready, pd, rst, np.zeros_like(t), cells, FINAL, VDD, 3)
+        assert f["ready_margin_ns"] == pytest.approx(want, abs=0.3)
+
+
 def test_ready_too_early_is_negative():
     t, ready, pd, rst, cell = _wake_signals([20e-9, 30e-9, 10e-9], [200e-9, 50e-9, 85e-9])
-    f = post.wake_figures(t, ready, pd, rst, np.zeros_like(t), [cell] * 3, VDD, 3)
+    f = post.wake_figures(t, ready, pd, rst, np.zeros_like(t), [cell] * 3, FINAL, VDD, 3)
     assert f["ready_margin_ns"] < 0
 
 
 def test_wake_missing_rise_fails():
     t, ready, pd, rst, cell = _wake_signals([20e-9, 10e-9, 15e-9], [200e-9, 85e-9, 90e-9])
     with pytest.raises(m.MeasureError):
-        post.wake_figures(t, ready, pd, rst, np.zeros_like(t), [cell] * 3, VDD, 4)
+        post.wake_figures(t, ready, pd, rst, np.zeros_like(t), [cell] * 3, FINAL, VDD, 4)
+
+
+def test_final_missing_or_garbled_fails():
+    t, ready, pd, rst, cell = _wake_signals([20e-9, 10e-9, 15e-9], [200e-9, 85e-9, 90e-9])
+    zero = np.zeros_like(t)
+    for bad in ([4.8e-3] * 2, [4.8e-3, float("nan"), 4.8e-3], [4.8e-3, -4.8e-3, 4.8e-3], [0.0] * 3):
+        with pytest.raises(m.MeasureError):
+            post.wake_figures(t, ready, pd, rst, zero, [cell] * 3, bad, VDD, 3)
+
+
+def test_a_tail_after_ready_needs_a_long_window():
+    # the same wakes, cut 300 ns after the last READY: no window runs 0.5 us
+    t, ready, pd, rst, cell = _wake_signals([20e-9, 10e-9, 15e-9], [200e-9, 85e-9, 90e-9])
+    keep = t < 1290e-9
+    with pytest.raises(m.MeasureError):
+        post.wake_figures(t[keep], ready[keep], pd[keep], rst[keep], np.zeros(keep.sum()), [cell[keep]] * 3,
+                          FINAL, VDD, 3)
+
+
+def test_a_slow_tail_fails_against_dc_where_the_pre_sleep_reference_passed():
+    # The second wake comes up 1.5% high and decays with 1 us to its DC value, 2.5% under that level, so
+    # it is 4.1% over its final value at READY. The mean of the 10 ns before the next sleep (the old
+    # reference) is 1.1% high too, and against it the wake settles 60 ns before READY.
+    t, ready, pd, rst, cell = _wake_signals([20e-9, 10e-9, 15e-9], [200e-9, 85e-9, 90e-9])
+    level = 4.8e-3 / 0.975
+    sel = (t >= 500e-9) & (t < 800e-9)
+    x = t[sel] - 500e-9
+    cell = cell.copy()
+    cell[sel] = (4.8e-3 + (1.015 * level - 4.8e-3) * np.exp(-x / 1e-6)) * (1 - np.exp(-x / 10e-9))
+    f = post.wake_figures(t, ready, pd, rst, np.zeros_like(t), [cell] * 3, FINAL, VDD, 3)
+    assert f["margin_rise1_ns"] == pytest.approx(585 - 799.5, abs=0.3)
+    assert f["ready_margin_ns"] < 0
+    old = m.mean_between(t, cell, 789.5e-9, 799.5e-9)
+    f = post.wake_figures(t, ready, pd, rst, np.zeros_like(t), [cell] * 3, [old] * 3, VDD, 3)
+    assert f["margin_rise1_ns"] > 30
 
 
 def test_noise_figure_known_answer():
@@ -142,14 +202,18 @@ def test_cells_from_coils_known_answer():
     assert float(c[0]) == pytest.approx(-8e-3)
 
 
-def test_final_is_the_pre_sleep_current():
-    # the second wake settles 5% below its pre-sleep current: it never gets within 2% of final
+def test_final_is_the_dc_current():
+    # the second wake settles 5% below its DC current: it never gets within 2% of final
     t, ready, pd, rst, cell = _wake_signals([20e-9, 10e-9, 15e-9], [200e-9, 85e-9, 90e-9])
     sel = (t >= 500e-9) & (t < 800e-9)
     cell = cell.copy()
     cell[sel] *= 0.95
-    f = post.wake_figures(t, ready, pd, rst, np.zeros_like(t), [cell] * 3, VDD, 3)
+    f = post.wake_figures(t, ready, pd, rst, np.zeros_like(t), [cell] * 3, FINAL, VDD, 3)
     # window of the second wake ends at the next PD rise (800 ns) less 0.5 ns; READY at 585 ns
+    assert f["ready_margin_ns"] == pytest.approx(585 - 799.5, abs=0.3)
+    # and 5% above it counts the same
+    cell[sel] *= 1.05 / 0.95
+    f = post.wake_figures(t, ready, pd, rst, np.zeros_like(t), [cell] * 3, FINAL, VDD, 3)
     assert f["ready_margin_ns"] == pytest.approx(585 - 799.5, abs=0.3)
 
 
@@ -216,11 +280,78 @@ def test_step_wake_margin_alone_and_left_out_of_vgb():
     dlys = [200e-9, 85e-9, 85e-9]
     t, ready, pd, rst, cell = _wake_signals(taus, dlys)
     vgb = 0.83 + np.where((t > 905e-9) & (t < 950e-9), 0.02, 0.0) + np.where((t > 510e-9) & (t < 520e-9), 3e-4, 0.0)
-    f = post.wake_figures(t, ready, pd, rst, vgb, [cell] * 3, VDD, 3, step_rise=2)
+    f = post.wake_figures(t, ready, pd, rst, vgb, [cell] * 3, FINAL, VDD, 3, step_rises=(2,))
     assert f["ready_margin_step_ns"] == pytest.approx((85e-9 - 25e-9 * math.log(50)) * 1e9, abs=0.3)
     assert f["vgb_excursion_mv"] == pytest.approx(0.3, abs=1e-6)
     # counted as a quiet wake, the 20 mV jump is the excursion
-    f = post.wake_figures(t, ready, pd, rst, vgb, [cell] * 3, VDD, 3)
+    f = post.wake_figures(t, ready, pd, rst, vgb, [cell] * 3, FINAL, VDD, 3)
     assert f["vgb_excursion_mv"] == pytest.approx(20.0, abs=1e-6)
+    assert "ready_margin_step_ns" not in f
+    # with both warm wakes carrying a step, no quiet wake is left
     with pytest.raises(m.MeasureError):
-        post.wake_figures(t, ready, pd, rst, vgb, [cell] * 3, VDD, 3, step_rise=3)
+        post.wake_figures(t, ready, pd, rst, vgb, [cell] * 3, FINAL, VDD, 3, step_rises=(1, 2))
+    # the step margin is the worse of two step wakes, in either order
+    for taus in ([20e-9, 10e-9, 25e-9, 15e-9, 10e-9], [20e-9, 10e-9, 15e-9, 25e-9, 10e-9]):
+        t, ready, pd, rst, cell = _wake_signals(taus, [200e-9] + [85e-9] * 4)
+        f = post.wake_figures(t, ready, pd, rst, np.zeros_like(t), [cell] * 3, FINAL, VDD, 5, step_rises=(2, 3))
+        assert f["ready_margin_step_ns"] == pytest.approx((85e-9 - 25e-9 * math.log(50)) * 1e9, abs=0.3)
+    t, ready, pd, rst, cell = _wake_signals(taus, dlys)
+    for bad in ((3,), (0,)):
+        with pytest.raises(m.MeasureError):
+            post.wake_figures(t, ready, pd, rst, vgb, [cell] * 3, FINAL, VDD, 3, step_rises=bad)
+
+
+def _wake_log(path, state):
+    lines = [f"{k} = {v}" for k, v in state.items()] + ["n_ready_expected = 3", "step_rise_up = 1",
+                                                         "step_rise_down = 2"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_post_wake_refuses_a_missing_or_not_awake_reference(tmp_path):
+    # no transient is needed to fail: the reference is read first
+    state = _state(vgb=0.836, vcas=1.28, vdd_bench=1.8)
+    state.pop("i_cell2")
+    _wake_log(tmp_path / "run.log", state)
+    with pytest.raises(m.MeasureError):
+        post.post_wake(str(tmp_path))
+    _wake_log(tmp_path / "run.log", _state(vgb=0.836, vcas=1.28, vdd_bench=1.8, ready=0.0))
+    with pytest.raises(m.MeasureError):
+        post.post_wake(str(tmp_path))
+
+
+def _awake_start(signals):
+    """The same signals as a run that starts awake: drop the cold start, READY high from t = 0."""
+    t, ready, pd, rst, cell = signals
+    keep = t >= 300e-9
+    t, ready, pd, rst, cell = (x[keep] for x in (t, ready, pd, rst, cell))
+    return t - t[0], ready, pd, np.full_like(t, VDD), cell
+
+
+def test_awake_start_counts_every_rise_as_a_wake():
+    taus = [20e-9, 10e-9, 15e-9, 12e-9]
+    dlys = [200e-9, 85e-9, 90e-9, 80e-9]
+    t, ready, pd, rst, cell = _awake_start(_wake_signals(taus, dlys))
+    f = post.wake_figures(t, ready, pd, rst, np.zeros_like(t), [cell] * 3, FINAL, VDD, 3, min_long=20e-9,
+                          cold_start=False)
+    assert f["t_ready_ns"] == pytest.approx(90.0, abs=0.2)
+    want = min(d - tau * math.log(50) for tau, d in zip(taus[1:], dlys[1:]))
+    assert f["ready_margin_ns"] == pytest.approx(want * 1e9, abs=0.3)
+    assert "ready_margin_cold_ns" not in f
+    # the same run read as a cold start has one rise too few
+    with pytest.raises(m.MeasureError):
+        post.wake_figures(t, ready, pd, rst, np.zeros_like(t), [cell] * 3, FINAL, VDD, 4, min_long=20e-9)
+
+
+def test_start_state_error_names_each_departure():
+    t = np.linspace(0, 10e-9, 11)
+    state = {"vgb": 0.836}
+    cells = [np.full_like(t, 4.8e-3)] * 3
+    ok = post.start_state_error(t, np.full_like(t, VDD), np.full_like(t, 0.836), cells, state, FINAL, VDD)
+    assert ok == []
+    why = post.start_state_error(t, np.zeros_like(t), np.full_like(t, 0.838), [cells[0] * 1.01] + cells[1:],
+                                 state, FINAL, VDD)
+    assert len(why) == 3
+    # 0.05 mV and 0.1% are the tolerances' insides, either sign
+    for sign in (1, -1):
+        assert post.start_state_error(t, np.full_like(t, VDD), np.full_like(t, 0.836 + sign * 0.05e-3),
+                                      [c * (1 + sign * 0.001) for c in cells], state, FINAL, VDD) == []

@@ -69,7 +69,8 @@ def test_missing_garbled_or_real_file_fails(tmp_path):
 
 
 STATE = {"ready": 1.8, "kick": 0.0, "kickr": 0.0, "pd_a": 0.0, "vgb": 0.84, "vcas": 1.28, "i_iref": 100e-6,
-         "i_cell1": 4.8e-3, "i_cell2": 4.8e-3, "i_cell3": 4.8e-3, "vdd_bench": 1.8}
+         "i_cell1": 4.8e-3, "i_cell2": 4.8e-3, "i_cell3": 4.8e-3, "vdd_bench": 1.8, "drive_en": 0.0,
+         "i_vdd": 14.9e-3}
 
 
 def run_folder(tmp_path, monkeypatch, **state):

@@ -2,9 +2,11 @@
 """Draw the datasheet's curves from sign-off runs.
 
 Usage: plot_datasheet.py RUNS_DIR OUT_DIR
+       plot_datasheet.py loop LOOP_RUN OUT_DIR
 
 RUNS_DIR holds one `signoff sim --out` folder for each bench and corner, named BENCH_CORNER: sp_tt,
 sp_ss_cold, sp_ss_hot, sp_ff_hot, model_tt ... model_ff_hot, lf_tt, wake_tt and nrz_tt.
+LOOP_RUN is one `signoff sim --out` folder of the loop bench; its typical corner is drawn as loop_gain.png.
 """
 import os
 import sys
@@ -118,13 +120,14 @@ def plot_wake(run_dir, out):
 
     for k, i in enumerate(cells, 1):
         bottom.plot(ns, np.asarray(i) * 1e3, label=f"cell {k}", linewidth=0.9)
-    bottom.annotate("50 mV DC step", xy=(901.2, 5.3), xytext=(760, 6.0), fontsize=7,
-                    arrowprops={"arrowstyle": "->", "linewidth": 0.6})
+    for at, text in ((51.2, "input DC +50 mV"), (325.1, "input DC -50 mV")):
+        bottom.annotate(text, xy=(at, 5.3), xytext=(at + 12, 6.1), fontsize=7,
+                        arrowprops={"arrowstyle": "->", "linewidth": 0.6})
     bottom.set_ylim(-0.3, 6.8)
     bottom.set_ylabel("cell current (mA)")
     bottom.set_xlabel("time (ns)")
     bottom.set_xlim(0, ns[-1])
-    bottom.legend(loc="upper left", fontsize=7, ncol=3)
+    bottom.legend(loc="lower center", fontsize=7, ncol=3)
     bottom.grid(True, alpha=0.3)
     fig.tight_layout()
     fig.savefig(os.path.join(out, "wake.png"))
@@ -246,7 +249,51 @@ def plot_nrz(folder, out):
     return figs
 
 
+LOOP_CURVES = (("closed", "100pf", "SWO closed, 100 pF"), ("closed", "bench", "SWO closed, 75 units"),
+               ("closed", "150pf", "SWO closed, 150 pF"), ("open", "150pf", "SWO open"))
+
+
+def plot_loop(run_dir, out):
+    """The gate-bias drive's loop gain, both switch states, from the loop bench's csv files."""
+    fig, (mag, ph) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=DPI, sharex=True)
+    for state, case, label in LOOP_CURVES:
+        path = os.path.join(run_dir, f"loop_gain_{state}_{case}.csv")
+        try:
+            data = np.loadtxt(path, delimiter=",", skiprows=1)
+        except (OSError, ValueError) as e:
+            raise m.MeasureError(f"no loop gain {path}: {e}") from e
+        if data.ndim != 2 or data.shape[1] != 3 or len(data) < 3:
+            raise m.MeasureError(f"{path}: not three columns of data")
+        mag.semilogx(data[:, 0] / 1e6, data[:, 1], label=label)
+        ph.semilogx(data[:, 0] / 1e6, data[:, 2], label=label)
+    mag.axhline(0, color="k", linewidth=0.8)
+    ph.axhline(-135, color="tab:red", linewidth=0.8, linestyle="--", label="45 deg margin")
+    mag.set_ylim(-40, 45)
+    ph.set_ylim(-240, 10)
+    ph.set_xlim(0.01, 3000)
+    mag.set_ylabel("loop gain (dB)")
+    ph.set_ylabel("phase (deg)")
+    ph.set_xlabel("frequency (MHz)")
+    for ax in (mag, ph):
+        ax.grid(True, which="both", alpha=0.3)
+    mag.legend(loc="lower left", fontsize=7)
+    ph.legend(loc="lower left", fontsize=7)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "loop_gain.png"))
+    plt.close(fig)
+
+
 def main(argv):
+    if len(argv) == 4 and argv[1] == "loop":
+        try:
+            folder = os.path.join(argv[2], "spec", "loop", "tt")
+            os.makedirs(argv[3], exist_ok=True)
+            plot_loop(folder, argv[3])
+        except m.MeasureError as e:
+            print(f"plot_datasheet: {e}", file=sys.stderr)
+            return 1
+        print(f"{os.path.join(argv[3], 'loop_gain.png')}: {folder}")
+        return 0
     if len(argv) != 3:
         print(__doc__.strip(), file=sys.stderr)
         return 2

@@ -81,7 +81,10 @@ def read_log_values(path, names):
         if m and m.group(1) in names:
             if m.group(1) in found:
                 raise MeasureError(f"{path}: {m.group(1)} printed twice")
-            found[m.group(1)] = float(m.group(2))
+            try:
+                found[m.group(1)] = float(m.group(2))
+            except ValueError:
+                raise MeasureError(f"{path}: {m.group(1)} is not a number: {m.group(2)!r}") from None
     missing = [n for n in names if n not in found]
     if missing:
         raise MeasureError(f"{path}: not printed: {', '.join(missing)}")

@@ -173,16 +173,17 @@ def blocks_deck(header, netlist, bias, vdd):
 
     # route estimates
     ports = wire_ports()
-    if ports[-1] != "VSS":
-        raise m.MeasureError("verda_wires must end on VSS")
+    if "VSS" not in ports:
+        raise m.MeasureError("verda_wires has no port VSS")
     # Both ends of a shunt-node route are driven for its C; its pad end sits 0.1 V up for its R.
     driven = WIRE_NODES + [p + "C" for p in ROUTES]
     for p in driven:
         if p not in ports:
             raise m.MeasureError(f"verda_wires has no port {p}")
-    for p in ports[:-1]:
-        net.append(f"VW{p} w{p} 0 dc {0.1 if p in ROUTES else 0} ac {int(p in driven)}")
-    net.append("XW " + " ".join(f"w{p}" for p in ports[:-1]) + " 0 verda_wires")
+    for p in ports:
+        if p != "VSS":
+            net.append(f"VW{p} w{p} 0 dc {0.1 if p in ROUTES else 0} ac {int(p in driven)}")
+    net.append("XW " + " ".join("0" if p == "VSS" else f"w{p}" for p in ports) + " verda_wires")
     for p in WIRE_NODES:
         both = f"-i(vw{p}) - i(vw{p}c)" if p in ROUTES else f"-i(vw{p})"
         control.append(echo(f"wire_{p.lower()}_c", f"imag({both}) / {w}"))

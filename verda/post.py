@@ -17,6 +17,15 @@ MIRROR_RATIO = 48.0
 AWAKE_TOL = 0.10
 SETTING_TOL = 0.25
 
+# The bias's own VDD current with the drive off: its PMOS mirrors into the Q and VCAS references and the
+# Q copy (100 uA each) and into VCAS (200 uA), 5 x IREF (verda_bias).
+BIAS_UNITS = 5.0
+# The bias's share (VDD current less the cells) came out 9% low (ss_cold) to 11% high (ff_hot) over the
+# four corners, and mismatch at tt moved it by 6% rms, 12% at most in 10 samples. The drive held on adds
+# about 67 x IREF. 50% either side of 5 x IREF (0.25 to 0.75 mA at 100 uA) keeps every good sample in and
+# stays inside the bias's 1 mA budget.
+BIAS_SHARE_TOL = 0.50
+
 
 def _dir():
     d = os.environ.get("SIGNOFF_DIR")
@@ -26,19 +35,28 @@ def _dir():
 
 
 def check_awake(vals, vdd):
-    """The operating point of a small-signal bench must be the awake amplifier (design review R5).
+    """The operating point of a small-signal bench must be the awake amplifier (design review R5, W2).
 
-    vals holds the op's ready, kick, kickr, pd_a (volts), i_iref and i_cell1..3 (amperes). Awake means
-    the flags (READY high; KICK, KICKR and PDA low) and a loose current test: each cell within 10% of
-    the cells' mean, and that mean within 25% of 48 x IREF. Both bounds only tell that every cell is on.
-    Three cells on one VGB and VCAS spread by about 0.7% under mismatch, and the one-finger replica
-    moves all three by up to 11%, so a tight bound here would void good samples. 2% is for settling.
+    vals holds the op's ready, kick, kickr, pd_a, drive_en (volts), i_iref, i_cell1..3 and i_vdd
+    (amperes, i_vdd the macro's current from the board). Awake means the flags (READY high; KICK, KICKR,
+    PDA and the gate-bias drive's enable low) and loose current tests: each cell within 10% of the
+    cells' mean, that mean within 25% of 48 x IREF, and what the VDD current leaves after the cells
+    within BIAS_SHARE_TOL of the bias's own 5 x IREF. The cell bounds only tell that every cell is on. Three cells
+    on one VGB and VCAS spread by about 0.7% under mismatch, and the one-finger replica moves all three
+    by up to 11%, so a tight bound here would void good samples. 2% is for settling. The drive's latch
+    is bistable with every flag low, so its enable and the VDD current are what show it held on.
     Returns the list of reasons it is not awake (empty when awake).
     """
-    why = []
+    names = ("ready", "kick", "kickr", "pd_a", "drive_en", "i_iref", "i_cell1", "i_cell2", "i_cell3", "i_vdd")
+    why = [f"{k} is missing" for k in names if k not in vals]
+    why += [f"{k} is {vals[k]}, not a number" for k in names if k in vals and not np.isfinite(vals[k])]
+    if not np.isfinite(vdd) or vdd <= 0:
+        why.append(f"the supply {vdd} is not a positive number")
+    if why:
+        return why
     if vals["ready"] < 0.9 * vdd:
         why.append(f"READY is {vals['ready']:.3f} V, not high")
-    for k in ("kick", "kickr", "pd_a"):
+    for k in ("kick", "kickr", "pd_a", "drive_en"):
         if vals[k] > 0.1 * vdd:
             why.append(f"{k} is {vals[k]:.3f} V, not low")
     cells = [vals[c] for c in ("i_cell1", "i_cell2", "i_cell3")]
@@ -49,10 +67,16 @@ def check_awake(vals, vdd):
     for k, c in enumerate(cells, 1):
         if abs(c - mean) > AWAKE_TOL * abs(mean):
             why.append(f"i_cell{k} is {c*1e3:.3f} mA, not within 10% of the cells' mean {mean*1e3:.3f} mA")
+    share = vals["i_vdd"] - sum(cells)
+    bias = BIAS_UNITS * vals["i_iref"]
+    if not abs(share - bias) <= BIAS_SHARE_TOL * abs(bias):
+        why.append(f"i_vdd is {vals['i_vdd']*1e3:.3f} mA: the cells' {sum(cells)*1e3:.3f} mA leave "
+                   f"{share*1e3:.3f} mA, not within {BIAS_SHARE_TOL:.0%} of the bias's {bias*1e3:.3f} mA")
     return why
 
 
-STATE = ["ready", "kick", "kickr", "pd_a", "vgb", "vcas", "i_iref", "i_cell1", "i_cell2", "i_cell3", "vdd_bench"]
+STATE = ["ready", "kick", "kickr", "pd_a", "vgb", "vcas", "i_iref", "i_cell1", "i_cell2", "i_cell3", "vdd_bench",
+         "drive_en", "i_vdd"]
 
 
 def post_sp(d):
@@ -136,20 +160,27 @@ def _tran(d, fname, ncols):
     return t, [np.real(v) for v in vecs]
 
 
-def wake_figures(t, ready, pd, rst_n, vgb, cells, vdd, n_expected, step_rise=None):
-    """Figures of one wake transient.
+LONG_WINDOW = 0.5e-6
 
-    ready, pd, rst_n: the macro's pins; cells: the three cell currents. A READY rise is paired with the
-    last PD or RST_N event before it; its settling window runs from that event to the next PD rise (or the
-    end). Each cell's final value is its steady current before the sleep that this wake ends: its mean
-    over the 10 ns before the first PD rise after the previous READY rise (design review R8). The cold
-    start's READY rise has no earlier awake state: its final value is the mean over the last 10 ns of
-    its own window. A current still outside 2% at its window's end counts as settling at that end.
-    The first READY rise (the cold start's) counts for the margin, not for t_ready. step_rise is the index
-    of the READY rise whose wake carries the previous stage's DC step: its margin is also given alone,
-    and VGB's excursion, a figure of quiet wakes, leaves it out.
+
+def wake_figures(t, ready, pd, rst_n, vgb, cells, final, vdd, n_expected, step_rises=(), min_long=LONG_WINDOW,
+                 cold_start=True):
+    """Figures of one wake transient, judged against the awake circuit's DC cell currents `final`.
+
+    ready, pd, rst_n: the macro's pins; cells: the three cell currents; final: their values at the awake
+    operating point of the same netlist and sample. A READY rise is paired with the last PD or RST_N event
+    before it, and its settling window runs from that event to the next PD rise (or the end). A current
+    still outside 2% at its window's end counts as settling at that end. With cold_start, the run begins
+    with RST_N's release and the first READY rise (the cold start's) counts for the margin, not for
+    t_ready; without it, the run begins awake and every rise is a wake from PD. At least one window must
+    run min_long past its READY rise, so that a tail after READY is seen. step_rises are the rises whose
+    wake carries the previous stage's DC step: their margin is also given alone, and VGB's excursion, a
+    figure of quiet wakes, leaves them out.
     """
     half = vdd / 2
+    final = [float(x) for x in final]
+    if len(final) != len(cells) or not all(np.isfinite(x) and x > 0 for x in final):
+        raise m.MeasureError(f"each cell needs a positive final current, got {final}")
     r_up = m.crossings(t, ready, half, True)
     r_dn = m.crossings(t, ready, half, False)
     pd_up = m.crossings(t, pd, half, True)
@@ -157,52 +188,59 @@ def wake_figures(t, ready, pd, rst_n, vgb, cells, vdd, n_expected, step_rise=Non
     rst_up = m.crossings(t, rst_n, half, True)
     if len(r_up) != n_expected:
         raise m.MeasureError(f"READY rose {len(r_up)} times, expected {n_expected}")
-    if not rst_up:
+    if cold_start and not rst_up:
         raise m.MeasureError("RST_N never released")
-    # READY may only fall because PD rose (within 5 ns).
+    first_wake = 1 if cold_start else 0
+    for k in step_rises:
+        if not first_wake <= k < len(r_up):
+            raise m.MeasureError(f"no READY rise {k} for the input step")
+    # READY may only fall because PD rose (within 5 ns)
     for tf in r_dn:
         if not any(0 <= tf - tp <= 5e-9 for tp in pd_up):
             raise m.MeasureError(f"READY fell at {tf*1e9:.2f} ns with PD low")
-    t_ready, margins, vgb_exc = [], [], []
+    t_ready, margins, vgb_exc, longest = [], [], [], 0.0
     for k, tr in enumerate(r_up):
-        events = [x for x in pd_dn + pd_up + rst_up if x < tr]
-        t0 = max(events)
-        if k == 0 and tr < rst_up[0]:
-            raise m.MeasureError("READY rose before the cold start")
+        before = [x for x in pd_dn + pd_up + rst_up if x < tr]
+        if not before or (cold_start and k == 0 and tr < rst_up[0]):
+            raise m.MeasureError(f"READY rose at {tr*1e9:.1f} ns before any release")
+        t0 = max(before)
         nxt = [x for x in pd_up if x > tr]
         t1 = (min(nxt) - 0.5e-9) if nxt else float(t[-1])
         if t1 - tr < 20e-9:
             raise m.MeasureError(f"READY rise at {tr*1e9:.1f} ns has under 20 ns of steady window")
-        if k == 0:
-            f0, f1 = t1 - 10e-9, t1
-        else:
-            sleep = min(x for x in pd_up if x > r_up[k - 1])
-            f0, f1 = sleep - 10.5e-9, sleep - 0.5e-9
+        longest = max(longest, t1 - tr)
         last = t0
-        for c in cells:
-            fin = m.mean_between(t, c, f0, f1)
+        for c, fin in zip(cells, final):
             last = max(last, m.last_outside(t, c, fin, 0.02, t0, t1, open_end=True))
         margins.append(tr - last)
-        if k > 0:
-            rel = [x for x in pd_dn if x < tr]
-            t_ready.append(tr - max(rel))
-            if k != step_rise:
+        if k >= first_wake:
+            t_ready.append(tr - max(x for x in pd_dn if x < tr))
+            if k not in step_rises:
                 sel = (t >= t0) & (t <= tr)
                 v0 = float(np.interp(t0, t, vgb))
                 vgb_exc.append(float(np.max(np.abs(vgb[sel] - v0))))
     if not vgb_exc:
-        raise m.MeasureError("no quiet wake after the cold start")
+        raise m.MeasureError("no quiet wake from PD")
+    if longest < min_long:
+        raise m.MeasureError(f"no window runs {min_long*1e9:.0f} ns past READY (longest {longest*1e9:.1f} ns)")
     out = {
         "t_ready_ns": max(t_ready) * 1e9,
         "ready_margin_ns": min(margins) * 1e9,
-        "ready_margin_cold_ns": margins[0] * 1e9,
         "vgb_excursion_mv": max(vgb_exc) * 1e3,
+        "longest_window_ns": longest * 1e9,
     }
-    if step_rise is not None:
-        if not 0 < step_rise < len(margins):
-            raise m.MeasureError(f"no READY rise {step_rise} for the input step")
-        out["ready_margin_step_ns"] = margins[step_rise] * 1e9
+    if cold_start:
+        out["ready_margin_cold_ns"] = margins[0] * 1e9
+    for k, x in enumerate(margins):
+        out[f"margin_rise{k}_ns"] = x * 1e9
+    if step_rises:
+        out["ready_margin_step_ns"] = min(margins[k] for k in step_rises) * 1e9
     return out
+
+
+def error_at(t, cells, final, when):
+    """Worst relative departure (in %) of any cell from its final current at time `when`."""
+    return 100 * max(abs(float(np.interp(when, t, c)) / fin - 1) for c, fin in zip(cells, final))
 
 
 def cells_from_coils(i_l1, i_l3, i_l5, i_l7):
@@ -216,21 +254,85 @@ def cells_from_coils(i_l1, i_l3, i_l5, i_l7):
             np.asarray(i_l5) - np.asarray(i_l7)]
 
 
-def post_wake(d):
-    vals = m.read_log_values(os.path.join(d, "run.log"), ["n_ready_expected", "step_rise"])
+START_TOL = {"vgb": 0.1e-3, "cell": 0.002}
+
+
+def wake_reference(log):
+    """The awake operating point's state and the three cells' final currents, printed before the transient."""
+    state = m.read_log_values(log, STATE)
+    why = check_awake(state, state["vdd_bench"])
+    if why:
+        raise m.MeasureError("the reference operating point is not awake: " + "; ".join(why))
+    return state, [state[f"i_cell{k}"] for k in (1, 2, 3)]
+
+
+def wake_run(d, keys):
+    log = os.path.join(d, "run.log")
+    state, final = wake_reference(log)
+    vals = m.read_log_values(log, keys)
     t, (ready, pd, rst_n, vgb, vcas, viref, vrefs, l1, l3, l5, l7) = _tran(d, "wake.txt", 11)
-    vdd = float(vrefs[-1])
     cells = cells_from_coils(l1, l3, l5, l7)
-    out = wake_figures(t, ready, pd, rst_n, vgb, cells, vdd, int(vals["n_ready_expected"]),
-                       int(vals["step_rise"]))
-    # IREF pin awake (just before the first sleep after the cold start) and asleep (end of that sleep).
-    pd_up = [x for x in m.crossings(t, pd, vdd / 2, True) if x > m.crossings(t, ready, vdd / 2, True)[0]]
-    pd_dn = [x for x in m.crossings(t, pd, vdd / 2, False) if x > pd_up[0]]
+    return state, final, vals, t, ready, pd, rst_n, vgb, viref, float(vrefs[-1]), cells
+
+
+def settling_figures(t, ready, vgb, cells, final, vgb_dc, vdd):
+    """Departures at READY and 20 ns after it, and VGB against its DC value there."""
+    r_up = m.crossings(t, ready, vdd / 2, True)
+    return {
+        "cell_err_at_ready_pct": max(error_at(t, cells, final, tr) for tr in r_up),
+        "cell_err_after_ready_pct": max(error_at(t, cells, final, tr + 20e-9) for tr in r_up),
+        "vgb_after_ready_mv": max(abs(float(np.interp(tr + 20e-9, t, vgb)) - vgb_dc) for tr in r_up) * 1e3,
+    }
+
+
+def iref_figures(t, ready, pd, viref, vdd):
+    """IREF's pin awake (just before the first sleep with READY high) and asleep (at that sleep's end)."""
+    high = [x for x in [float(t[0])] + m.crossings(t, ready, vdd / 2, True) if np.interp(x + 1e-9, t, ready) > vdd / 2]
+    pd_up = [x for x in m.crossings(t, pd, vdd / 2, True) if high and x > high[0]]
+    pd_dn = [x for x in m.crossings(t, pd, vdd / 2, False) if pd_up and x > pd_up[0]]
+    if not pd_dn:
+        raise m.MeasureError("no sleep after READY to read IREF's pin in")
     v_awake = float(np.interp(pd_up[0] - 1e-9, t, viref))
     v_sleep = float(np.interp(pd_dn[0] - 1e-9, t, viref))
-    out["v_iref_awake_v"] = v_awake
-    out["v_iref_sleep_v"] = v_sleep
-    out["iref_headroom_v"] = vdd - max(v_awake, v_sleep)
+    return {"v_iref_awake_v": v_awake, "v_iref_sleep_v": v_sleep, "iref_headroom_v": vdd - max(v_awake, v_sleep)}
+
+
+def start_state_error(t, ready, vgb, cells, state, final, vdd):
+    """Why a transient that starts from the awake operating point did not start there ([] when it did)."""
+    why = []
+    if ready[0] < 0.9 * vdd:
+        why.append(f"READY is {ready[0]:.3f} V at the start")
+    if abs(vgb[0] - state["vgb"]) > START_TOL["vgb"]:
+        why.append(f"VGB starts at {vgb[0]:.6f} V against {state['vgb']:.6f} V at the op")
+    for k, (c, fin) in enumerate(zip(cells, final), 1):
+        if abs(c[0] / fin - 1) > START_TOL["cell"]:
+            why.append(f"cell {k} starts {100 * (c[0] / fin - 1):+.2f}% off its op current")
+    return why
+
+
+def post_wake(d):
+    """Three wakes from the awake operating point, two of them with the input's DC step up and down."""
+    state, final, vals, t, ready, pd, rst_n, vgb, viref, vdd, cells = wake_run(
+        d, ["n_ready_expected", "step_rise_up", "step_rise_down"])
+    why = start_state_error(t, ready, vgb, cells, state, final, vdd)
+    if why:
+        raise m.MeasureError("the transient did not start awake: " + "; ".join(why))
+    steps = (int(vals["step_rise_up"]), int(vals["step_rise_down"]))
+    out = wake_figures(t, ready, pd, rst_n, vgb, cells, final, vdd, int(vals["n_ready_expected"]), steps,
+                       min_long=20e-9, cold_start=False)
+    out["ready_margin_step_up_ns"] = out[f"margin_rise{steps[0]}_ns"]
+    out["ready_margin_step_down_ns"] = out[f"margin_rise{steps[1]}_ns"]
+    out.update(settling_figures(t, ready, vgb, cells, final, state["vgb"], vdd))
+    out.update(iref_figures(t, ready, pd, viref, vdd))
+    return out
+
+
+def post_wakecold(d):
+    """The cold start from the supplies' ramp and three wakes, the last followed by 0.5 us of quiet."""
+    state, final, vals, t, ready, pd, rst_n, vgb, viref, vdd, cells = wake_run(d, ["n_ready_expected"])
+    out = wake_figures(t, ready, pd, rst_n, vgb, cells, final, vdd, int(vals["n_ready_expected"]))
+    out.update(settling_figures(t, ready, vgb, cells, final, state["vgb"], vdd))
+    out.update(iref_figures(t, ready, pd, viref, vdd))
     return out
 
 
@@ -342,8 +444,8 @@ def post_pd(d):
     return out
 
 
-BENCHES = {"sp": post_sp, "lf": post_lf, "nodes": post_nodes, "wake": post_wake, "noise": post_noise,
-           "burst": post_burst, "pwr": post_pwr, "pd": post_pd}
+BENCHES = {"sp": post_sp, "lf": post_lf, "nodes": post_nodes, "wake": post_wake, "wakecold": post_wakecold,
+           "noise": post_noise, "burst": post_burst, "pwr": post_pwr, "pd": post_pd}
 
 
 def main(argv):

@@ -62,7 +62,7 @@ VKICK kick 0 pwl(0 0 {trst+tcold+tk} 0 {trst+tcold+tk+0.1n} {vdd} {trst+tcold+tk
 VKICKR kickr 0 pwl(0 0 {trst} 0 {trst+0.1n} {vdd} {trst+tkr} {vdd} {trst+tkr+0.1n} 0)
 
 * The block under test
-XB iref vgb vcas pda kick kickr vdd 0 verda_bias
+XB iref vgb vcas pda kick kickr vdd 0 0 verda_bias
 
 * Decoupling (kit MIM, 1.818 pF per 30 x 30 um) and wire estimates
 XCGB vgb 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=75 m=75

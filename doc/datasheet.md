@@ -35,14 +35,14 @@ revision ad01a97 (`signoff run signoff/verda.toml`); the plots come from `make d
 | CLK | in | 200 MHz CMOS; may run in power-down |
 | PD | in | 1 = power down, asynchronous |
 | RST_N | in | chip reset, asynchronous, active low; its release starts a 415 ns cold start |
-| READY | out | 1 once every cell current is within 2% of its final value; falls one gate delay after PD |
+| READY | out | 1 once every cell current is within 2% of its final (DC) value; falls one gate delay after PD |
 | VDD, VSS | supply | 1.8 V (1.62 to 1.98 V), -40 to 85 C |
 
 What the macro asks of the system:
 
 | item | value |
 |---|---|
-| input coupling | at most 150 pF (the benches use 136 pF of MIM, 152 pF at cap high) |
+| input coupling | 100 to 150 pF (the benches use 136 pF of MIM, 121 to 152 pF over the cap corners); the gate-bias drive's loop keeps 45 degrees only from 100 pF |
 | DC step of the previous stage at PD's release | at most 50 mV |
 | output coupling | 1 nF (benches) into 50 ohm |
 | feed coil | 2.2 uH with 2 ohm, off-core, from VDD to OUT |
@@ -66,10 +66,40 @@ stage behind the input coupling. READY rises 4 cycles after KICK falls, 80 to 84
 and the sequencer then stops its own clock. After RST_N the cold start runs KICKR for 30 cycles and
 settles for 50 more; PD never clears it, and a release during it wakes at its end.
 
+The drive first settles on its own 58 pF (CVD, behind 180 ohm) with a sixth of its output mirrors
+powered, then its output switch joins it to VGB and the rest of the mirrors switch in. Its NMOS
+sources return on a ground pin of their own (VSSO), which the core routes apart from the replica's
+ground, so the drive's 7 mA no longer lifts its own target. A wake is judged against each cell's DC
+current at the awake operating point of the same netlist and mismatch sample.
+
 ![Wake at tt](img/wake.png)
 
-The wake bench at tt (run `build/datasheet/wake_tt`): the cold start with PD released at 100 ns and
-pulsed at 250 ns, then five wakes, the third with the 50 mV input step.
+The wake bench at tt (`signoff sim signoff/verda.toml wake --corner tt`, extracted blocks): three wakes
+from the awake operating point, the first with the input's DC 50 mV up, the second after a 2 ns PD
+pulse, the third with the DC back down. The wakecold bench holds the cold start and the other wakes.
+
+## Gate-bias drive loop
+
+The drive is a feedback amplifier that acts on every wake. The loop bench breaks it at the feedback
+side of the OTA's input pair (MIF's gate) with a Tian probe, holds the drive on in the awake macro, and
+sweeps both switch states over input couplings of 100 pF to 150 pF. Its phase margin is the worst of
+those cases:
+
+| corner | phase margin | gain margin | crossover | worst case |
+|---|---|---|---|---|
+| tt | 70.8 deg | 15.3 dB | 35.4 MHz | switch closed, 100 pF |
+| ss_cold | 52.0 deg | 24.8 dB | 16.2 MHz | switch closed, 100 pF |
+| ss_hot | 64.6 deg | 19.2 dB | 22.0 MHz | switch closed, 100 pF |
+| ff_hot | 76.6 deg | 16.5 dB | 33.3 MHz | switch closed, 100 pF |
+
+With the switch open the margin is 85 to 110 degrees, crossing at 41 to 83 MHz. The couplings start at
+100 pF because, on the drive before its loop was mended, the closed loop at ss_cold fell under 45
+degrees below about 90 pF (31.8 degrees at 10 pF). Smaller couplings were not run on the present drive.
+
+![Loop gain at tt](img/loop_gain.png)
+
+Loop gain of the drive at tt in both switch states (`signoff sim signoff/verda.toml loop --corner tt`,
+extracted blocks).
 
 ## Output after a wake
 

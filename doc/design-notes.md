@@ -452,3 +452,90 @@ the extracted core (capacitance only).
   four crossings. The sp rows moved little (return loss 13.59 dB at tt, 11.54 dB at ss_hot), the model
   agreed within 0.16 dB, and its group-delay spread fell to 108 to 202 ps over the corners (177 ps at tt). The price is on the output's
   baseline at wake, which the shelf's R carries too: 97.8 mV of drift at tt against 87.6 mV.
+
+## The wake judged against the awake circuit's DC
+- Failed: the wake rows had taken each cell's final current from the 10 ns before the next sleep, 15 to
+  68 ns after the previous READY, while the replica alone restores VGB in about 0.5 to 1 us. We now
+  take the final currents from an operating point of the same netlist and sample, run just before the
+  transient with the awake nodesets (benches/wake.sp). A first cut of that bench put `optran 0 1 1 0 0 0`
+  ahead of the op: the op landed with the gate-bias drive's latch set, READY low and 39 mW drawn. Op-only
+  runs at tt show why. With a first value of 0, ngspice 45 skips the plain Newton iteration and goes
+  straight to gmin stepping, which drops the nodeset (`optran 0 0 0 0 0 0` finds no operating point at
+  all). `optran 1 1 1 0 0 0` keeps the plain iteration first and still has no transient fallback, and
+  with it the op is awake (14.83 mA from VDD at tt). The benches that ramp their supplies from 0 were
+  right with either form, because their operating point is the trivial one.
+- Record before any design change, on the circuit of revision b0a990b (extracted blocks), one run of the
+  old timeline extended by a wake with the input step down and 0.5 us of quiet after its READY
+  (`signoff sim ... wake`, 2020 ns). Margins in ns, the worst per corner first:
+
+  | corner | worst | cold start | edge -0.1 | edge +0.1 | step up | 2 ns pulse | PD in KICK | step down |
+  |---|---|---|---|---|---|---|---|---|
+  | tt | -29.0 | -20.1 | -4.5 | -4.5 | -29.0 | -19.5 | -4.3 | +42.1 |
+  | ss_cold | -17.9 | -0.5 | +16.9 | +16.9 | -17.9 | +14.5 | +16.9 | +38.7 |
+  | ss_hot | -28.7 | -14.6 | -3.7 | -4.1 | -28.7 | -7.7 | +4.4 | +34.2 |
+  | ff_hot | -18.8 | -18.8 | -2.7 | -2.7 | -16.3 | -17.3 | +1.4 | +1.8 |
+
+  The cells are 2.3 to 2.9% off their DC values at some READY, and 20 ns after READY VGB still sits
+  1.0 (ss_cold) to 2.6 mV (ff_hot) from its DC value. READY itself comes 80.5 to 83.9 ns after PD. The
+  earlier "met" of ready_after_settle and ready_mismatch came from the pre-sleep reference, which was not
+  final.
+- Cause: the drive hands VGB over about 2 mV high. With the drive's latch set, the awake operating point
+  gives VGB 0.83812 V against 0.83607 V with it off (tt), and the IREF pin moves with it. The drive's own
+  7 mA (tail 1 mA, the NMOS mirror's two 3 mA branches) returns through the bias's VSS pin, which reaches
+  the chip's ground over the bias's sheet (about 0.3 ohm, spice/verda_wires.spice), and that sheet is
+  also the replica's ground. While the drive runs, the replica's ground and so the drive's target sit
+  2.1 mV high; when it stops they drop back, and VGB keeps the high value for the replica to take back over
+  0.5 to 1 us. With that sheet's resistance set to 0.1 mohm in a scratch copy, VGB with the drive on came
+  within 0.17 mV of the value with it off. The same step explains most of VGB's excursion in quiet wakes
+  (1.9 to 3.6 mV).
+- Fix, the first attempt at the handover: the drive's high-current NMOS sources (the tail MTL, the mirror
+  MNF1 and MNO1, and MND) moved to a pin of their own, VSSO, which the core routes on separate metal5 over
+  the decoupling to the cells' plane at the strip's right end (0.40 ohm by a grid solve of the drawn
+  metal, RVO in spice/verda_wires.spice). The bodies stay on VSS, so the substrate under the replica
+  carries no drive current either. With the drive held on, VGB now moves +0.16 mV at tt, -0.01 mV at
+  ss_cold, +0.13 mV at ss_hot and +0.41 mV at ff_hot (was +1.68 to +2.42 mV), and the cells move 0.24%
+  at most. Both drawn blocks sign off (verda_bias and verda_core: DRC, LVS, their rows, the bias's planted
+  fault); the core is now 1928 x 428 um. VSSO itself rises about 3.1 mV while the drive runs, which only
+  trims the tail current, because both halves of the NMOS mirror sit on it.
+- The wake rows on the new judgement after the fix (wake bench from the awake point, `signoff sim` at
+  each corner, extracted blocks): margins 14.2 ns (tt), 2.5 ns (ss_cold, the 2 ns PD pulse), 11.1 ns
+  (ss_hot) and 16.1 ns (ff_hot); the cells sit 0.7 to 1.6% from their DC values at READY, and VGB 0.6 to
+  1.0 mV from its DC value 20 ns later.
+
+## VGB's excursion in a quiet wake (the project's 0.5 mV row)
+- Failed: with the handover mended, VGB still moves 1.3 to 3.1 mV in the wake bench's quiet wake (the
+  2 ns PD pulse) and 1.9 to 3.3 mV in the wakecold bench's, against the 0.5 mV that design review R1 set
+  for a gate bias that is never switched. Each figure returns within 0.1 to 1.0 mV of VGB's DC value
+  by 20 ns after READY, and the READY rule holds at every corner.
+- Cause: the excursion is the drive at work. At ss_cold, for example, VGB dips 2.8 mV for about 15 ns
+  as KICK falls and the drive turns off, and the pin gate's switching kicks the IREF pin by up to 30 mV
+  for a few ns. Even with no drive, the cells' own gate charge as they turn on moved VGB by 0.44 to
+  0.53 mV on C_GB and the coupling (the first cut, above), so the row sits at the edge of what this
+  architecture can give. The drive must stay fast enough to restore a 50 mV input step in 60 ns, so it
+  cannot be slowed to trade excursion for time.
+- Attempts at the drive and its handover, each recorded above: the PMOS-pair OTA aimed at the isolated
+  pin; the symmetric NMOS-pair OTA with a pre-settle switch; the NMOS lvt pair with power-switched
+  mirrors, the dummied output switch and the 58 pF pre-settle load, with the switch size and the 120 ohm
+  zero from its review; and the drive's own ground return VSSO. None brings a quiet wake under 0.5 mV, so
+  the row is marked out of reach and stays printed as unmet.
+
+## The gate-bias drive's loop (third review, W3)
+- Failed: the new loop bench (a Tian probe at MIF's gate, the drive held on, the extracted bias in the
+  macro) gave phase margins under 45 degrees at every corner. With SWO open the OTA drives CVD alone
+  through RVZ: above RVZ's 23 MHz zero its load is 120 ohm, so the loop gain stays near gm x RVZ = 8 and
+  crosses at 126 to 270 MHz, among the 1 : 6 mirrors' poles (30.6 degrees at tt, 35.7 at ss_hot, 41.8 at
+  ff_hot). With SWO closed the loop held 63 to 78 degrees except at ss_cold, where SWO's 230 ohm against
+  VGB's capacitance puts a pole at about 9 MHz, ahead of the zero, and the loop crossed at 15 to 17 MHz
+  with 31.8 (10 pF coupling) to 49.4 degrees (153 pF).
+- Attempts on the schematic bias in the macro (loop bench with `--schematic`, worst over the switch
+  states and couplings of 100 pF and up): RVZ alone at 60 ohm lifted the open state to 58 to 72 degrees
+  but dropped the closed state at ss_cold to 38.9. A sixth of each output mirror powered while SWO is
+  open (MPT1, MPF1 of one unit; MPT1B, MPF1B of five units switched with SWO) took the open state to 92
+  to 117 degrees, crossing at 34 to 50 MHz, and left the closed state as it was (50.1 degrees at ss_cold).
+  With that split, RVZ at 180 ohm gave 55.7 degrees at worst (ss_cold, closed) and at 240 ohm 58.0.
+- Fix: the mirror split, switched by a new inverter SWPQ from SWN so that the 25 units come on with SWO,
+  and RVZ at 180 ohm (20 x 75 um), whose zero at 15 MHz sits under the closed loop's crossover. The
+  couplings that the datasheet allows start at 100 pF: under it the closed loop at ss_cold falls below
+  45 degrees (31.8 at 10 pF). In the schematic macro the wake bench kept every row with it (margins 9.7 ns
+  at tt, 4.1 at ss_cold, 12.2 at ff_hot, against 10.1, 8.6 and 10.0 ns before), and VGB's quiet-wake
+  excursion fell from 2.2 to 10.2 mV to 1.4 to 4.2 mV.
