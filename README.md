@@ -31,18 +31,18 @@ MIM, which holds the gain below a few hundred MHz level with the 1 GHz value ove
 
 | pin | dir | function |
 |---|---|---|
-| IN | in | 50 ohm; DC set inside to VGB. The previous stage AC-couples through 150 pF at most (benches: 136 pF), and its output DC may step by at most 50 mV at PD's release |
+| IN | in | 50 ohm; DC set inside to VGB. The previous stage AC-couples through 100 to 150 pF (benches: 136 pF), and its output DC may step by at most 50 mV at PD's release |
 | OUT | out | 50 ohm; DC near VDD through the off-core 2.2 uH feed coil (2 ohm); the next stage AC-couples (benches: 1 nF) |
 | IREF | in | 100 uA sunk through the gate-bias replica; stays on in power-down; pin 0.89 V at ss_cold |
 | CLK | in | 200 MHz; may run in power-down; stopped inside at one kit gate |
 | PD | in | 1 = power down, asynchronous |
 | RST_N | in | chip reset, asynchronous, active low; its release starts a 415 ns cold start |
-| READY | out | 1 once every cell current is within 2% of its final value, 80 to 84 ns after PD's release |
+| READY | out | 1 once every cell current is within 2% of its final (DC) value, 80 to 84 ns after PD's release |
 | VDD, VSS | supply | 1.8 V (1.62 to 1.98 V), -40 to 85 C |
 
 ## Results
 
-From CI's whole `signoff run signoff/verda.toml` of revision ad01a97 (`.ci/run` in a clean clone, which
+From CI's whole `signoff run signoff/verda.toml` of revision @REV@ (`.ci/run` in a clean clone, which
 ended SIGNOFF OPEN with every failure listed in `signoff/pending`). Every drawn block (the gain cells,
 the bias, the terminations, the trims and the decoupling) is extracted from its Magic layout
 (capacitance only, fingers merged), and the sequencer is its synthesised kit-cell netlist as
@@ -51,69 +51,63 @@ between blocks are those of the drawn core (extracted C, with R, VSS network and
 the drawn metal). "tt" is 1.8 V, 27 C; the worst is over tt, ss_cold (1.62 V, -40 C), ss_hot
 (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
 
-| row | limit | tt | worst of four corners | bench | status |
-|---|---|---|---|---|---|
-| s21_1g: S21 at 1 GHz | >= 7 dB | 11.39 dB | 9.68 dB (ff_hot) | sp | met |
-| bw_3db: -3 dB bandwidth vs 1 GHz | >= 3 GHz | 4.29 GHz | 4.07 GHz (ss_hot) | sp | met |
-| stopband_8g: S21(1 GHz) - S21(8 GHz) | >= 20 dB | 60.2 dB | 56.2 dB (ff_hot) | sp | met |
-| s11_band: worst return loss 0.1 to 2.5 GHz | >= 10 dB | 13.59 dB | 11.54 dB (ss_hot) | sp | met |
-| stability: mu, 0.1 to 20 GHz | >= 1 | 1.0075 | 1.0075 (ss_hot) | sp | met |
-| ready_after_settle: READY minus last cell outside 2% | >= 0 ns | 17.3 ns | 5.3 ns (ss_cold) | wake | met |
-| ready_time: READY after PD release | <= 100 ns | 80.7 ns | 83.9 ns (ss_cold) | wake | met |
-| power_active (tt only) | <= 55 mW | 26.7 mW | | pwr | met |
-| idd_powered_down (ff_hot only) | <= 5 uA | | 0.198 uA (ff_hot) | pd | met |
-| function_typical: 1 GHz tone after READY (tt) | >= 7 dB | 11.38 dB | | burst | met |
-| function: the same at every corner | >= 7 dB | 11.38 dB | 9.71 dB (ff_hot) | burst | met |
-| s21_1g_mismatch: 30 samples at tt | >= 7 dB | worst sample 10.74 dB | | sp | met |
-| ready_mismatch: 20 samples at tt | >= 0 ns | worst sample 15.7 ns | | wake | met |
-| model_agreement: model against transistors, S21 at 1 GHz | <= 0.5 dB | 0.114 dB | 0.164 dB (ff_hot) | model | met |
-| logic_bench, logic_reset: failed checks, unknown outputs | 0, 0 | 0, 0 | | seq | met |
-| logic_routed: routed DRC and antenna violations | 0 | 0 | | flow | met |
-| logic_slack_slow, logic_slack_fast (5% derate, clock gate's enable included) | >= 0 ns | 0.089, 0.101 ns | | flow | met |
-| noise_figure at 1 GHz (stretch) | <= 7 dB | 4.88 dB | 5.86 dB (ff_hot) | noise | met |
-| group_delay_spread, 0.1 to 3 GHz (stretch) | <= 100 ps | 177 ps | 202 ps (ff_hot) | model | missed (listed) |
-| own: ready_after_dc_step, 50 mV input step | >= 0 ns | 17.8 ns | 7.4 ns (ff_hot) | wake | met |
-| own: lf_flatness, 10 MHz to 3 GHz | <= 1.5 dB | 0.73 dB | 1.22 dB (ss_hot) | lf | met |
-| own: vcas_stability, least Re(Z) at each VCAS pin | >= 0 ohm | 7.65 ohm | 7.65 ohm (tt) | vcas | met |
-| own: ladder_nodes, ladder_lines_equal (tt) | <= 3%, <= 1% | 1.30%, 0.85% | | nodes | met |
-| own: vgb_still_on_wake | <= 0.5 mV | 1.89 mV | 3.64 mV (ss_hot) | wake | missed (listed) |
+@TABLE@
+
+Every wake is judged against each cell's DC current at the awake operating point of the same netlist
+and mismatch sample. The earlier "met" of ready_after_settle and ready_mismatch (17.3 and 15.7 ns at tt)
+came from currents taken a few tens of ns after the previous READY, which was not a final value. Under the
+DC reference the old circuit missed the READY rule by 17.9 to 29.0 ns at every corner (doc/design-notes.md),
+because the gate-bias drive's own 7 mA lifted the replica's ground. The drive now returns on its own
+ground pin, VSSO, and its loop has been compensated for the locked drive_stability row (a sixth of its
+output mirrors while its output switch is open, a 180 ohm zero). The wake is split in two benches for
+CI's budget: wake starts from the verified awake operating point and holds the two input steps and the
+2 ns PD pulse, at the four corners and in the 20 mismatch samples; wakecold ramps the supplies and runs
+the cold start, the releases either side of the synchroniser's edge and PD during KICK, with 0.5 us of
+quiet after its last READY, at the four corners with rows of its own.
+
+What is still open: the drive's offset under mismatch. It hands VGB over at the IREF pin plus its own
+offset, which the replica takes back only over 0.5 to 1 us, so @MISMATCH@ The same
+holds outside CI at ss_cold (5 of 20 samples miss, worst -33.9 ns) and ff_hot (4 of 20, worst
+-16.5 ns). VGB's excursion in a quiet wake, the project's 0.5 mV row, is marked out of reach after four
+recorded attempts and stays printed as unmet.
 
 Each drawn block also passes its own configuration (SIGNOFF PASS: zero DRC errors, LVS match, its own
 rows, and for the bias and the gate-line trim a planted fault caught): verda_gc, verda_bias, verda_decap,
-verda_term_g, verda_term_d, verda_trim_g, verda_trim_d and the core, verda_core. The leaf cells cover 0.55 mm2 (the bias 0.365,
-the decoupling 0.170, the rest 0.018 with three gain cells and R_TD's shelf). The core's top level (mag/verda_core.tcl,
-1904 x 419 um) joins them and passes its own configuration (DRC, LVS, and its nodes within 3% of the
-ladder values); the macro's benches take its routes from spice/verda_wires.spice, which holds each
-route's extracted C with its R by squares and, for VCAS, its inductance.
-Outside CI, `make mismatch-corners` (READY margin at least 3.43 ns at ss_cold and 7.31 ns at ff_hot in 20
-samples each, S21 at least 11.50 and 9.19 dB in 30), `make crossings` (every macro row met; R_TG's and
-R_TD's own block rows missed, listed) and `make awake-range` (awake at all 27 points) ran on revision 33a65b2,
-the circuit of this CI run; their results are in doc/design_review.rst. The four planted faults are caught: the coil loss written for 1 GHz by
-model_agreement, KICK one cycle short by logic_bench, the VCAS diode with one finger by the bias block's
-vcas row, and a trim drawn at another node's size by LVS. CI time: `make test` in `.ci/run` took 1497 s
-(25 minutes) on 8 cores in a clean clone of ad01a97. A second run on ce538cc, which changes only documents,
-the pending list and the bounds of one model test, passed too but took 2157 s (36 minutes): every step ran
-30 to 45% slower (the macro's spec check 1692 s against 1143 s), with no other job of the project running,
-so the 30-minute aim is met only on the faster of the two runs.
+verda_term_g, verda_term_d, verda_trim_g, verda_trim_d and the core, verda_core. The leaf cells cover
+0.58 mm2 (the bias 0.393, the decoupling 0.170, the rest 0.018 with three gain cells and R_TD's shelf).
+The core's top level (mag/verda_core.tcl, 1938 x 435 um) joins them and passes its own configuration
+(DRC, LVS, and its nodes within 3% of the ladder values); the macro's benches take its routes from
+spice/verda_wires.spice, which holds each route's extracted C with its R by squares and, for VCAS, its
+inductance. The four planted faults are caught: the coil loss written for 1 GHz by model_agreement, KICK
+one cycle short by logic_bench, the VCAS diode with one finger by the bias block's vcas row, and a trim
+drawn at another node's size by LVS.
+
+Outside CI, on the circuit of this CI run: `make mismatch-corners` (above) and the wake, wakecold and loop
+benches at the specification's crossings, recorded in doc/design_review.rst. Two crossings miss, both
+listed: the wake after an input step at ff, 1.98 V, 85 C with res and cap high (-2.7 ns), and the loop at
+ss, 1.62 V, -40 C with res and cap low (44.7 degrees). `make crossings` for the
+other blocks and `make awake-range` were not repeated on this revision (last on 33a65b2, before the drive
+changed).
+
+@CITIME@
 
 signoff notes that the noise bench's operating point converged only by ngspice's transient fallback: that
 is the first of the bench's two noise analyses, which it discards because that fallback finds a
 powered-down state; the post checks the second one's gain against an .ac run (doc/design-notes.md).
 
-`signoff run signoff/verda.toml --release`, run once on revision ad01a97 in the clean clone after CI, ended
-SIGNOFF FAIL: at a release nothing may be open, and the one spec item that failed is vgb_still_on_wake
-(the project's own 0.5 mV row, 3.64 mV at ss_hot). The other 24 spec items and both planted faults of the
-macro's configuration passed. The same run on revision 4d5a855 had ended the same way.
+`signoff run signoff/verda.toml --release` was not run on this revision: rows without three recorded
+attempts (ready_mismatch among them) are still open, so it cannot pass. On revision ad01a97 it ended
+SIGNOFF FAIL on vgb_still_on_wake alone.
 
 The output's baseline is still moving when READY rises: the cells' current step at wake flows through
 R_TD, its shelf and the output coupling until the 2.2 uH feed coil takes it, so NRZ data right after READY
-sees a baseline drift of 82 to 123 mV against a data swing of 33 to 49 mV (nrz bench, doc/datasheet.md). This
-is listed as open.
+sees a baseline drift of 82 to 123 mV against a data swing of 33 to 49 mV (nrz bench on revision 33a65b2,
+doc/datasheet.md). This is listed as open.
 
 ![S-parameters at tt](doc/img/s_parameters.png)
 
 S-parameters at tt from the sp bench, extracted blocks (run `build/datasheet/sp_tt` of `make
-datasheet-plots`); more in doc/datasheet.md.
+datasheet-plots` on revision 33a65b2); more in doc/datasheet.md.
 
 ## Commands
 

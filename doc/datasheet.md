@@ -219,15 +219,17 @@ input (flow/enable.tcl): 0.43 ns of setup slack at ss, -40 C and 0.47 ns of hold
 The drawn core (`python3 tools/plot_layout.py build/w_plots/gds doc/img/layout.png`). From the left:
 R_TD with its shelf (R_SH and six MIM units below it), the three gain cells on a 120 um pitch with the trims under and over the middle one and a 10 x 10 um
 metal5 pad for each shunt node's coil beside its cell, R_TG, the decoupling (C_GB, C_CAS and the damped
-C_DD on one bottom-plate sheet) and the bias on its side. The core is 1904 x 419 um; the sequencer is
+C_DD on one bottom-plate sheet) and the bias on its side. The core is 1938 x 435 um; the sequencer is
 placed and routed by its own flow and is not inside it. Each leaf cell is one Magic Tcl script in mag/
 and passes its own sign-off (zero DRC errors, an LVS match, its own rows), and so does the core. The
-leaf areas are 0.365 mm2 for the bias, 0.170 mm2 for the decoupling, 1045 um2 for a gain cell, 980 and
+leaf areas are 0.393 mm2 for the bias, 0.170 mm2 for the decoupling, 1045 um2 for a gain cell, 980 and
 10521 um2 for the terminations (R_TD's with its shelf) and 1606 and 1993 um2 for the trims. The shunt-node routes add 8 to 23 fF
 and 0.63 to 0.74 ohm a node, and the VCAS routes are 7.5 to 11 ohm and 0.8 to 1.1 nH to C_CAS. The cells
 return on a metal5 plane to a VSS pin along their edge, and the bias and the decoupling on their own sheet
 joined to it at one point, so each cell's source stays within 0.1 mV of the bias's ground (a sheet solve
-of the drawn metal).
+of the drawn metal). The gate-bias drive's 7 mA returns on metal5 of its own (VSSO, 0.40 ohm) that lands
+on the plane 4 um from that tie, so it never flows in the replica's ground. No check in CI would see a
+short between the two (listed).
 
 ## Open items
 

@@ -495,18 +495,22 @@ the extracted core (capacitance only).
   carries no drive current either. With the drive held on, VGB now moves +0.16 mV at tt, -0.01 mV at
   ss_cold, +0.13 mV at ss_hot and +0.41 mV at ff_hot (was +1.68 to +2.42 mV), and the cells move 0.24%
   at most. Both drawn blocks sign off (verda_bias and verda_core: DRC, LVS, their rows, the bias's planted
-  fault); the core is now 1928 x 428 um. VSSO itself rises about 3.1 mV while the drive runs, which only
-  trims the tail current, because both halves of the NMOS mirror sit on it.
-- The wake rows on the new judgement after the fix (wake bench from the awake point, `signoff sim` at
-  each corner, extracted blocks): margins 14.2 ns (tt), 2.5 ns (ss_cold, the 2 ns PD pulse), 11.1 ns
-  (ss_hot) and 16.1 ns (ff_hot); the cells sit 0.7 to 1.6% from their DC values at READY, and VGB 0.6 to
-  1.0 mV from its DC value 20 ns later.
+  fault); with the mirror split below, the core is now 1938 x 435 um. VSSO itself rises about 3.1 mV
+  while the drive runs, which only trims the tail current, because both halves of the NMOS mirror sit
+  on it. The review of this change found the route model joining VSSO to the plane 0.043 ohm from where
+  the layout lands it, next to the tie; with RVO moved to the tie, VGB with the drive held on rises
+  0.44 mV at tt and 0.71 mV at ff_hot (0.4% of cell current or less), and the figures below use it.
+- The wake rows on the new judgement, with this fix and the loop's below (`signoff sim` at each corner,
+  extracted blocks). The wake bench (three wakes from the awake point) gives margins of 14.9 ns (tt),
+  6.3 ns (ss_cold, the 2 ns PD pulse), 12.2 ns (ss_hot) and 16.3 ns (ff_hot), and the wakecold bench
+  (cold start and three wakes) 52.2, 44.1, 47.7 and 7.3 ns (ff_hot, the cold start). The cells sit
+  0.3 to 1.5% from their DC values at READY, and VGB 0.1 to 1.2 mV from its DC value 20 ns later.
 
 ## VGB's excursion in a quiet wake (the project's 0.5 mV row)
-- Failed: with the handover mended, VGB still moves 1.3 to 3.1 mV in the wake bench's quiet wake (the
-  2 ns PD pulse) and 1.9 to 3.3 mV in the wakecold bench's, against the 0.5 mV that design review R1 set
-  for a gate bias that is never switched. Each figure returns within 0.1 to 1.0 mV of VGB's DC value
-  by 20 ns after READY, and the READY rule holds at every corner.
+- Failed: with the handover and the loop mended, VGB still moves 2.2 to 3.2 mV in the wake bench's quiet
+  wake (the 2 ns PD pulse) and 1.9 to 3.8 mV in the wakecold bench's, against the 0.5 mV that design
+  review R1 set for a gate bias that is never switched. VGB returns within 0.1 to 1.2 mV of its DC value
+  by 20 ns after READY, and the READY rule holds at every corner without mismatch.
 - Cause: the excursion is the drive at work. At ss_cold, for example, VGB dips 2.8 mV for about 15 ns
   as KICK falls and the drive turns off, and the pin gate's switching kicks the IREF pin by up to 30 mV
   for a few ns. Even with no drive, the cells' own gate charge as they turn on moved VGB by 0.44 to
@@ -539,3 +543,24 @@ the extracted core (capacitance only).
   45 degrees (31.8 at 10 pF). In the schematic macro the wake bench kept every row with it (margins 9.7 ns
   at tt, 4.1 at ss_cold, 12.2 at ff_hot, against 10.1, 8.6 and 10.0 ns before), and VGB's quiet-wake
   excursion fell from 2.2 to 10.2 mV to 1.4 to 4.2 mV.
+
+## The drive's offset under mismatch
+- Failed: judged against DC, the wake with mismatch misses the READY rule in some samples. At tt the
+  first eight of CI's 20 samples (`signoff sim ... wake --corner tt`, outside CI) hold one miss, sample
+  3 at -34.3 ns with the cells 2.8% off at READY in every wake. `make mismatch-corners` gives 5 misses in
+  20 at ss_cold (worst -33.9 ns, sample 3, cells 4.0% off and VGB 2.6 mV from DC 20 ns after READY) and
+  4 in 20 at ff_hot (worst -16.5 ns). The wakecold bench at ff_hot, where the cold start sets the
+  corner's worst margin, missed in 2 of the 7 samples run (worst -2.9 ns) before it was stopped for time.
+- Cause: the drive hands VGB over at the IREF pin plus its own offset, and the replica then removes
+  that offset over 0.5 to 1 us, long after READY. The earlier reference, taken a few tens of ns after
+  READY, carried the same offset and so could not see it. At gm/Id of 10 to 14 /V, 2% of cell current
+  is 1.4 to 2 mV of VGB, which must hold the offset with the settling. The pair (MIT, MIF, 1000 x 0.2 um
+  lvt) alone has about 0.55 mV of sigma, and the 1 : 6 mirrors and the NMOS mirror of single L 0.15
+  fingers (MNF1, MNO1) add to it; sample 3 is some 3 sigma off at every corner.
+- Fix: none yet. The next attempts are larger input and mirror devices (the sigma falls with the square
+  root of area, at the price of the pin's and OFB's capacitance), and a handover that ends on the replica
+  rather than on the OTA. The row is listed in signoff/pending.
+- Also found at the crossings: the loop at ss, 1.62 V, -40 C with res and cap low has 44.7 degrees
+  (extracted), against 52.0 at ss_cold. RVZ and CVD both sit low there, so the zero moves up. On the
+  schematic RVZ of 240 and 300 ohm lift that crossing from 48.5 to 52.3 and 54.3 degrees; not drawn yet,
+  listed.
