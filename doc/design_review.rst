@@ -6,7 +6,8 @@ the fix (or the reason there is none) and the test or run that covers it. Severi
 binding row of the specification could fail, medium where a budget or port condition fails, and low
 for a weakness with margin. Figures come from CI's ``signoff run signoff/verda.toml`` of revision
 4d5a855, or from the runs named in the row; rows D6 and D7 from revision 16804bb, rows D8 to D10 from
-revisions 33a65b2 and ad01a97 (the same circuit). Every drawn block (gain cell, bias, terminations, trims and
+revisions 33a65b2 and ad01a97 (the same circuit), rows D11 to D13 and the third review's from runs on
+revision 4f607fa. Every drawn block (gain cell, bias, terminations, trims and
 decoupling) is extracted from its Magic layout, and the sequencer is its kit-cell netlist. Corners are
 tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C) and ff_hot (ff, 1.98 V, 85 C).
 
@@ -340,6 +341,25 @@ These came up in the runs themselves, not from a reviewer.
      - R_DD is 35 high_po legs of 5.73 x 0.52 um, 2.49 to 3.35 ohm, because its contact heads spread less
        and have no temperature term. R_DD is not a termination.
      - decap_z at the corners and crossings; ``make zvdd`` (at most 3.91 ohm at ff_hot).
+   * - D11
+     - Judged against DC, the wake with mismatch misses the READY rule in 4 of 20 samples at tt (worst
+       -39.0 ns), 5 of 20 at ss_cold and 4 of 20 at ff_hot: the drive hands VGB over at the pin plus its
+       own offset (the pair alone about 0.55 mV of sigma, with the mirrors' share on top), which the
+       replica removes over 0.5 to 1 us.
+     - high
+     - none yet; larger pair and mirror devices, or a handover that ends on the replica, come next.
+       Listed (ready_mismatch, mismatch_corners).
+     - wake bench with 20 samples at tt (CI) and ``make mismatch-corners``.
+   * - D12
+     - The drive's loop at ss, 1.62 V, -40 C with res and cap low: 44.7 degrees, RVZ and CVD both low.
+     - medium
+     - none drawn; RVZ of 240 or 300 ohm gives 52.3 or 54.3 degrees on the schematic. Listed.
+     - loop bench at the crossings.
+   * - D13
+     - The wake bench after an input step at ff, 1.98 V, 85 C with res and cap high: READY margin -2.7 ns.
+     - medium
+     - none yet; listed.
+     - wake bench at the crossings.
 
 Third review, of the drawn core
 -------------------------------
@@ -366,9 +386,10 @@ benches at each corner on the extracted blocks, after the changes in this sectio
      - every wake judged against the DC cell currents of an awake operating point of the same netlist
        and sample; the input step in both signs; a 0.5 us window after one READY. The drive's NMOS
        sources return on their own pin, VSSO (design notes).
-     - wake bench (4 corners, 20 samples in CI): margins 14.9 (tt), 4.5 (ss_cold), 12.6 (ss_hot), 16.3 ns
-       (ff_hot). wakecold bench: see the README. tests/test_post.py: a slow tail that the old reference
-       passes fails against DC, and a missing or garbled reference fails.
+     - wake bench: margins 14.9 (tt), 6.3 (ss_cold), 12.2 (ss_hot), 16.3 ns (ff_hot); wakecold bench:
+       52.2, 44.1, 47.7, 7.3 ns (ff_hot, the cold start). Under mismatch 4 of 20 samples at tt miss
+       (worst -39.0 ns): the drive's offset, D11, listed. tests/test_post.py: a slow tail that the old
+       reference passes fails against DC, and a missing or garbled reference fails.
    * - W2
      - The awake guard could not see the drive's latch: with it set the macro drew 39 mW and the
        small-signal benches still printed figures.
@@ -383,7 +404,10 @@ benches at each corner on the extracted blocks, after the changes in this sectio
      - high
      - the loop bench: a Tian probe at the drive's feedback node, the drive held on, both switch states,
        input couplings over the range the datasheet allows; locked row drive_stability.
-     - loop bench at the four corners: see the README.
+     - loop bench at the four corners: 30.6 to 41.8 degrees with SWO open and 31.8 at ss_cold closed
+       before; after a sixth of the output mirrors while SWO is open and RVZ at 180 ohm, 70.8 (tt), 52.0
+       (ss_cold), 64.6 (ss_hot) and 76.6 degrees (ff_hot), couplings 100 to 150 pF (the Ports table's
+       minimum). At one crossing 44.7 degrees, D12.
    * - W4
      - Every power-down lifts the drain line over VDD: M2's drain reaches 2.31 V at ff_hot.
      - high
@@ -409,7 +433,7 @@ benches at each corner on the extracted blocks, after the changes in this sectio
      - the handover mended (W1); the quiet-wake excursion stays 1.1 to 3.3 mV, the drive's own switching,
        and after four recorded attempts and the analysis in the design notes the row is marked out of
        reach and stays printed as unmet.
-     - ``signoff run --release``: see the README.
+     - ``signoff run --release`` not repeated: ready_mismatch (D11) is open without three attempts.
 
 Review of the drive's own ground return
 ---------------------------------------
@@ -444,6 +468,63 @@ specification, the plan and the change.
 
 Runs outside CI
 ---------------
+
+On revision 4f607fa (the drive with VSSO, the mirror split and RVZ at 180 ohm), wake rows judged against
+DC. ``make mismatch-corners``' wake runs, and the wakecold bench at ff_hot (stopped after 7 of its 20
+samples for time); the sp mismatch at the corners was not repeated on this revision:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - samples
+     - worst
+     - result
+   * - wake at tt (the same as CI's mismatch run)
+     - 20
+     - READY margin -39.0 ns (sample 15), up to 17.3 ns
+     - 4 samples miss (D11)
+   * - wake at ss_cold
+     - 20
+     - READY margin -33.9 ns (sample 11; sample 3 -33.9 ns in every wake), up to 12.5 ns
+     - 5 samples miss (D11)
+   * - wake at ff_hot
+     - 20
+     - READY margin -16.5 ns (sample 15), up to 16.4 ns
+     - 4 samples miss (D11)
+   * - wakecold at ff_hot
+     - 7 of 20
+     - READY margin -2.9 ns (sample 4), up to 15.4 ns
+     - 2 samples miss (D11)
+
+The wake, wakecold and loop benches at the crossings (``signoff sim tests/cases/crossings.toml``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - wake: margin, READY time
+     - wakecold: margin, READY time
+     - loop: phase margin
+   * - ss, 1.62 V, -40 C, res and cap low
+     - 9.3 ns, 83.9 ns
+     - 15.3 ns, 81.1 ns
+     - 44.7 degrees (D12)
+   * - ff, 1.62 V, 85 C, res and cap low
+     - 15.0 ns, 80.5 ns
+     - 15.1 ns, 80.7 ns
+     - 74.3 degrees
+   * - ss, 1.62 V, 85 C, res and cap low
+     - 16.9 ns, 83.8 ns
+     - 51.0 ns, 81.0 ns
+     - 60.8 degrees
+   * - ff, 1.98 V, 85 C, res and cap high
+     - -2.7 ns after the input step (D13), 80.3 ns
+     - 9.9 ns, 80.5 ns
+     - 77.5 degrees
+
+The runs below are of earlier revisions.
+
 
 The crossings (``make crossings``), the awake range (``make awake-range``) and mismatch at ss_cold and
 ff_hot (``make mismatch-corners``) are too long for CI. Their results are below, each with the revision it

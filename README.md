@@ -51,7 +51,35 @@ between blocks are those of the drawn core (extracted C, with R, VSS network and
 the drawn metal). "tt" is 1.8 V, 27 C; the worst is over tt, ss_cold (1.62 V, -40 C), ss_hot
 (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
 
-@TABLE@
+| row | limit | tt | worst of four corners | bench | status |
+|---|---|---|---|---|---|
+| s21_1g: S21 at 1 GHz | >= 7 dB | 11.38 dB | 9.68 dB (ff_hot) | sp | met |
+| bw_3db: -3 dB bandwidth vs 1 GHz | >= 3 GHz | 4.29 GHz | 4.07 GHz (ss_hot) | sp | met |
+| stopband_8g: S21(1 GHz) - S21(8 GHz) | >= 20 dB | 60.2 dB | 56.2 dB (ff_hot) | sp | met |
+| s11_band: worst return loss 0.1 to 2.5 GHz | >= 10 dB | 13.59 dB | 11.54 dB (ss_hot) | sp | met |
+| stability: mu, 0.1 to 20 GHz | >= 1 | 1.0075 | 1.0074 (ss_hot) | sp | met |
+| drive_stability: the gate-bias drive's phase margin, 100 to 150 pF | >= 45 deg | 70.8 deg | 52.0 deg (ss_cold) | loop | met |
+| ready_after_settle: READY minus last cell outside 2% of DC | >= 0 ns | 14.9 ns | 6.3 ns (ss_cold) | wake | met |
+| ready_time: READY after PD release | <= 100 ns | 80.5 ns | 83.9 ns (ss_cold) | wake | met |
+| power_active (tt only) | <= 55 mW | 26.7 mW | | pwr | met |
+| idd_powered_down (ff_hot only) | <= 5 uA | | 0.201 uA (ff_hot) | pd | met |
+| function_typical: 1 GHz tone after READY (tt) | >= 7 dB | 11.33 dB | | burst | met |
+| function: the same at every corner | >= 7 dB | 11.33 dB | 9.66 dB (ff_hot) | burst | met |
+| s21_1g_mismatch: 30 samples at tt | >= 7 dB | worst sample 10.83 dB | | sp | met |
+| ready_mismatch: 20 samples at tt | >= 0 ns | worst sample -39.0 ns, 4 of 20 under 0 | | wake | missed (listed) |
+| model_agreement: model against transistors, S21 at 1 GHz | <= 0.5 dB | 0.114 dB | 0.165 dB (ff_hot) | model | met |
+| logic_bench, logic_reset: failed checks, unknown outputs | 0, 0 | 0, 0 | | seq | met |
+| logic_routed: routed DRC and antenna violations | 0 | 0 | | flow | met |
+| logic_slack_slow, logic_slack_fast (5% derate, clock gate's enable included) | >= 0 ns | 0.089, 0.101 ns | | flow | met |
+| noise_figure at 1 GHz (stretch) | <= 7 dB | 4.88 dB | 5.86 dB (ff_hot) | noise | met |
+| group_delay_spread, 0.1 to 3 GHz (stretch) | <= 100 ps | 177 ps | 202 ps (ff_hot) | model | missed (listed) |
+| own: ready_after_settle_cold, cold start and three wakes | >= 0 ns | 52.2 ns | 7.3 ns (ff_hot) | wakecold | met |
+| own: ready_time_cold | <= 100 ns | 80.7 ns | 81.1 ns (ss_cold) | wakecold | met |
+| own: ready_after_dc_step, 50 mV input step up and down | >= 0 ns | 14.9 ns | 11.8 ns (ss_cold) | wake | met |
+| own: lf_flatness, 10 MHz to 3 GHz | <= 1.5 dB | 0.73 dB | 1.22 dB (ss_hot) | lf | met |
+| own: vcas_stability, least Re(Z) at each VCAS pin | >= 0 ohm | 7.65 ohm | 7.65 ohm (tt) | vcas | met |
+| own: ladder_nodes, ladder_lines_equal (tt) | <= 3%, <= 1% | 1.30%, 0.85% | | nodes | met |
+| own: vgb_still_on_wake, vgb_still_on_wake_cold | <= 0.5 mV | 2.25, 1.94 mV | 3.24 (ss_cold), 3.80 mV (ss_hot) | wake, wakecold | out of reach (listed) |
 
 Every wake is judged against each cell's DC current at the awake operating point of the same netlist
 and mismatch sample. The earlier "met" of ready_after_settle and ready_mismatch (17.3 and 15.7 ns at tt)
@@ -66,7 +94,7 @@ the cold start, the releases either side of the synchroniser's edge and PD durin
 quiet after its last READY, at the four corners with rows of its own.
 
 What is still open: the drive's offset under mismatch. It hands VGB over at the IREF pin plus its own
-offset, which the replica takes back only over 0.5 to 1 us, so @MISMATCH@ The same
+offset, which the replica takes back only over 0.5 to 1 us, so 4 of the 20 mismatch samples at tt miss the READY rule (worst -39.0 ns, sample 15). The same
 holds outside CI at ss_cold (5 of 20 samples miss, worst -33.9 ns) and ff_hot (4 of 20, worst
 -16.5 ns). VGB's excursion in a quiet wake, the project's 0.5 mV row, is marked out of reach after four
 recorded attempts and stays printed as unmet.

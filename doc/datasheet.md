@@ -11,8 +11,9 @@ bias, the terminations, the trims and the decoupling) is extracted from its Magi
 capacitance only and parallel fingers merged, the sequencer is its synthesised kit-cell netlist as
 transistors, and the coils are models. The routes between blocks are those of the drawn core: extracted C, with R by squares and VCAS's inductance. signoff labels such
 a mixed netlist "schematic". Each figure names its bench. The table figures are those of CI's run of
-revision ad01a97 (`signoff run signoff/verda.toml`); the plots come from `make datasheet-plots` on revision
-33a65b2, the same circuit.
+revision @REV@ (`signoff run signoff/verda.toml`). The wake and loop plots come from `signoff sim` runs
+of the same circuit; the other plots come from `make datasheet-plots` on revision 33a65b2, before the
+gate-bias drive changed, and were not redrawn (the small-signal figures moved by 0.01 dB or less).
 
 ## Block diagram
 
@@ -135,32 +136,37 @@ Limits are the specification's, or the project's own where marked. The worst cor
 
 | figure | limit | tt | worst corner | bench, source |
 |---|---|---|---|---|
-| S21 at 1 GHz | >= 7 dB | 11.39 dB | 9.68 dB (ff_hot) | sp, extracted |
+| S21 at 1 GHz | >= 7 dB | 11.38 dB | 9.68 dB (ff_hot) | sp, extracted |
 | -3 dB bandwidth relative to 1 GHz | >= 3 GHz | 4.29 GHz | 4.07 GHz (ss_hot) | sp, extracted |
 | S21(1 GHz) - S21(8 GHz) | >= 20 dB | 60.2 dB | 56.2 dB (ff_hot) | sp, extracted |
 | worst return loss, 0.1 to 2.5 GHz | >= 10 dB | 13.59 dB | 11.54 dB (ss_hot) | sp, extracted |
-| mu, lowest from 0.1 to 20 GHz | >= 1 | 1.0075 | 1.0075 (ss_hot) | sp, extracted |
+| mu, lowest from 0.1 to 20 GHz | >= 1 | 1.0075 | 1.0074 (ss_hot) | sp, extracted |
 | S21 within its 1 GHz value, 10 MHz to 3 GHz | <= 1.5 dB (own) | 0.73 dB | 1.22 dB (ss_hot) | lf, extracted |
 | least Re(Z) at a cell's VCAS pin, 0.1 to 30 GHz | >= 0 ohm (own) | 7.65 ohm | 7.65 ohm (tt) | vcas, extracted |
-| READY after PD's release | <= 100 ns | 80.7 ns | 83.9 ns (ss_cold) | wake, extracted |
-| READY minus the last moment a cell is outside 2% | >= 0 ns | 17.3 ns | 5.3 ns (ss_cold) | wake, extracted |
-| the same with the 50 mV input step | >= 0 ns (own) | 17.8 ns | 7.4 ns (ff_hot) | wake, extracted |
-| VGB's excursion in a quiet wake | <= 0.5 mV (own) | 1.89 mV | 3.64 mV (ss_hot), missed | wake, extracted |
-| 1 GHz tone gain after READY | >= 7 dB | 11.38 dB | 9.71 dB (ff_hot) | burst, extracted |
+| READY after PD's release | <= 100 ns | 80.5 ns | 83.9 ns (ss_cold) | wake, extracted |
+| READY minus the last moment a cell is outside 2% of its DC value | >= 0 ns | 14.9 ns | 6.3 ns (ss_cold) | wake, extracted |
+| the same with the 50 mV input step, up or down | >= 0 ns (own) | 14.9 ns | 11.8 ns (ss_cold) | wake, extracted |
+| the same in the cold start and the wakecold bench's wakes | >= 0 ns (own) | 52.2 ns | 7.3 ns (ff_hot) | wakecold, extracted |
+| READY after PD's release in the wakecold bench | <= 100 ns (own) | 80.7 ns | 81.1 ns (ss_cold) | wakecold, extracted |
+| VGB's excursion in a quiet wake | <= 0.5 mV (own) | 2.25 mV | 3.24 mV (ss_cold), out of reach | wake, extracted |
+| the same in the wakecold bench | <= 0.5 mV (own) | 1.94 mV | 3.80 mV (ss_hot), out of reach | wakecold, extracted |
+| phase margin of the gate-bias drive's loop | >= 45 deg | 70.8 deg | 52.0 deg (ss_cold) | loop, extracted |
+| 1 GHz tone gain after READY | >= 7 dB | 11.33 dB | 9.66 dB (ff_hot) | burst, extracted |
 | active power | <= 55 mW at tt | 26.7 mW | | pwr, extracted |
-| powered-down VDD current, clock running | <= 5 uA at ff_hot | | 0.198 uA | pd, extracted |
+| powered-down VDD current, clock running | <= 5 uA at ff_hot | | 0.201 uA | pd, extracted |
 | noise figure at 1 GHz, 290 K | <= 7 dB (stretch) | 4.88 dB | 5.86 dB (ff_hot) | noise, extracted |
-| model S21 against the transistors at 1 GHz | <= 0.5 dB | 0.114 dB | 0.164 dB (ff_hot) | model |
+| model S21 against the transistors at 1 GHz | <= 0.5 dB | 0.114 dB | 0.165 dB (ff_hot) | model |
 | group-delay spread, 0.1 to 3 GHz | <= 100 ps (stretch) | 177 ps | 202 ps (ff_hot), missed | model |
 
-Mismatch with fixed seeds in CI: S21 at 1 GHz at least 10.74 dB in 30 samples at tt and the READY margin
-at least 15.7 ns in 20. Outside CI, `make mismatch-corners` on revision 33a65b2 gave a READY margin of
-at least 3.43 ns at ss_cold and 7.31 ns at ff_hot in 20 samples each, and S21 of at least 11.50 and
-9.19 dB in 30. The specification's crossings (`make crossings`, revision 33a65b2) keep every macro row,
-with S21 of 9.27 dB or more, return loss of 11.56 dB or more and lf_flatness of 1.19 dB or less; R_TG's
-and R_TD's own block rows are missed there (listed). The sp bench is awake at all 27 points of process,
-supply and temperature (`make awake-range`, revision 33a65b2), with S21 of at least 9.27 dB (ff, 1.62 V,
-85 C).
+Mismatch with fixed seeds in CI: S21 at 1 GHz at least 10.83 dB in 30 samples at tt, and the READY
+margin from -39.0 to 17.3 ns in 20, with 4 samples under 0 (listed). Those samples carry the
+drive's own offset, which the replica takes back only over 0.5 to 1 us. Outside CI on the same circuit,
+the wake misses in 5 of 20 samples at ss_cold and 4 of 20 at ff_hot (`make mismatch-corners`' wake runs).
+At the crossings the wake and wakecold rows hold except after an input step at ff, 1.98 V, 85 C with res
+and cap high (-2.7 ns), and the drive's loop keeps 44.7 to 77.5 degrees (doc/design_review.rst). The
+S-parameter rows at the crossings and the awake range were last run on revision 33a65b2: S21 of 9.27 dB
+or more, return loss of 11.56 dB or more, lf_flatness of 1.19 dB or less, and the sp bench awake at all 27
+points of process, supply and temperature.
 
 ![S-parameters over the corners](img/s_corners.png)
 
@@ -233,6 +239,11 @@ short between the two (listed).
 
 ## Open items
 
-All are listed in signoff/pending: VGB's excursion in a quiet wake (1.9 to 3.6 mV against the project's
-0.5 mV), the output's baseline after a wake, the group-delay spread (stretch), and R_TG's and R_TD's own
-block rows at the crossings and, for R_TG, with res high at 85 C.
+All are listed in signoff/pending. The drive's offset under mismatch breaks the READY rule in some
+samples (4 of 20 at tt), because the replica takes the offset back only over 0.5 to 1 us. VGB's
+excursion in a quiet wake (1.9 to 3.8 mV against the project's 0.5 mV) is out of reach. At the
+crossings the wake after an input step misses by 2.7 ns at ff, 1.98 V, 85 C with res and cap high, and
+the drive's loop has 44.7 degrees at ss, 1.62 V, -40 C with res and cap low. The output's baseline is
+still moving after a wake, no device rating is checked at sleep entry yet, and no check guards the drive's
+separate ground in the core. The group-delay spread (stretch) and R_TG's and R_TD's own block rows at the
+crossings are missed as before.
