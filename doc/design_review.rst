@@ -421,7 +421,8 @@ benches at each corner on the extracted blocks, after the changes in this sectio
        cases that set the worst margin (the input steps up and down, the 2 ns PD pulse), run at the four
        corners and 20 samples; wakecold ramps the supplies, runs the cold start, the releases either side
        of the synchroniser's edge and PD during KICK, at the four corners with its own rows.
-     - ``.ci/run`` time and the minutes by bench in the README.
+     - ``.ci/run`` in a clean clone of f1401b5: 20.1 minutes on 8 cores, 93.4 minutes of bench
+       simulation (wake 40.6, wakecold 18.5); the minutes by bench are in the README.
    * - W6
      - The output is not usable at READY: the baseline drifts 82 to 123 mV against a 33 to 49 mV swing.
      - high

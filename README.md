@@ -42,7 +42,7 @@ MIM, which holds the gain below a few hundred MHz level with the 1 GHz value ove
 
 ## Results
 
-From CI's whole `signoff run signoff/verda.toml` of revision @REV@ (`.ci/run` in a clean clone, which
+From CI's whole `signoff run signoff/verda.toml` of revision f1401b5 (`.ci/run` in a clean clone, which
 ended SIGNOFF OPEN with every failure listed in `signoff/pending`). Every drawn block (the gain cells,
 the bias, the terminations, the trims and the decoupling) is extracted from its Magic layout
 (capacitance only, fingers merged), and the sequencer is its synthesised kit-cell netlist as
@@ -94,10 +94,10 @@ the cold start, the releases either side of the synchroniser's edge and PD durin
 quiet after its last READY, at the four corners with rows of its own.
 
 What is still open: the drive's offset under mismatch. It hands VGB over at the IREF pin plus its own
-offset, which the replica takes back only over 0.5 to 1 us, so 4 of the 20 mismatch samples at tt miss the READY rule (worst -39.0 ns, sample 15). The same
-holds outside CI at ss_cold (5 of 20 samples miss, worst -33.9 ns) and ff_hot (4 of 20, worst
--16.5 ns). VGB's excursion in a quiet wake, the project's 0.5 mV row, is marked out of reach after four
-recorded attempts and stays printed as unmet.
+offset, which the replica takes back only over 0.5 to 1 us, so 4 of the 20 mismatch samples at tt miss the
+READY rule (worst -39.0 ns, sample 15). The same holds outside CI at ss_cold (5 of 20 samples miss, worst
+-33.9 ns) and ff_hot (4 of 20, worst -16.5 ns). VGB's excursion in a quiet wake, the project's 0.5 mV row,
+is marked out of reach after four recorded attempts and stays printed as unmet.
 
 Each drawn block also passes its own configuration (SIGNOFF PASS: zero DRC errors, LVS match, its own
 rows, and for the bias and the gate-line trim a planted fault caught): verda_gc, verda_bias, verda_decap,
@@ -110,14 +110,22 @@ inductance. The four planted faults are caught: the coil loss written for 1 GHz 
 one cycle short by logic_bench, the VCAS diode with one finger by the bias block's vcas row, and a trim
 drawn at another node's size by LVS.
 
-Outside CI, on the circuit of this CI run: `make mismatch-corners` (above) and the wake, wakecold and loop
-benches at the specification's crossings, recorded in doc/design_review.rst. Two crossings miss, both
-listed: the wake after an input step at ff, 1.98 V, 85 C with res and cap high (-2.7 ns), and the loop at
-ss, 1.62 V, -40 C with res and cap low (44.7 degrees). `make crossings` for the
-other blocks and `make awake-range` were not repeated on this revision (last on 33a65b2, before the drive
-changed).
+Outside CI, on the circuit of this CI run: the wake runs of `make mismatch-corners` (above; its sp runs
+were not repeated, and its wakecold run at ff_hot was stopped after 7 of 20 samples, 2 of them missing)
+and the wake, wakecold and loop benches at the specification's crossings, recorded in
+doc/design_review.rst. Two crossings miss, both listed: the wake after an input step at ff, 1.98 V, 85 C
+with res and cap high (-2.7 ns), and the loop at ss, 1.62 V, -40 C with res and cap low (44.7 degrees).
+`make crossings` for the other blocks and `make awake-range` were not repeated on this revision (last on
+33a65b2, before the drive changed).
 
-@CITIME@
+CI time: `.ci/run` in a clean clone of f1401b5 took 20.1 minutes on 8 cores (`make test` 1206 s) and ended
+with every drawn block's configuration SIGNOFF PASS and the macro's SIGNOFF OPEN. Its bench runs added up
+to 93.4 minutes of simulation (`python3 tools/run_minutes.py build/signoff`, which CI prints): wake 40.6 for
+its 24 runs, wakecold 18.5 for 4, burst 16.2, pd 5.6, loop 3.3, sp 3.3 for its 34 runs and every other
+bench under 2. DRC, LVS and extraction are not in that sum; signoff's own check times put them at about
+7 minutes. So the whole `signoff run` stays near 100 of the 180 CPU-minutes a 2-core machine allows.
+The run before it, on 4f607fa, took 1198 s with the same verdicts, except that the out-of-reach records
+were then named in words rather than as files, which signoff reports as an error.
 
 signoff notes that the noise bench's operating point converged only by ngspice's transient fallback: that
 is the first of the bench's two noise analyses, which it discards because that fallback finds a
@@ -173,4 +181,4 @@ plot generators in tools/ also need matplotlib and KLayout's Python module.
 | tools/ | generators: awake nodesets, merged extracted netlists, plots |
 | tests/ | unit tests, the sequencer's Icarus bench, block benches and crossings (tests/cases), planted faults |
 | signoff/ | sign-off configurations (the macro's and one per drawn block), the locked limits, the pending list |
-| doc/ | datasheet, design notes, review table, plots |
+| doc/ | datasheet, design notes, review table, plots, the records of each attempt at a row marked out of reach (doc/attempts/) |
