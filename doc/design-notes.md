@@ -557,8 +557,15 @@ the extracted core (capacitance only).
   is 1.4 to 2 mV of VGB, which must hold the offset with the settling. The pair (MIT, MIF, 1000 x 0.2 um
   lvt) alone has about 0.55 mV of sigma, and the 1 : 6 mirrors and the NMOS mirror of single L 0.15
   fingers (MNF1, MNO1) add to it; sample 3 is some 3 sigma off at every corner.
-- Fix: none yet. The next attempts are larger input and mirror devices (the sigma falls with the square
-  root of area, at the price of the pin's and OFB's capacitance), and a handover that ends on the replica
+- Attempt 1, a measurement of the offset and one resize, on the schematic bias (loop bench's operating
+  point with the drive held on, 10 fixed-seed samples at tt, VGB less the IREF pin): the drive as drawn
+  has a mean of +0.40 mV and a sigma of 1.00 mV (worst 1.91 mV). The NMOS output mirror at four times
+  the area (MNF1, MNO1 of 10 x 0.3 um fingers, same W/L) gives -0.28 mV and 0.79 mV (worst 1.90 mV), so
+  that mirror holds about half the variance and the pair and the PMOS mirrors the other half. Sample 8
+  went from -1.37 to -1.90 mV with it, so no one device group is enough. The same resize of the pair
+  (2000 x 0.4 um) could not be measured, because the loop bench finds MIF by its drawn size. Not landed.
+- Fix: none yet. The next attempts are both the pair and the mirrors at four times the area (about 0.5 mV
+  of sigma, at the price of the pin's and OFB's capacitance), and a handover that ends on the replica
   rather than on the OTA. The row is listed in signoff/pending.
 - Also found at the crossings: the loop at ss, 1.62 V, -40 C with res and cap low has 44.7 degrees
   (extracted), against 52.0 at ss_cold. RVZ and CVD both sit low there, so the zero moves up. On the
