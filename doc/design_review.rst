@@ -347,8 +347,9 @@ These came up in the runs themselves, not from a reviewer.
        own offset (the pair alone about 0.55 mV of sigma, with the mirrors' share on top), which the
        replica removes over 0.5 to 1 us.
      - high
-     - none yet; larger pair and mirror devices, or a handover that ends on the replica, come next.
-       Listed (ready_mismatch, mismatch_corners).
+     - none yet. Larger pair and mirror devices, measured on the schematic, take the offset's sigma from
+       1.00 to 0.61 mV only (worst 1.43 mV) and cost 16 degrees of loop margin; a handover that ends on
+       the replica comes next. Listed (ready_mismatch, mismatch_corners).
      - wake bench with 20 samples at tt (CI) and ``make mismatch-corners``.
    * - D12
      - The drive's loop at ss, 1.62 V, -40 C with res and cap low: 44.7 degrees, RVZ and CVD both low.

@@ -562,11 +562,17 @@ the extracted core (capacitance only).
   has a mean of +0.40 mV and a sigma of 1.00 mV (worst 1.91 mV). The NMOS output mirror at four times
   the area (MNF1, MNO1 of 10 x 0.3 um fingers, same W/L) gives -0.28 mV and 0.79 mV (worst 1.90 mV), so
   that mirror holds about half the variance and the pair and the PMOS mirrors the other half. Sample 8
-  went from -1.37 to -1.90 mV with it, so no one device group is enough. The same resize of the pair
-  (2000 x 0.4 um) could not be measured, because the loop bench finds MIF by its drawn size. Not landed.
-- Fix: none yet. The next attempts are both the pair and the mirrors at four times the area (about 0.5 mV
-  of sigma, at the price of the pin's and OFB's capacitance), and a handover that ends on the replica
-  rather than on the OTA. The row is listed in signoff/pending.
+  went from -1.37 to -1.90 mV with it, so no one device group is enough. Not landed.
+- Attempt 2, the same measurement with the pair at four times the area (MIT, MIF 2000 x 0.4 um, through
+  a scratch copy of the loop bench that finds MIF by its nets alone): 0.82 mV of sigma alone and 0.61 mV
+  with the mirror resize too (mean -0.33 mV, worst 1.43 mV). The larger pair loads OFB, and the loop's
+  phase margin at tt falls from 74.5 to 58.9 degrees (schematic). Two samples stay near -1.4 mV with
+  both resizes, so the PMOS mirrors and the replica copies carry the rest. Not landed, because 1.4 mV
+  still leaves no room for settling in the 2% rule.
+- Fix: none yet. Device area alone reaches about 0.6 mV of sigma at the price of the loop's margin, so the
+  next attempt is a handover that ends on the replica rather than on the OTA (for example the replica's
+  own output stage scaled to the wake's time, or an offset stored on the pre-settle capacitor). The row
+  is listed in signoff/pending.
 - Also found at the crossings: the loop at ss, 1.62 V, -40 C with res and cap low has 44.7 degrees
   (extracted), against 52.0 at ss_cold. RVZ and CVD both sit low there, so the zero moves up. On the
   schematic RVZ of 240 and 300 ohm lift that crossing from 48.5 to 52.3 and 54.3 degrees; not drawn yet,
