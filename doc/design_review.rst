@@ -471,9 +471,8 @@ specification, the plan and the change.
 Runs outside CI
 ---------------
 
-On revision 4f607fa (the drive with VSSO, the mirror split and RVZ at 180 ohm), wake rows judged against
-DC. ``make mismatch-corners``' wake runs, and the wakecold bench at ff_hot (stopped after 7 of its 20
-samples for time); the sp mismatch at the corners was not repeated on this revision:
+On revision 4f607fa (the drive with VSSO, the mirror split and RVZ at 180 ohm; later revisions change only
+documents and configuration text), wake rows judged against DC. ``make mismatch-corners``:
 
 .. list-table::
    :header-rows: 1
@@ -495,9 +494,21 @@ samples for time); the sp mismatch at the corners was not repeated on this revis
      - READY margin -16.5 ns (sample 15), up to 16.4 ns
      - 4 samples miss (D11)
    * - wakecold at ff_hot
-     - 7 of 20
-     - READY margin -2.9 ns (sample 4), up to 15.4 ns
-     - 2 samples miss (D11)
+     - 20
+     - READY margin -20.1 ns (sample 15), up to 16.5 ns
+     - 4 samples miss (D11)
+   * - sp at ss_cold
+     - 30
+     - S21 11.56 dB (sample 6)
+     - every sample met
+   * - sp at ff_hot
+     - 30
+     - S21 9.26 dB (sample 22)
+     - every sample met
+
+``make awake-range``: the sp bench is awake at all 27 points of tt, ss and ff over 1.62, 1.8 and 1.98 V and
+-40, 27 and 85 C, every S-parameter row met (S21 from 9.27 dB at ff, 1.62 V, 85 C; return loss from
+11.54 dB at ss, 1.98 V, 85 C).
 
 The wake, wakecold and loop benches at the crossings (``signoff sim tests/cases/crossings.toml``):
 

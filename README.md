@@ -110,13 +110,14 @@ inductance. The four planted faults are caught: the coil loss written for 1 GHz 
 one cycle short by logic_bench, the VCAS diode with one finger by the bias block's vcas row, and a trim
 drawn at another node's size by LVS.
 
-Outside CI, on the circuit of this CI run: the wake runs of `make mismatch-corners` (above; its sp runs
-were not repeated, and its wakecold run at ff_hot was stopped after 7 of 20 samples, 2 of them missing)
-and the wake, wakecold and loop benches at the specification's crossings, recorded in
-doc/design_review.rst. Two crossings miss, both listed: the wake after an input step at ff, 1.98 V, 85 C
-with res and cap high (-2.7 ns), and the loop at ss, 1.62 V, -40 C with res and cap low (44.7 degrees).
-`make crossings` for the other blocks and `make awake-range` were not repeated on this revision (last on
-33a65b2, before the drive changed).
+Outside CI, on the circuit of this CI run: `make mismatch-corners` (the wake as above; wakecold at ff_hot,
+where the cold start sets the worst margin, misses in 4 of 20 samples, worst -20.1 ns; S21 at least 11.56
+dB at ss_cold and 9.26 dB at ff_hot in 30 samples each), `make awake-range` (awake at all 27 points of
+process, supply and temperature, S21 at least 9.27 dB) and the wake, wakecold and loop benches at the
+specification's crossings, recorded in doc/design_review.rst. Two crossings miss, both listed: the wake
+after an input step at ff, 1.98 V, 85 C with res and cap high (-2.7 ns), and the loop at ss, 1.62 V, -40 C
+with res and cap low (44.7 degrees). `make crossings` for the other blocks was not repeated on this
+revision (last on 33a65b2, before the drive changed).
 
 CI time: `.ci/run` in a clean clone of f1401b5 took 20.1 minutes on 8 cores (`make test` 1206 s) and ended
 with every drawn block's configuration SIGNOFF PASS and the macro's SIGNOFF OPEN. Its bench runs added up

@@ -161,12 +161,13 @@ Limits are the specification's, or the project's own where marked. The worst cor
 Mismatch with fixed seeds in CI: S21 at 1 GHz at least 10.83 dB in 30 samples at tt, and the READY
 margin from -39.0 to 17.3 ns in 20, with 4 samples under 0 (listed). Those samples carry the
 drive's own offset, which the replica takes back only over 0.5 to 1 us. Outside CI on the same circuit,
-the wake misses in 5 of 20 samples at ss_cold and 4 of 20 at ff_hot (`make mismatch-corners`' wake runs).
+the wake misses in 5 of 20 samples at ss_cold and 4 of 20 at ff_hot, and the wakecold bench in 4 of 20 at
+ff_hot (`make mismatch-corners`); S21 stays at 11.56 dB or more at ss_cold and 9.26 dB at ff_hot in 30.
 At the crossings the wake and wakecold rows hold except after an input step at ff, 1.98 V, 85 C with res
 and cap high (-2.7 ns), and the drive's loop keeps 44.7 to 77.5 degrees (doc/design_review.rst). The
-S-parameter rows at the crossings and the awake range were last run on revision 33a65b2: S21 of 9.27 dB
-or more, return loss of 11.56 dB or more, lf_flatness of 1.19 dB or less, and the sp bench awake at all 27
-points of process, supply and temperature.
+sp bench is awake at all 27 points of process, supply and temperature (`make awake-range`, S21 of 9.27 dB
+or more). The S-parameter rows at the crossings were last run on revision 33a65b2: S21 of 9.27 dB or
+more, return loss of 11.56 dB or more, lf_flatness of 1.19 dB or less.
 
 ![S-parameters over the corners](img/s_corners.png)
 

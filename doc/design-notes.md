@@ -550,7 +550,7 @@ the extracted core (capacitance only).
   3 at -34.3 ns with the cells 2.8% off at READY in every wake. `make mismatch-corners` gives 5 misses in
   20 at ss_cold (worst -33.9 ns, sample 3, cells 4.0% off and VGB 2.6 mV from DC 20 ns after READY) and
   4 in 20 at ff_hot (worst -16.5 ns). The wakecold bench at ff_hot, where the cold start sets the
-  corner's worst margin, missed in 2 of the 7 samples run (worst -2.9 ns) before it was stopped for time.
+  corner's worst margin, misses in 4 of 20 (worst -20.1 ns, in the same sample 15).
 - Cause: the drive hands VGB over at the IREF pin plus its own offset, and the replica then removes
   that offset over 0.5 to 1 us, long after READY. The earlier reference, taken a few tens of ns after
   READY, carried the same offset and so could not see it. At gm/Id of 10 to 14 /V, 2% of cell current
