@@ -8,7 +8,7 @@ import numpy as np
 
 from . import measure as m
 from .model_bench import SPICEINIT, environment, kit_cells, run_ngspice, subckt_names
-from .post import AWAKE_TOL, MIRROR_RATIO, SETTING_TOL
+from .post import awake_apart_from_drive
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -311,27 +311,9 @@ def deck(state, header, netlist, bias, pair, nodes, couplings=(), dump=None, tem
 # --- the operating point ------------------------------------------------------------------------
 
 def awake_why(v):
-    """The macro awake apart from the drive: READY high, KICK, KICKR and PDA low, every cell on.
-
-    The small-signal benches' own test also asks the drive's enable low and the VDD current that goes with it,
-    so the cell bounds are taken from it and the drive is judged by drive_on_why."""
-    vdd = v["vdd_bench"]
-    why = []
-    if v["ready"] < 0.9 * vdd:
-        why.append(f"READY is {v['ready']:.3f} V, not high")
-    for k in ("kick", "kickr", "pd_a"):
-        if v[k] > 0.1 * vdd:
-            why.append(f"{k} is {v[k]:.3f} V, not low")
-    cells = [v[f"i_cell{k}"] for k in (1, 2, 3)]
-    mean = sum(cells) / 3
-    want = MIRROR_RATIO * v["i_iref"]
-    if not abs(mean - want) <= SETTING_TOL * want:
-        why.append(f"the cells' mean current {mean * 1e3:.3f} mA is not within {SETTING_TOL:.0%} of "
-                   f"{MIRROR_RATIO:g} x IREF = {want * 1e3:.3f} mA")
-    for k, c in enumerate(cells, 1):
-        if not abs(c - mean) <= AWAKE_TOL * abs(mean):
-            why.append(f"i_cell{k} is {c * 1e3:.3f} mA, not within {AWAKE_TOL:.0%} of the cells' mean")
-    return why
+    """The macro awake apart from the drive, by the small-signal benches' own bounds; the drive is judged by
+    drive_on_why."""
+    return awake_apart_from_drive(v, v["vdd_bench"])
 
 
 def drive_on_why(v, state):

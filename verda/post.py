@@ -34,6 +34,26 @@ def _dir():
     return d
 
 
+def awake_apart_from_drive(vals, vdd):
+    """Reasons the sequencer's flags or the cells are not awake: READY high, KICK, KICKR and PDA low, each cell
+    within 10% of the cells' mean and that mean within 25% of 48 x IREF. The gate-bias drive is not judged."""
+    why = []
+    if not vals["ready"] >= 0.9 * vdd:
+        why.append(f"READY is {vals['ready']:.3f} V, not high")
+    for k in ("kick", "kickr", "pd_a"):
+        if not vals[k] <= 0.1 * vdd:
+            why.append(f"{k} is {vals[k]:.3f} V, not low")
+    cells = [vals[c] for c in ("i_cell1", "i_cell2", "i_cell3")]
+    mean = sum(cells) / 3
+    want = MIRROR_RATIO * vals["i_iref"]
+    if not abs(mean - want) <= SETTING_TOL * want:
+        why.append(f"the cells' mean current {mean*1e3:.3f} mA is not within 25% of 48 x IREF = {want*1e3:.3f} mA")
+    for k, c in enumerate(cells, 1):
+        if not abs(c - mean) <= AWAKE_TOL * abs(mean):
+            why.append(f"i_cell{k} is {c*1e3:.3f} mA, not within 10% of the cells' mean {mean*1e3:.3f} mA")
+    return why
+
+
 def check_awake(vals, vdd):
     """The operating point of a small-signal bench must be the awake amplifier (design review R5, W2).
 
@@ -54,19 +74,10 @@ def check_awake(vals, vdd):
         why.append(f"the supply {vdd} is not a positive number")
     if why:
         return why
-    if vals["ready"] < 0.9 * vdd:
-        why.append(f"READY is {vals['ready']:.3f} V, not high")
-    for k in ("kick", "kickr", "pd_a", "drive_en"):
-        if vals[k] > 0.1 * vdd:
-            why.append(f"{k} is {vals[k]:.3f} V, not low")
+    why = awake_apart_from_drive(vals, vdd)
+    if vals["drive_en"] > 0.1 * vdd:
+        why.append(f"drive_en is {vals['drive_en']:.3f} V, not low")
     cells = [vals[c] for c in ("i_cell1", "i_cell2", "i_cell3")]
-    mean = sum(cells) / 3
-    want = MIRROR_RATIO * vals["i_iref"]
-    if abs(mean - want) > SETTING_TOL * want:
-        why.append(f"the cells' mean current {mean*1e3:.3f} mA is not within 25% of 48 x IREF = {want*1e3:.3f} mA")
-    for k, c in enumerate(cells, 1):
-        if abs(c - mean) > AWAKE_TOL * abs(mean):
-            why.append(f"i_cell{k} is {c*1e3:.3f} mA, not within 10% of the cells' mean {mean*1e3:.3f} mA")
     share = vals["i_vdd"] - sum(cells)
     bias = BIAS_UNITS * vals["i_iref"]
     if not abs(share - bias) <= BIAS_SHARE_TOL * abs(bias):
