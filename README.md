@@ -126,7 +126,9 @@ its 24 runs, wakecold 18.5 for 4, burst 16.2, pd 5.6, loop 3.3, sp 3.3 for its 3
 bench under 2. DRC, LVS and extraction are not in that sum; signoff's own check times put them at about
 7 minutes. So the whole `signoff run` stays near 100 of the 180 CPU-minutes a 2-core machine allows.
 The run before it, on 4f607fa, took 1198 s with the same verdicts, except that the out-of-reach records
-were then named in words rather than as files, which signoff reports as an error.
+were then named in words rather than as files, which signoff reports as an error. The run after it, on
+51173d6 (the awake guard and the loop bench sharing one check of the flags and cells), took 19.3 minutes
+(`make test` 1158 s, 86.9 minutes of bench simulation) with the same figures and verdicts.
 
 signoff notes that the noise bench's operating point converged only by ngspice's transient fallback: that
 is the first of the bench's two noise analyses, which it discards because that fallback finds a
