@@ -1,4 +1,4 @@
-* wake: three wakes of the whole macro from its awake operating point, sequencer as transistors
+* wake: three wakes of the whole macro from its awake operating point, and two after a long sleep
 .include $ROOT/benches/bench_env.spice
 .include $ROOT/spice/verda_coil.spice
 .include $ROOT/spice/verda_gate_line.spice
@@ -20,12 +20,18 @@ VRST vrst 0 dc {vdd}
 * PD timeline
 * Sleeps of 40 ns ending during CLK high with the input step up (51.2 ns), a 2 ns pulse (165 ns), and a
 * release 0.1 ns after the synchroniser's sampling edge with the input step down (325.1 ns).
-VPD vpd 0 dc 0 PWL(0 0 10n 0 10.1n {vdd} 51.1n {vdd} 51.2n 0
-+ 165n 0 165.1n {vdd} 167n {vdd} 167.1n 0
-+ 285n 0 285.1n {vdd} 325.05n {vdd} 325.15n 0)
+.param long_sleep=0 long_step=0
+VPD vpd pdl dc 0 PWL(0 0 10n 0 10.1n {vdd*(1-long_sleep)} 51.1n {vdd*(1-long_sleep)} 51.2n 0
++ 165n 0 165.1n {vdd*(1-long_sleep)} 167n {vdd*(1-long_sleep)} 167.1n 0
++ 285n 0 285.1n {vdd*(1-long_sleep)} 325.05n {vdd*(1-long_sleep)} 325.15n 0)
+
+* Long sleeps: with long_sleep=1 the transient starts from the powered-down operating point, where the
+* drive's VD and CVD have leaked for good, and PD is released during CLK high with a step of long_step.
+VPDL pdl 0 dc {vdd*long_sleep} PWL(0 {vdd*long_sleep} 2n {vdd*long_sleep} 2.1n 0)
 
 * previous stage, 50 ohm, its DC stepping by the tolerated 50 mV at the first release and back at the third
-VSTEP SRCV 0 dc 0 PWL(0 0 51.2n 0 52.2n 0.05 325.1n 0.05 326.1n 0)
+VSTEP SRCV stl dc 0 PWL(0 0 51.2n 0 52.2n {0.05*(1-long_sleep)} 325.1n {0.05*(1-long_sleep)} 326.1n 0)
+VSTEPL stl 0 dc 0 PWL(0 0 2.1n 0 3.1n {0.05*long_step})
 RSRC SRCV SRC 50
 XCIN SRC IN bench_cin
 
@@ -43,7 +49,7 @@ set num_threads=1
 * transient fallback off.
 optran 1 1 1 0 0 0
 save v(READY) v(PD) v(RST_N) v(xdut.vgb) v(xdut.vcas) v(xdut.kick) v(xdut.kickr) v(xdut.pda) v(IREF) v(VREFS)
-+ v(VBL) v(VBRD) v(xdut.xbias.en) i(VBRD) i(VPIREF)
++ v(VBL) v(VBRD) v(xdut.xbias.en) v(xdut.xbias.vd) i(VBRD) i(VPIREF)
 + i(l.xdut.xdl.xl1.l1) i(l.xdut.xdl.xl3.l1) i(l.xdut.xdl.xl5.l1) i(l.xdut.xdl.xl7.l1)
 
 * awake operating point: the final values
@@ -83,6 +89,29 @@ echo "step_rise_down = 2"
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(READY) v(PD) v(RST_N) v(xdut.vgb) v(xdut.vcas) v(IREF) v(VREFS)
++ i(l.xdut.xdl.xl1.l1) i(l.xdut.xdl.xl3.l1)
++ i(l.xdut.xdl.xl5.l1) i(l.xdut.xdl.xl7.l1)
+
+* long sleeps, the step up and then down
+alterparam long_sleep=1
+alterparam long_step=1
+reset
+tran 0.02n 252n 0 0.2n
+let vd_sleep_up = v(xdut.xbias.vd)[0]
+let vgb_sleep_up = v(xdut.vgb)[0]
+echo "vd_sleep_up = $&vd_sleep_up"
+echo "vgb_sleep_up = $&vgb_sleep_up"
+wrdata wake_long_up.txt v(READY) v(PD) v(RST_N) v(xdut.vgb) v(xdut.vcas) v(IREF) v(VREFS)
++ i(l.xdut.xdl.xl1.l1) i(l.xdut.xdl.xl3.l1)
++ i(l.xdut.xdl.xl5.l1) i(l.xdut.xdl.xl7.l1)
+alterparam long_step=-1
+reset
+tran 0.02n 252n 0 0.2n
+let vd_sleep_down = v(xdut.xbias.vd)[0]
+let vgb_sleep_down = v(xdut.vgb)[0]
+echo "vd_sleep_down = $&vd_sleep_down"
+echo "vgb_sleep_down = $&vgb_sleep_down"
+wrdata wake_long_down.txt v(READY) v(PD) v(RST_N) v(xdut.vgb) v(xdut.vcas) v(IREF) v(VREFS)
 + i(l.xdut.xdl.xl1.l1) i(l.xdut.xdl.xl3.l1)
 + i(l.xdut.xdl.xl5.l1) i(l.xdut.xdl.xl7.l1)
 .endc

@@ -7,7 +7,7 @@ binding row of the specification could fail, medium where a budget or port condi
 for a weakness with margin. Figures come from CI's ``signoff run signoff/verda.toml`` of revision
 4d5a855, or from the runs named in the row; rows D6 and D7 from revision 16804bb, rows D8 to D10 from
 revisions 33a65b2 and ad01a97 (the same circuit), rows D11 to D13 and the third review's from runs on
-revision 4f607fa. Every drawn block (gain cell, bias, terminations, trims and
+revision 4f607fa, row D14 from ``signoff sim`` runs of its own change. Every drawn block (gain cell, bias, terminations, trims and
 decoupling) is extracted from its Magic layout, and the sequencer is its kit-cell netlist. Corners are
 tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C) and ff_hot (ff, 1.98 V, 85 C).
 
@@ -357,10 +357,16 @@ These came up in the runs themselves, not from a reviewer.
      - none drawn; RVZ of 240 or 300 ohm gives 52.3 or 54.3 degrees on the schematic. Listed.
      - loop bench at the crossings.
    * - D13
-     - The wake bench after an input step at ff, 1.98 V, 85 C with res and cap high: READY margin -2.7 ns.
+     - The wake bench after an input step at ff, 1.98 V, 85 C with res and cap high: READY margin -3.0 ns.
      - medium
      - none yet; listed.
      - wake bench at the crossings.
+   * - D14
+     - Long sleep, 50 mV step: READY up to 5.2 ns early. VD had leaked off VGB, and SWO closed 14 to 33 ns
+       after the release.
+     - high
+     - RVH holds VD at VGB; wider enable gates; RDL1 halved.
+     - wake bench, long-sleep wakes: 7.1 ns or more.
 
 Third review, of the drawn core
 -------------------------------
@@ -471,8 +477,8 @@ specification, the plan and the change.
 Runs outside CI
 ---------------
 
-On revision 4f607fa (the drive with VSSO, the mirror split and RVZ at 180 ohm; later revisions change only
-documents and configuration text), wake rows judged against DC. ``make mismatch-corners``:
+On revision 4f607fa (the drive with VSSO, the mirror split and RVZ at 180 ohm, before D14), wake rows judged
+against DC. ``make mismatch-corners`` was not repeated on the drive of D14:
 
 .. list-table::
    :header-rows: 1
@@ -510,7 +516,8 @@ documents and configuration text), wake rows judged against DC. ``make mismatch-
 -40, 27 and 85 C, every S-parameter row met (S21 from 9.27 dB at ff, 1.62 V, 85 C; return loss from
 11.54 dB at ss, 1.98 V, 85 C).
 
-The wake, wakecold and loop benches at the crossings (``signoff sim tests/cases/crossings.toml``):
+The wake, wakecold and loop benches at the crossings (``signoff sim tests/cases/crossings.toml``), on the
+drive of D14, whose wake bench also holds the long-sleep wakes:
 
 .. list-table::
    :header-rows: 1
@@ -520,20 +527,21 @@ The wake, wakecold and loop benches at the crossings (``signoff sim tests/cases/
      - wakecold: margin, READY time
      - loop: phase margin
    * - ss, 1.62 V, -40 C, res and cap low
-     - 9.3 ns, 83.9 ns
-     - 15.3 ns, 81.1 ns
+     - 10.1 ns, 83.9 ns
+     - 16.1 ns, 81.1 ns
      - 44.7 degrees (D12)
    * - ff, 1.62 V, 85 C, res and cap low
-     - 15.0 ns, 80.5 ns
-     - 15.1 ns, 80.7 ns
+     - 13.1 ns, 80.5 ns
+     - 15.2 ns, 80.7 ns
      - 74.3 degrees
    * - ss, 1.62 V, 85 C, res and cap low
      - 16.9 ns, 83.8 ns
      - 51.0 ns, 81.0 ns
      - 60.8 degrees
    * - ff, 1.98 V, 85 C, res and cap high
-     - -2.7 ns after the input step (D13), 80.3 ns
-     - 9.9 ns, 80.5 ns
+     - -3.0 ns after a long sleep with the input step up, -2.7 ns after a 40 ns sleep with it (D13),
+       80.3 ns
+     - 7.3 ns, 80.5 ns
      - 77.5 degrees
 
 The runs below are of earlier revisions.

@@ -355,3 +355,71 @@ def test_start_state_error_names_each_departure():
     for sign in (1, -1):
         assert post.start_state_error(t, np.full_like(t, VDD), np.full_like(t, 0.836 + sign * 0.05e-3),
                                       [c * (1 + sign * 0.001) for c in cells], state, FINAL, VDD) == []
+
+
+def _long_sleep(tau, dly, t_end=252e-9):
+    """A run that starts powered down: PD falls at 2 ns and the cells settle with tau; READY dly later."""
+    t = np.arange(0, t_end, 0.05e-9)
+    rel = 2.05e-9
+    pd = np.where(t < rel, VDD, 0.0)
+    cell = np.where(t >= rel, 4.8e-3 * (1 - np.exp(-(t - rel) / tau)), 0.0)
+    ready = np.where(t >= rel + dly, VDD, 0.0)
+    return t, ready, pd, np.full_like(t, VDD), cell
+
+
+def test_long_sleep_known_answer():
+    t, ready, pd, rst, cell = _long_sleep(15e-9, 85e-9)
+    f = post.long_sleep_figures(t, ready, pd, rst, np.full_like(t, 0.836), [cell] * 3, FINAL, 0.836, VDD)
+    assert f["ready_margin_ns"] == pytest.approx((85e-9 - 15e-9 * math.log(50)) * 1e9, abs=0.2)
+    assert f["t_ready_ns"] == pytest.approx(85.0, abs=0.2)
+    assert f["cell_err_at_ready_pct"] == pytest.approx(100 * math.exp(-85 / 15), rel=0.05)
+    assert "vgb_excursion_mv" not in f
+    # twice the settling time leaves READY early
+    t, ready, pd, rst, cell = _long_sleep(30e-9, 85e-9)
+    f = post.long_sleep_figures(t, ready, pd, rst, np.full_like(t, 0.836), [cell] * 3, FINAL, 0.836, VDD)
+    assert f["ready_margin_ns"] == pytest.approx((85e-9 - 30e-9 * math.log(50)) * 1e9, abs=0.2)
+    assert f["ready_margin_ns"] < 0
+
+
+def test_long_sleep_refuses_a_run_that_is_not_one_wake_from_sleep():
+    t, ready, pd, rst, cell = _long_sleep(15e-9, 85e-9)
+    vgb = np.full_like(t, 0.836)
+    # awake at the start
+    with pytest.raises(m.MeasureError):
+        post.long_sleep_figures(t, np.full_like(t, VDD), pd, rst, vgb, [cell] * 3, FINAL, 0.836, VDD)
+    # PD never high
+    with pytest.raises(m.MeasureError):
+        post.long_sleep_figures(t, ready, np.zeros_like(t), rst, vgb, [cell] * 3, FINAL, 0.836, VDD)
+    # PD rises again
+    again = pd.copy()
+    again[t > 200e-9] = VDD
+    with pytest.raises(m.MeasureError):
+        post.long_sleep_figures(t, ready, again, rst, vgb, [cell] * 3, FINAL, 0.836, VDD)
+    # no READY
+    with pytest.raises(m.MeasureError):
+        post.long_sleep_figures(t, np.zeros_like(t), pd, rst, vgb, [cell] * 3, FINAL, 0.836, VDD)
+    # cut short: under 150 ns after READY
+    keep = t < 200e-9
+    with pytest.raises(m.MeasureError):
+        post.long_sleep_figures(t[keep], ready[keep], pd[keep], rst[keep], vgb[keep], [cell[keep]] * 3, FINAL,
+                                0.836, VDD)
+
+
+def test_long_wakes_merge_to_the_worst_in_either_order():
+    main = {"ready_margin_ns": 10.0, "ready_margin_step_ns": 12.0, "t_ready_ns": 80.0, "cell_err_at_ready_pct": 1.0,
+            "cell_err_after_ready_pct": 0.8, "vgb_after_ready_mv": 0.5, "vgb_excursion_mv": 2.0}
+    good = {"ready_margin_ns": 20.0, "t_ready_ns": 78.0, "cell_err_at_ready_pct": 0.5,
+            "cell_err_after_ready_pct": 0.4, "vgb_after_ready_mv": 0.2}
+    bad = {"ready_margin_ns": -5.0, "t_ready_ns": 84.0, "cell_err_at_ready_pct": 2.4,
+           "cell_err_after_ready_pct": 1.5, "vgb_after_ready_mv": 1.2}
+    for longs in ({"up": good, "down": bad}, {"up": bad, "down": good}):
+        f = post.merge_long_wakes(main, longs)
+        assert f["ready_margin_ns"] == -5.0 and f["ready_margin_step_ns"] == -5.0
+        assert f["t_ready_ns"] == 84.0 and f["cell_err_at_ready_pct"] == 2.4 and f["vgb_after_ready_mv"] == 1.2
+        assert f["vgb_excursion_mv"] == 2.0
+    f = post.merge_long_wakes(main, {"up": good, "down": good})
+    assert f["ready_margin_ns"] == 10.0 and f["ready_margin_step_ns"] == 12.0 and f["t_ready_ns"] == 80.0
+    assert f["long_up_ready_margin_ns"] == 20.0
+    # a long wake without its margin fails
+    with pytest.raises(m.MeasureError):
+        post.merge_long_wakes(main, {"up": {"t_ready_ns": 80.0}})

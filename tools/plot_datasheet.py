@@ -3,10 +3,12 @@
 
 Usage: plot_datasheet.py RUNS_DIR OUT_DIR
        plot_datasheet.py loop LOOP_RUN OUT_DIR
+       plot_datasheet.py wake WAKE_RUN OUT_DIR
 
 RUNS_DIR holds one `signoff sim --out` folder for each bench and corner, named BENCH_CORNER: sp_tt,
 sp_ss_cold, sp_ss_hot, sp_ff_hot, model_tt ... model_ff_hot, lf_tt, wake_tt and nrz_tt.
-LOOP_RUN is one `signoff sim --out` folder of the loop bench; its typical corner is drawn as loop_gain.png.
+LOOP_RUN and WAKE_RUN are `signoff sim --out` folders of one bench; its typical corner is drawn as
+loop_gain.png or wake.png.
 """
 import os
 import sys
@@ -28,7 +30,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 
 
 # Each run must pass its own post again before it is drawn: signoff's exit code also counts missed rows.
-CHECKS = {"sp": post.post_sp, "lf": post.post_lf, "wake": post.post_wake, "nrz": nrz.post}
+CHECKS = {"sp": post.post_sp, "lf": post.post_lf, "wake": post.post_wake_all, "nrz": nrz.post}
 
 
 def run_folder(runs, bench, corner):
@@ -284,15 +286,19 @@ def plot_loop(run_dir, out):
 
 
 def main(argv):
-    if len(argv) == 4 and argv[1] == "loop":
+    single = {"loop": (plot_loop, "loop_gain.png"), "wake": (plot_wake, "wake.png")}
+    if len(argv) == 4 and argv[1] in single:
+        draw, name = single[argv[1]]
         try:
-            folder = os.path.join(argv[2], "spec", "loop", "tt")
+            folder = os.path.join(argv[2], "spec", argv[1], "tt")
+            if argv[1] in CHECKS:
+                CHECKS[argv[1]](folder)
             os.makedirs(argv[3], exist_ok=True)
-            plot_loop(folder, argv[3])
+            draw(folder, argv[3])
         except m.MeasureError as e:
             print(f"plot_datasheet: {e}", file=sys.stderr)
             return 1
-        print(f"{os.path.join(argv[3], 'loop_gain.png')}: {folder}")
+        print(f"{os.path.join(argv[3], name)}: {folder}")
         return 0
     if len(argv) != 3:
         print(__doc__.strip(), file=sys.stderr)

@@ -175,7 +175,7 @@ LONG_WINDOW = 0.5e-6
 
 
 def wake_figures(t, ready, pd, rst_n, vgb, cells, final, vdd, n_expected, step_rises=(), min_long=LONG_WINDOW,
-                 cold_start=True):
+                 cold_start=True, quiet=True):
     """Figures of one wake transient, judged against the awake circuit's DC cell currents `final`.
 
     ready, pd, rst_n: the macro's pins; cells: the three cell currents; final: their values at the awake
@@ -186,7 +186,8 @@ def wake_figures(t, ready, pd, rst_n, vgb, cells, final, vdd, n_expected, step_r
     t_ready; without it, the run begins awake and every rise is a wake from PD. At least one window must
     run min_long past its READY rise, so that a tail after READY is seen. step_rises are the rises whose
     wake carries the previous stage's DC step: their margin is also given alone, and VGB's excursion, a
-    figure of quiet wakes, leaves them out.
+    figure of quiet wakes, leaves them out. With quiet=False the run needs no quiet wake and gives no
+    excursion.
     """
     half = vdd / 2
     final = [float(x) for x in final]
@@ -230,16 +231,17 @@ def wake_figures(t, ready, pd, rst_n, vgb, cells, final, vdd, n_expected, step_r
                 sel = (t >= t0) & (t <= tr)
                 v0 = float(np.interp(t0, t, vgb))
                 vgb_exc.append(float(np.max(np.abs(vgb[sel] - v0))))
-    if not vgb_exc:
+    if quiet and not vgb_exc:
         raise m.MeasureError("no quiet wake from PD")
     if longest < min_long:
         raise m.MeasureError(f"no window runs {min_long*1e9:.0f} ns past READY (longest {longest*1e9:.1f} ns)")
     out = {
         "t_ready_ns": max(t_ready) * 1e9,
         "ready_margin_ns": min(margins) * 1e9,
-        "vgb_excursion_mv": max(vgb_exc) * 1e3,
         "longest_window_ns": longest * 1e9,
     }
+    if quiet:
+        out["vgb_excursion_mv"] = max(vgb_exc) * 1e3
     if cold_start:
         out["ready_margin_cold_ns"] = margins[0] * 1e9
     for k, x in enumerate(margins):
@@ -277,11 +279,11 @@ def wake_reference(log):
     return state, [state[f"i_cell{k}"] for k in (1, 2, 3)]
 
 
-def wake_run(d, keys):
+def wake_run(d, keys, fname="wake.txt"):
     log = os.path.join(d, "run.log")
     state, final = wake_reference(log)
     vals = m.read_log_values(log, keys)
-    t, (ready, pd, rst_n, vgb, vcas, viref, vrefs, l1, l3, l5, l7) = _tran(d, "wake.txt", 11)
+    t, (ready, pd, rst_n, vgb, vcas, viref, vrefs, l1, l3, l5, l7) = _tran(d, fname, 11)
     cells = cells_from_coils(l1, l3, l5, l7)
     return state, final, vals, t, ready, pd, rst_n, vgb, viref, float(vrefs[-1]), cells
 
@@ -336,6 +338,60 @@ def post_wake(d):
     out.update(settling_figures(t, ready, vgb, cells, final, state["vgb"], vdd))
     out.update(iref_figures(t, ready, pd, viref, vdd))
     return out
+
+
+LONG_WATCH = 150e-9
+
+
+def long_sleep_figures(t, ready, pd, rst_n, vgb, cells, final, vgb_dc, vdd):
+    """One wake after a long sleep: the run starts powered down, PD falls once and READY rises once, with
+    at least LONG_WATCH of steady window after it."""
+    half = vdd / 2
+    if not (ready[0] < 0.1 * vdd and pd[0] > 0.9 * vdd):
+        raise m.MeasureError(f"the run does not start asleep (READY {ready[0]:.3f} V, PD {pd[0]:.3f} V)")
+    if len(m.crossings(t, pd, half, False)) != 1 or m.crossings(t, pd, half, True):
+        raise m.MeasureError("PD must fall once and not rise again")
+    f = wake_figures(t, ready, pd, rst_n, vgb, cells, final, vdd, 1, step_rises=(0,), min_long=LONG_WATCH,
+                     cold_start=False, quiet=False)
+    f.update(settling_figures(t, ready, vgb, cells, final, vgb_dc, vdd))
+    return f
+
+
+def post_wake_long(d, sign):
+    """The wake after a long sleep with the input's DC step in one sign (up or down)."""
+    state, final, vals, t, ready, pd, rst_n, vgb, viref, vdd, cells = wake_run(
+        d, [f"vd_sleep_{sign}", f"vgb_sleep_{sign}"], f"wake_long_{sign}.txt")
+    f = long_sleep_figures(t, ready, pd, rst_n, vgb, cells, final, state["vgb"], vdd)
+    return {"ready_margin_ns": f["ready_margin_ns"], "t_ready_ns": f["t_ready_ns"],
+            "cell_err_at_ready_pct": f["cell_err_at_ready_pct"],
+            "cell_err_after_ready_pct": f["cell_err_after_ready_pct"],
+            "vgb_after_ready_mv": f["vgb_after_ready_mv"],
+            "vd_sleep_gap_mv": (vals[f"vd_sleep_{sign}"] - vals[f"vgb_sleep_{sign}"]) * 1e3}
+
+
+WORST = {"ready_margin_ns": min, "ready_margin_step_ns": min, "t_ready_ns": max, "cell_err_at_ready_pct": max,
+         "cell_err_after_ready_pct": max, "vgb_after_ready_mv": max}
+
+
+def merge_long_wakes(main, longs):
+    """The awake-start run's figures with those of the long-sleep wakes ({sign: figures}): each long wake's
+    figures under long_SIGN_, and the margins, READY times and errors the worst of all. Every long wake
+    carries the input step, so its margin also counts for the step margin."""
+    out = dict(main)
+    for sign, f in longs.items():
+        missing = [k for k in WORST if k != "ready_margin_step_ns" and k not in f]
+        if missing:
+            raise m.MeasureError(f"the long wake {sign} has no {', '.join(missing)}")
+        out.update({f"long_{sign}_{k}": v for k, v in f.items()})
+        for k, worst in WORST.items():
+            mine = f["ready_margin_ns"] if k == "ready_margin_step_ns" else f[k]
+            out[k] = worst(out[k], mine)
+    return out
+
+
+def post_wake_all(d):
+    """The three wakes from the awake point and the two after a long sleep."""
+    return merge_long_wakes(post_wake(d), {sign: post_wake_long(d, sign) for sign in ("up", "down")})
 
 
 def post_wakecold(d):
@@ -455,7 +511,7 @@ def post_pd(d):
     return out
 
 
-BENCHES = {"sp": post_sp, "lf": post_lf, "nodes": post_nodes, "wake": post_wake, "wakecold": post_wakecold,
+BENCHES = {"sp": post_sp, "lf": post_lf, "nodes": post_nodes, "wake": post_wake_all, "wakecold": post_wakecold,
            "noise": post_noise, "burst": post_burst, "pwr": post_pwr, "pd": post_pd}
 
 

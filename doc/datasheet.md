@@ -62,13 +62,16 @@ keeps the replica and VGB alive. The sequencer's clock stops at one kit AND gate
 
 On PD's release a two-flop reset synchroniser starts KICK for 10 clock cycles. KICK boosts the VCAS
 stack, and the bias's gate-bias drive, an OTA with its target at the isolated IREF pin, holds VGB at
-low impedance from PDA's fall until shortly after KICK falls. This absorbs a DC step of the previous
+low impedance from shortly after PDA's fall until shortly after KICK falls. This absorbs a DC step of the previous
 stage behind the input coupling. READY rises 4 cycles after KICK falls, 80 to 84 ns after the release,
 and the sequencer then stops its own clock. After RST_N the cold start runs KICKR for 30 cycles and
 settles for 50 more; PD never clears it, and a release during it wakes at its end.
 
 The drive first settles on its own 58 pF (CVD, behind 180 ohm) with a sixth of its output mirrors
-powered, then its output switch joins it to VGB and the rest of the mirrors switch in. Its NMOS
+powered, then its output switch joins it to VGB and the rest of the mirrors switch in. The OTA is on
+3.5 ns (ff_hot) to 6.7 ns (ss_cold) after PD's release and the switch closes 9 to 20 ns after it. Between
+drives a 100 kohm resistor (RVH) holds the drive's output at VGB, so a wake after a sleep of any length
+starts the drive from the same place. Its NMOS
 sources return on a ground pin of their own (VSSO), which the core routes apart from the replica's
 ground, so the drive's 7 mA no longer lifts its own target. A wake is judged against each cell's DC
 current at the awake operating point of the same netlist and mismatch sample.
@@ -77,7 +80,9 @@ current at the awake operating point of the same netlist and mismatch sample.
 
 The wake bench at tt (`signoff sim signoff/verda.toml wake --corner tt`, extracted blocks): three wakes
 from the awake operating point, the first with the input's DC 50 mV up, the second after a 2 ns PD
-pulse, the third with the DC back down. The wakecold bench holds the cold start and the other wakes.
+pulse, the third with the DC back down. The same bench then wakes twice from the powered-down operating
+point, a sleep long enough for every floating node to leak to its rest, with the step up and down (not
+drawn). The wakecold bench holds the cold start and the other wakes.
 
 ## Gate-bias drive loop
 
@@ -226,10 +231,10 @@ input (flow/enable.tcl): 0.43 ns of setup slack at ss, -40 C and 0.47 ns of hold
 The drawn core (`python3 tools/plot_layout.py build/w_plots/gds doc/img/layout.png`). From the left:
 R_TD with its shelf (R_SH and six MIM units below it), the three gain cells on a 120 um pitch with the trims under and over the middle one and a 10 x 10 um
 metal5 pad for each shunt node's coil beside its cell, R_TG, the decoupling (C_GB, C_CAS and the damped
-C_DD on one bottom-plate sheet) and the bias on its side. The core is 1938 x 435 um; the sequencer is
+C_DD on one bottom-plate sheet) and the bias on its side. The core is 1949 x 435 um; the sequencer is
 placed and routed by its own flow and is not inside it. Each leaf cell is one Magic Tcl script in mag/
 and passes its own sign-off (zero DRC errors, an LVS match, its own rows), and so does the core. The
-leaf areas are 0.393 mm2 for the bias, 0.170 mm2 for the decoupling, 1045 um2 for a gain cell, 980 and
+leaf areas are 0.398 mm2 for the bias, 0.170 mm2 for the decoupling, 1045 um2 for a gain cell, 980 and
 10521 um2 for the terminations (R_TD's with its shelf) and 1606 and 1993 um2 for the trims. The shunt-node routes add 8 to 23 fF
 and 0.63 to 0.74 ohm a node, and the VCAS routes are 7.5 to 11 ohm and 0.8 to 1.1 nH to C_CAS. The cells
 return on a metal5 plane to a VSS pin along their edge, and the bias and the decoupling on their own sheet

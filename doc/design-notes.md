@@ -577,3 +577,34 @@ the extracted core (capacitance only).
   (extracted), against 52.0 at ss_cold. RVZ and CVD both sit low there, so the zero moves up. On the
   schematic RVZ of 240 and 300 ohm lift that crossing from 48.5 to 52.3 and 54.3 degrees; not drawn yet,
   listed.
+
+## A wake after a long sleep
+- Failed: every wake in the wake bench followed a 40 ns sleep, and the wakecold bench has no input step.
+  The bench now also wakes from the powered-down operating point of the same netlist, which is a sleep
+  long enough for every floating node to reach its leakage balance, with the 50 mV step up and down
+  (`signoff sim ... wake`, extracted blocks). On the circuit of revision 2ab73de the READY margins were
+  17.6 and 4.9 ns (step up, down) at tt, 1.3 and -2.9 ns at ss_cold, -5.2 and 9.3 ns at ss_hot, and 17.0
+  and 15.3 ns at ff_hot.
+- Cause, first part: the drive's output VD floats on CVD while the drive is off, and in that operating
+  point it sits at 0.207 V (tt), 1.009 V (ss_cold), 0.089 V (ss_hot) and 0.174 V (ff_hot), 120 to
+  760 mV from VGB. The pre-settle then starts far from the target.
+- Attempt 1: RVH, about 100 kohm of generic poly from VD to VGB. VD's leakage is 1.4 nA at ff_hot, so VD
+  now sleeps within 0.15 mV of VGB. Margins (up, down): 10.0 and 9.9 ns at tt, 0.1 and -0.7 ns at
+  ss_cold, -1.0 and 3.4 ns at ss_hot, 18.0 and 15.5 ns at ff_hot. Not enough alone.
+- Cause, second part: the drive starts late. After a long sleep the OTA came on 7 ns (ff_hot) to 13 ns
+  (ss_cold) after PD's release, through weak gates (WIN, EN and ONB drive 40 to 400 um of gates from
+  2 to 4 um devices), and SWO closed 14 to 33 ns after the release, so VGB carried the input step until
+  then and the drive had only 50 ns left to settle it. In a 40 ns sleep the sleep-entry drive is still
+  running at the release (SWO closed at ss_cold), which is why the old wakes never showed it.
+- Attempt 2, on a copy of the extracted netlist: RDL1 at half its length, pre-settle about halved.
+  ss_cold 16.4 and 3.7 ns, ss_hot 5.1 and 7.2 ns.
+- Attempt 3, the same copy: the enable path at three times its width (MLWP0, MLWP1, MLEN1, MIEP, MIEN,
+  MLON0, MLON1, MIOP, MION) with RDL1 as drawn. ss_cold 4.5 and 3.7 ns, ss_hot 0.0 and 6.6 ns.
+- RDL1 at a quarter with the wider gates gave similar margins but raised the quiet-wake VGB excursion at
+  ff_hot from 2.0 to 5.1 mV. Not kept.
+- Fix: RVH, the wider enable path and RDL1 at 70 um, drawn. The OTA is now on 3.5 to 6.7 ns after the
+  release and SWO closes at 9 to 20 ns. Long-sleep margins (up, down): 17.4 and 12.3 ns (tt), 16.5 and
+  7.1 ns (ss_cold), 7.3 and 9.3 ns (ss_hot), 18.2 and 15.7 ns (ff_hot). The three wakes from the awake
+  operating point keep 14.9 (tt), 12.1 (ss_cold), 12.1 (ss_hot) and 7.4 ns (ff_hot, down from 16.3), the
+  wakecold bench 17.1 (down from 52.2), 44.3, 47.7 and 7.3 ns, and the loop bench the same phase margins.
+  The bias is 8 um taller.
