@@ -48,11 +48,14 @@ typical: all
 pytest:
 	python3 -m pytest -q tests
 
-# The macro's configuration, then each drawn block's own.
+# The macro's configuration, each drawn block's own and the core's. The blocks run beside the macro, so
+# their DRC, LVS and extraction fill the cores that the macro's last long benches leave idle.
+SIGNOFF_RUNS := $(CONFIG:signoff/%.toml=%) $(DRAWN) verda_core
 signoff: all
-	signoff run $(CONFIG)
-	@for c in $(DRAWN); do signoff run signoff/$$c.toml || exit 1; done
-	signoff run signoff/verda_core.toml
+	$(MAKE) --no-print-directory -j 3 --output-sync=target $(SIGNOFF_RUNS:%=signoff-%)
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 test: all pytest seq-test signoff
 
