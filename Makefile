@@ -20,7 +20,7 @@ DRAWN    := verda_gc verda_bias verda_decap verda_term_g verda_term_d verda_trim
 LAYOUTS  := $(DRAWN:%=build/mag/%.mag)
 BENCHES  := sp lf nodes vcas noise pwr pd burst wake wakecold loop model
 
-.PHONY: all netlists layouts typical test pytest signoff clean zvdd mismatch-corners crossings awake-range model-records datasheet-plots
+.PHONY: all netlists layouts typical test pytest signoff signoff-macro signoff-blocks clean zvdd mismatch-corners crossings awake-range model-records datasheet-plots
 all: netlists layouts seq build/seq/seq_awake.spice build/mag/verda_core.mag
 
 netlists: $(NETLISTS)
@@ -48,14 +48,18 @@ typical: all
 pytest:
 	python3 -m pytest -q tests
 
-# The macro's configuration, each drawn block's own and the core's. The blocks run beside the macro, so
-# their DRC, LVS and extraction fill the cores that the macro's last long benches leave idle.
-SIGNOFF_RUNS := $(CONFIG:signoff/%.toml=%) $(DRAWN) verda_core
+# The macro's configuration, and in a second lane beside it each drawn block's own and the core's, so
+# the blocks' DRC, LVS and extraction run while the macro's benches do, not after them. Each
+# run gets a clean MAKEFLAGS: the sequencer's flow runs the kit's Makefiles, which fail under a jobserver.
+NO_JOBSERVER := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL
 signoff: all
-	$(MAKE) --no-print-directory -j 3 --output-sync=target $(SIGNOFF_RUNS:%=signoff-%)
+	$(MAKE) --no-print-directory -j 2 --output-sync=target signoff-macro signoff-blocks
 
-signoff-%:
-	signoff run signoff/$*.toml
+signoff-macro:
+	$(NO_JOBSERVER) signoff run $(CONFIG)
+
+signoff-blocks:
+	@for c in $(DRAWN) verda_core; do $(NO_JOBSERVER) signoff run signoff/$$c.toml || exit 1; done
 
 test: all pytest seq-test signoff
 
