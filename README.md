@@ -37,12 +37,12 @@ MIM, which holds the gain below a few hundred MHz level with the 1 GHz value ove
 | CLK | in | 200 MHz; may run in power-down; stopped inside at one kit gate |
 | PD | in | 1 = power down, asynchronous |
 | RST_N | in | chip reset, asynchronous, active low; its release starts a 415 ns cold start |
-| READY | out | 1 once every cell current is within 2% of its final (DC) value, 80 to 84 ns after PD's release |
+| READY | out | 1 once every cell current is within 2% of its final (DC) value, 78 to 84 ns after PD's release |
 | VDD, VSS | supply | 1.8 V (1.62 to 1.98 V), -40 to 85 C |
 
 ## Results
 
-From CI's whole `signoff run signoff/verda.toml` of revision f1401b5 (`.ci/run` in a clean clone, which
+From CI's whole `signoff run signoff/verda.toml` of revision 3decf4d (`.ci/run` in a clean clone, which
 ended SIGNOFF OPEN with every failure listed in `signoff/pending`). Every drawn block (the gain cells,
 the bias, the terminations, the trims and the decoupling) is extracted from its Magic layout
 (capacitance only, fingers merged), and the sequencer is its synthesised kit-cell netlist as
@@ -59,27 +59,27 @@ the drawn metal). "tt" is 1.8 V, 27 C; the worst is over tt, ss_cold (1.62 V, -4
 | s11_band: worst return loss 0.1 to 2.5 GHz | >= 10 dB | 13.59 dB | 11.54 dB (ss_hot) | sp | met |
 | stability: mu, 0.1 to 20 GHz | >= 1 | 1.0075 | 1.0074 (ss_hot) | sp | met |
 | drive_stability: the gate-bias drive's phase margin, 100 to 150 pF | >= 45 deg | 70.8 deg | 52.0 deg (ss_cold) | loop | met |
-| ready_after_settle: READY minus last cell outside 2% of DC | >= 0 ns | 14.9 ns | 6.3 ns (ss_cold) | wake | met |
-| ready_time: READY after PD release | <= 100 ns | 80.5 ns | 83.9 ns (ss_cold) | wake | met |
+| ready_after_settle: READY minus last cell outside 2% of DC | >= 0 ns | 12.3 ns | 7.1 ns (ss_cold) | wake | met |
+| ready_time: READY after PD release | <= 100 ns | 80.4 ns | 83.9 ns (ss_cold) | wake | met |
 | power_active (tt only) | <= 55 mW | 26.7 mW | | pwr | met |
-| idd_powered_down (ff_hot only) | <= 5 uA | | 0.201 uA (ff_hot) | pd | met |
-| function_typical: 1 GHz tone after READY (tt) | >= 7 dB | 11.33 dB | | burst | met |
-| function: the same at every corner | >= 7 dB | 11.33 dB | 9.66 dB (ff_hot) | burst | met |
-| s21_1g_mismatch: 30 samples at tt | >= 7 dB | worst sample 10.83 dB | | sp | met |
-| ready_mismatch: 20 samples at tt | >= 0 ns | worst sample -39.0 ns, 4 of 20 under 0 | | wake | missed (listed) |
+| idd_powered_down (ff_hot only) | <= 5 uA | | 0.202 uA (ff_hot) | pd | met |
+| function_typical: 1 GHz tone after READY (tt) | >= 7 dB | 11.32 dB | | burst | met |
+| function: the same at every corner | >= 7 dB | 11.32 dB | 9.65 dB (ff_hot) | burst | met |
+| s21_1g_mismatch: 30 samples at tt | >= 7 dB | worst sample 10.73 dB | | sp | met |
+| ready_mismatch: 20 samples at tt | >= 0 ns | worst sample -134.8 ns, 7 of 20 under 0 | | wake | missed (listed) |
 | model_agreement: model against transistors, S21 at 1 GHz | <= 0.5 dB | 0.114 dB | 0.165 dB (ff_hot) | model | met |
 | logic_bench, logic_reset: failed checks, unknown outputs | 0, 0 | 0, 0 | | seq | met |
 | logic_routed: routed DRC and antenna violations | 0 | 0 | | flow | met |
 | logic_slack_slow, logic_slack_fast (5% derate, clock gate's enable included) | >= 0 ns | 0.089, 0.101 ns | | flow | met |
 | noise_figure at 1 GHz (stretch) | <= 7 dB | 4.88 dB | 5.86 dB (ff_hot) | noise | met |
 | group_delay_spread, 0.1 to 3 GHz (stretch) | <= 100 ps | 177 ps | 202 ps (ff_hot) | model | missed (listed) |
-| own: ready_after_settle_cold, cold start and three wakes | >= 0 ns | 52.2 ns | 7.3 ns (ff_hot) | wakecold | met |
+| own: ready_after_settle_cold, cold start and three wakes | >= 0 ns | 17.1 ns | 7.3 ns (ff_hot) | wakecold | met |
 | own: ready_time_cold | <= 100 ns | 80.7 ns | 81.1 ns (ss_cold) | wakecold | met |
-| own: ready_after_dc_step, 50 mV input step up and down | >= 0 ns | 14.9 ns | 11.8 ns (ss_cold) | wake | met |
+| own: ready_after_dc_step, 50 mV input step up and down, after 40 ns and long sleeps | >= 0 ns | 12.3 ns | 7.1 ns (ss_cold) | wake | met |
 | own: lf_flatness, 10 MHz to 3 GHz | <= 1.5 dB | 0.73 dB | 1.22 dB (ss_hot) | lf | met |
 | own: vcas_stability, least Re(Z) at each VCAS pin | >= 0 ohm | 7.65 ohm | 7.65 ohm (tt) | vcas | met |
 | own: ladder_nodes, ladder_lines_equal (tt) | <= 3%, <= 1% | 1.30%, 0.85% | | nodes | met |
-| own: vgb_still_on_wake, vgb_still_on_wake_cold | <= 0.5 mV | 2.25, 1.94 mV | 3.24 (ss_cold), 3.80 mV (ss_hot) | wake, wakecold | out of reach (listed) |
+| own: vgb_still_on_wake, vgb_still_on_wake_cold | <= 0.5 mV | 2.60, 1.94 mV | 2.94 (ss_hot), 3.92 mV (ss_hot) | wake, wakecold | out of reach (listed) |
 
 Every wake is judged against each cell's DC current at the awake operating point of the same netlist
 and mismatch sample. The earlier "met" of ready_after_settle and ready_mismatch (17.3 and 15.7 ns at tt)
@@ -89,46 +89,52 @@ because the gate-bias drive's own 7 mA lifted the replica's ground. The drive no
 ground pin, VSSO, and its loop has been compensated for the locked drive_stability row (a sixth of its
 output mirrors while its output switch is open, a 180 ohm zero). The wake is split in two benches for
 CI's budget: wake starts from the verified awake operating point and holds the two input steps and the
-2 ns PD pulse, at the four corners and in the 20 mismatch samples; wakecold ramps the supplies and runs
-the cold start, the releases either side of the synchroniser's edge and PD during KICK, with 0.5 us of
-quiet after its last READY, at the four corners with rows of its own.
+2 ns PD pulse, then wakes twice from the powered-down operating point, a sleep long enough for every
+floating node to leak to its rest, with the step up and down, at the four corners and in the 20 mismatch
+samples; wakecold ramps the supplies and runs the cold start, the releases either side of the
+synchroniser's edge and PD during KICK, with 0.5 us of quiet after its last READY, at the four corners
+with rows of its own. A wake after a long sleep needed two changes to the drive: a 100 kohm resistor
+(RVH) holds its output at VGB between drives, and a faster enable path with a shorter pre-settle closes
+its output switch 9 to 20 ns after the release instead of 14 to 33 ns (doc/design-notes.md).
 
 What is still open: the drive's offset under mismatch. It hands VGB over at the IREF pin plus its own
-offset, which the replica takes back only over 0.5 to 1 us, so 4 of the 20 mismatch samples at tt miss the
-READY rule (worst -39.0 ns, sample 15). The same holds outside CI at ss_cold (5 of 20 samples miss, worst
--33.9 ns) and ff_hot (4 of 20, worst -16.5 ns). VGB's excursion in a quiet wake, the project's 0.5 mV row,
-is marked out of reach after four recorded attempts and stays printed as unmet.
+offset, which the replica takes back only over 0.5 to 1 us, so 7 of the 20 mismatch samples at tt miss the
+READY rule (worst -134.8 ns, sample 20, after a long sleep with the input step up; 5 miss in the wakes from
+the awake point alone, worst -34.3 ns). VGB's excursion in a quiet wake, the project's 0.5 mV row, is
+marked out of reach after four recorded attempts and stays printed as unmet.
 
 Each drawn block also passes its own configuration (SIGNOFF PASS: zero DRC errors, LVS match, its own
 rows, and for the bias and the gate-line trim a planted fault caught): verda_gc, verda_bias, verda_decap,
 verda_term_g, verda_term_d, verda_trim_g, verda_trim_d and the core, verda_core. The leaf cells cover
-0.58 mm2 (the bias 0.393, the decoupling 0.170, the rest 0.018 with three gain cells and R_TD's shelf).
-The core's top level (mag/verda_core.tcl, 1938 x 435 um) joins them and passes its own configuration
+0.59 mm2 (the bias 0.398, the decoupling 0.170, the rest 0.018 with three gain cells and R_TD's shelf).
+The core's top level (mag/verda_core.tcl, 1949 x 435 um) joins them and passes its own configuration
 (DRC, LVS, and its nodes within 3% of the ladder values); the macro's benches take its routes from
 spice/verda_wires.spice, which holds each route's extracted C with its R by squares and, for VCAS, its
 inductance. The four planted faults are caught: the coil loss written for 1 GHz by model_agreement, KICK
 one cycle short by logic_bench, the VCAS diode with one finger by the bias block's vcas row, and a trim
 drawn at another node's size by LVS.
 
-Outside CI, on the circuit of this CI run: `make mismatch-corners` (the wake as above; wakecold at ff_hot,
-where the cold start sets the worst margin, misses in 4 of 20 samples, worst -20.1 ns; S21 at least 11.56
-dB at ss_cold and 9.26 dB at ff_hot in 30 samples each), `make awake-range` (awake at all 27 points of
-process, supply and temperature, S21 at least 9.27 dB) and the wake, wakecold and loop benches at the
-specification's crossings, recorded in doc/design_review.rst. Two crossings miss, both listed: the wake
-after an input step at ff, 1.98 V, 85 C with res and cap high (-2.7 ns), and the loop at ss, 1.62 V, -40 C
-with res and cap low (44.7 degrees). `make crossings` for the other blocks was not repeated on this
-revision (last on 33a65b2, before the drive changed).
+Outside CI, on the circuit of this CI run: `make awake-range` (awake at all 27 points of process, supply
+and temperature, S21 at least 9.27 dB) and the wake, wakecold and loop benches at the specification's
+crossings, recorded in doc/design_review.rst. Two crossings miss, both listed: the wake with the input
+step up at ff, 1.98 V, 85 C with res and cap high (-3.0 ns after a long sleep, -2.7 ns after a 40 ns
+sleep), and the loop at ss, 1.62 V, -40 C with res and cap low (44.7 degrees). `make mismatch-corners`
+was last run on revision 4f607fa, before the drive's long-sleep changes and without the long-sleep wakes
+(the wake then missed in 5 of 20 samples at ss_cold and 4 of 20 at ff_hot), and `make crossings` for the
+other blocks on 33a65b2.
 
-CI time: `.ci/run` in a clean clone of f1401b5 took 20.1 minutes on 8 cores (`make test` 1206 s) and ended
-with every drawn block's configuration SIGNOFF PASS and the macro's SIGNOFF OPEN. Its bench runs added up
-to 93.4 minutes of simulation (`python3 tools/run_minutes.py build/signoff`, which CI prints): wake 40.6 for
-its 24 runs, wakecold 18.5 for 4, burst 16.2, pd 5.6, loop 3.3, sp 3.3 for its 34 runs and every other
-bench under 2. DRC, LVS and extraction are not in that sum; signoff's own check times put them at about
-7 minutes. So the whole `signoff run` stays near 100 of the 180 CPU-minutes a 2-core machine allows.
-The run before it, on 4f607fa, took 1198 s with the same verdicts, except that the out-of-reach records
-were then named in words rather than as files, which signoff reports as an error. The run after it, on
-51173d6 (the awake guard and the loop bench sharing one check of the flags and cells), took 19.3 minutes
-(`make test` 1158 s, 86.9 minutes of bench simulation) with the same figures and verdicts.
+CI time: `.ci/run` in a clean clone of 3decf4d took 28.3 minutes on 8 cores (`make test` 1694 s) and ended
+with every drawn block's configuration SIGNOFF PASS and the macro's SIGNOFF OPEN. The drawn blocks' runs go
+in a second lane beside the macro's, because the macro's run ends with the four long wakecold runs on half
+the cores. The bench runs added up to 184.8 minutes of simulation (`python3 tools/run_minutes.py
+build/signoff`, which CI prints): wake 104.1 for its 24 runs, burst 28.7, wakecold 24.1 for 4, pd 9.9,
+sp 5.3 for its 34 runs, loop 4.8 and every other bench under 2. That sum counts each run's elapsed time,
+and the host was slow in this run: the same wake deck took 213 to 328 s here against 165 to 233 s in the
+run before it, on 6bc73d0 with the same circuit, whose sum was 145.7 minutes (31.0 minutes in all, the
+blocks then after the macro). The shell's own count for the whole `.ci/run` was 157 CPU-minutes on
+6bc73d0 and 185 on 3decf4d, DRC, LVS and extraction included, so the 180 CPU-minutes that a 2-core
+machine allows are met only on the faster host. The long-sleep wakes about doubled the wake bench's
+time.
 
 signoff notes that the noise bench's operating point converged only by ngspice's transient fallback: that
 is the first of the bench's two noise analyses, which it discards because that fallback finds a
@@ -153,8 +159,8 @@ datasheet-plots` on revision 33a65b2); more in doc/datasheet.md.
 - `make typical`: the main job. It builds every netlist and layout and runs every bench once at the
   typical corner on the whole amplifier (drawn blocks extracted, sequencer as transistors).
 - `make test`: the tests. Measurement unit tests (pytest), the sequencer's Icarus bench on the RTL and
-  the gate-level netlist, the whole sign-off run `signoff run signoff/verda.toml`, then each drawn
-  block's own configuration. CI (`.ci/run`) runs this from a clean clone and prints its time and
+  the gate-level netlist, the whole sign-off run `signoff run signoff/verda.toml` and, beside it, each
+  drawn block's own configuration. CI (`.ci/run`) runs this from a clean clone and prints its time and
   `signoff/pending`.
 
 Runs too long for CI are make targets whose results are recorded in doc/design_review.rst:

@@ -11,8 +11,8 @@ bias, the terminations, the trims and the decoupling) is extracted from its Magi
 capacitance only and parallel fingers merged, the sequencer is its synthesised kit-cell netlist as
 transistors, and the coils are models. The routes between blocks are those of the drawn core: extracted C, with R by squares and VCAS's inductance. signoff labels such
 a mixed netlist "schematic". Each figure names its bench. The table figures are those of CI's run of
-revision f1401b5 (`signoff run signoff/verda.toml`). The wake and loop plots come from `signoff sim` runs
-of the same circuit; the other plots come from `make datasheet-plots` on revision 33a65b2, before the
+revision 3decf4d (`signoff run signoff/verda.toml`). The wake and loop plots and the layout come from
+`signoff sim` runs and the drawn core of the same circuit; the other plots come from `make datasheet-plots` on revision 33a65b2, before the
 gate-bias drive changed, and were not redrawn (the small-signal figures moved by 0.01 dB or less).
 
 ## Block diagram
@@ -63,7 +63,7 @@ keeps the replica and VGB alive. The sequencer's clock stops at one kit AND gate
 On PD's release a two-flop reset synchroniser starts KICK for 10 clock cycles. KICK boosts the VCAS
 stack, and the bias's gate-bias drive, an OTA with its target at the isolated IREF pin, holds VGB at
 low impedance from shortly after PDA's fall until shortly after KICK falls. This absorbs a DC step of the previous
-stage behind the input coupling. READY rises 4 cycles after KICK falls, 80 to 84 ns after the release,
+stage behind the input coupling. READY rises 4 cycles after KICK falls, 78 to 84 ns after the release,
 and the sequencer then stops its own clock. After RST_N the cold start runs KICKR for 30 cycles and
 settles for 50 more; PD never clears it, and a release during it wakes at its end.
 
@@ -148,28 +148,29 @@ Limits are the specification's, or the project's own where marked. The worst cor
 | mu, lowest from 0.1 to 20 GHz | >= 1 | 1.0075 | 1.0074 (ss_hot) | sp, extracted |
 | S21 within its 1 GHz value, 10 MHz to 3 GHz | <= 1.5 dB (own) | 0.73 dB | 1.22 dB (ss_hot) | lf, extracted |
 | least Re(Z) at a cell's VCAS pin, 0.1 to 30 GHz | >= 0 ohm (own) | 7.65 ohm | 7.65 ohm (tt) | vcas, extracted |
-| READY after PD's release | <= 100 ns | 80.5 ns | 83.9 ns (ss_cold) | wake, extracted |
-| READY minus the last moment a cell is outside 2% of its DC value | >= 0 ns | 14.9 ns | 6.3 ns (ss_cold) | wake, extracted |
-| the same with the 50 mV input step, up or down | >= 0 ns (own) | 14.9 ns | 11.8 ns (ss_cold) | wake, extracted |
-| the same in the cold start and the wakecold bench's wakes | >= 0 ns (own) | 52.2 ns | 7.3 ns (ff_hot) | wakecold, extracted |
+| READY after PD's release | <= 100 ns | 80.4 ns | 83.9 ns (ss_cold) | wake, extracted |
+| READY minus the last moment a cell is outside 2% of its DC value | >= 0 ns | 12.3 ns | 7.1 ns (ss_cold) | wake, extracted |
+| the same with the 50 mV input step, up or down, after a 40 ns or a long sleep | >= 0 ns (own) | 12.3 ns | 7.1 ns (ss_cold) | wake, extracted |
+| the same in the cold start and the wakecold bench's wakes | >= 0 ns (own) | 17.1 ns | 7.3 ns (ff_hot) | wakecold, extracted |
 | READY after PD's release in the wakecold bench | <= 100 ns (own) | 80.7 ns | 81.1 ns (ss_cold) | wakecold, extracted |
-| VGB's excursion in a quiet wake | <= 0.5 mV (own) | 2.25 mV | 3.24 mV (ss_cold), out of reach | wake, extracted |
-| the same in the wakecold bench | <= 0.5 mV (own) | 1.94 mV | 3.80 mV (ss_hot), out of reach | wakecold, extracted |
+| VGB's excursion in a quiet wake | <= 0.5 mV (own) | 2.60 mV | 2.94 mV (ss_hot), out of reach | wake, extracted |
+| the same in the wakecold bench | <= 0.5 mV (own) | 1.94 mV | 3.92 mV (ss_hot), out of reach | wakecold, extracted |
 | phase margin of the gate-bias drive's loop | >= 45 deg | 70.8 deg | 52.0 deg (ss_cold) | loop, extracted |
-| 1 GHz tone gain after READY | >= 7 dB | 11.33 dB | 9.66 dB (ff_hot) | burst, extracted |
+| 1 GHz tone gain after READY | >= 7 dB | 11.32 dB | 9.65 dB (ff_hot) | burst, extracted |
 | active power | <= 55 mW at tt | 26.7 mW | | pwr, extracted |
-| powered-down VDD current, clock running | <= 5 uA at ff_hot | | 0.201 uA | pd, extracted |
+| powered-down VDD current, clock running | <= 5 uA at ff_hot | | 0.202 uA | pd, extracted |
 | noise figure at 1 GHz, 290 K | <= 7 dB (stretch) | 4.88 dB | 5.86 dB (ff_hot) | noise, extracted |
 | model S21 against the transistors at 1 GHz | <= 0.5 dB | 0.114 dB | 0.165 dB (ff_hot) | model |
 | group-delay spread, 0.1 to 3 GHz | <= 100 ps (stretch) | 177 ps | 202 ps (ff_hot), missed | model |
 
-Mismatch with fixed seeds in CI: S21 at 1 GHz at least 10.83 dB in 30 samples at tt, and the READY
-margin from -39.0 to 17.3 ns in 20, with 4 samples under 0 (listed). Those samples carry the
-drive's own offset, which the replica takes back only over 0.5 to 1 us. Outside CI on the same circuit,
-the wake misses in 5 of 20 samples at ss_cold and 4 of 20 at ff_hot, and the wakecold bench in 4 of 20 at
-ff_hot (`make mismatch-corners`); S21 stays at 11.56 dB or more at ss_cold and 9.26 dB at ff_hot in 30.
-At the crossings the wake and wakecold rows hold except after an input step at ff, 1.98 V, 85 C with res
-and cap high (-2.7 ns), and the drive's loop keeps 44.7 to 77.5 degrees (doc/design_review.rst). The
+Mismatch with fixed seeds in CI: S21 at 1 GHz at least 10.73 dB in 30 samples at tt, and the READY
+margin from -134.8 to 14.0 ns in 20, with 7 samples under 0 (listed). The worst is a wake after a long
+sleep with the input step up; in the wakes from the awake point alone 5 samples miss, the worst by
+34.3 ns. Those samples carry the drive's own offset, which the replica takes back only over 0.5 to 1 us.
+`make mismatch-corners` was last run on an earlier drive, without the long-sleep wakes (the wake then
+missed in 5 of 20 samples at ss_cold and 4 of 20 at ff_hot). At the crossings the wake and wakecold rows
+hold except with the input step up at ff, 1.98 V, 85 C with res and cap high (-3.0 ns after a long sleep,
+-2.7 ns after a 40 ns one), and the drive's loop keeps 44.7 to 77.5 degrees (doc/design_review.rst). The
 sp bench is awake at all 27 points of process, supply and temperature (`make awake-range`, S21 of 9.27 dB
 or more). The S-parameter rows at the crossings were last run on revision 33a65b2: S21 of 9.27 dB or
 more, return loss of 11.56 dB or more, lf_flatness of 1.19 dB or less.
@@ -246,10 +247,11 @@ short between the two (listed).
 ## Open items
 
 All are listed in signoff/pending. The drive's offset under mismatch breaks the READY rule in some
-samples (4 of 20 at tt), because the replica takes the offset back only over 0.5 to 1 us. VGB's
-excursion in a quiet wake (1.9 to 3.8 mV against the project's 0.5 mV) is out of reach. At the
-crossings the wake after an input step misses by 2.7 ns at ff, 1.98 V, 85 C with res and cap high, and
+samples (7 of 20 at tt), because the replica takes the offset back only over 0.5 to 1 us. VGB's
+excursion in a quiet wake (1.9 to 3.9 mV against the project's 0.5 mV) is out of reach. At the
+crossings the wake with the input step up misses by 3.0 ns at ff, 1.98 V, 85 C with res and cap high, and
 the drive's loop has 44.7 degrees at ss, 1.62 V, -40 C with res and cap low. The output's baseline is
-still moving after a wake, no device rating is checked at sleep entry yet, and no check guards the drive's
+still moving after a wake. At sleep entry M2's drain reaches 2.31 V at ff_hot (1.98 V), over the 1.95 V
+to which the kit models its 1.8 V FETs, and no row checks it yet (listed). No check guards the drive's
 separate ground in the core. The group-delay spread (stretch) and R_TG's and R_TD's own block rows at the
 crossings are missed as before.

@@ -608,3 +608,12 @@ the extracted core (capacitance only).
   operating point keep 14.9 (tt), 12.1 (ss_cold), 12.1 (ss_hot) and 7.4 ns (ff_hot, down from 16.3), the
   wakecold bench 17.1 (down from 52.2), 44.3, 47.7 and 7.3 ns, and the loop bench the same phase margins.
   The bias is 8 um taller.
+- Still failing under mismatch: in CI's 20 samples at tt (revision 3decf4d) 7 miss the READY rule, the
+  worst by 134.8 ns (sample 20, long sleep, step up); the three wakes from the awake point alone miss in
+  5. This is the drive's offset of ready_mismatch, now seen after long sleeps too. The samples' draws
+  moved with the new devices, so they do not compare one by one with the earlier run's.
+- CI's time grew with the long-sleep wakes: `.ci/run` took 31.0 minutes in a clean clone of 6bc73d0, the
+  drawn blocks' runs following the macro's, whose last four wakecold runs held half the cores. The
+  blocks now run in a lane beside the macro (28.3 minutes on 3decf4d, on a slower host). A first try ran
+  three blocks at once through make's jobserver, which the sequencer's flow bench inherited, and ORFS
+  stopped at its floorplan; every signoff run now starts with make's variables removed.
