@@ -134,7 +134,10 @@ run before it, on 6bc73d0 with the same circuit, whose sum was 145.7 minutes (31
 blocks then after the macro). The shell's own count for the whole `.ci/run` was 157 CPU-minutes on
 6bc73d0 and 185 on 3decf4d, DRC, LVS and extraction included, so the 180 CPU-minutes that a 2-core
 machine allows are met only on the faster host. The long-sleep wakes about doubled the wake bench's
-time.
+time. A last clean-clone run of d42d78a (comments changed since 3decf4d), with ../shared beside it
+so that signoff compared the lock (PASS), ended the same way on a slower host still: 30.5 minutes
+(`make test` 1831 s), 198.2 minutes of bench runs and 199 CPU-minutes by the shell, over both budgets; its
+wake runs took 248 to 343 s. Listed as ci_cpu_budget.
 
 signoff notes that the noise bench's operating point converged only by ngspice's transient fallback: that
 is the first of the bench's two noise analyses, which it discards because that fallback finds a
