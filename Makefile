@@ -6,6 +6,7 @@
 #   make mismatch-corners  wake and sp mismatch at ss_cold and ff_hot, wakecold at ff_hot (R8; too long for CI)
 #   make crossings  each block's shortest bench at the specification's crossings
 #   make awake-range  the sp bench's awake state over process, supply and temperature
+#   make core-drc   Magic's full rules on the core with its hierarchy kept (stands in for the flattened run, see pending)
 #   make core-vcas-r  the VCAS routes' resistance in the drawn core (resistance extraction, tt)
 #   make model-records  the model at every corner: Touchstone, group delay and S21 spread in build/model/
 #   make datasheet-plots  the datasheet's benches into build/datasheet/, then the plots in doc/img/
@@ -61,7 +62,7 @@ signoff-macro:
 signoff-blocks:
 	@for c in $(DRAWN) verda_core; do $(NO_JOBSERVER) signoff run signoff/$$c.toml || exit 1; done
 
-test: all pytest seq-test signoff
+test: all pytest seq-test core-drc signoff
 
 # The passives' block bench (tests/cases/passives.sp) at tt, ss (res and cap high) and ff (low): each
 # element's value and the worst VDD impedance of the damped C_DD with the package, 0.1 to 3 GHz.

@@ -16,3 +16,19 @@ core-vcas-r: build/mag/verda_core.mag
 	signoff sim build/core_rc/verda_core_rc.toml core_nodes --corner tt --samples 0 --out build/core_rc/run \
 	  > build/core_rc/run.log 2>&1 || { echo "core-vcas-r: the run failed, see build/core_rc/run.log" >&2; exit 1; }
 	@grep -o -E "vcas_r[123]_ohm=[^,]+" build/core_rc/run.log || { echo "core-vcas-r: no route figures, see build/core_rc/run.log" >&2; exit 1; }
+
+# Magic's full rules on the core, hierarchical: the stand-in for the signoff run's flattened Magic DRC of
+# the core while that run can crash. Writes the GDS from build/mag, reads it back and fails on any error
+# or on a run that prints no count.
+MAGICDRC = magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/tools/core_drc.tcl < /dev/null
+.PHONY: core-drc
+core-drc: build/mag/verda_core.mag
+	@mkdir -p build/core_drc
+	cd build/core_drc && CORE_DRC_STEP=write CORE_DRC_MAG=$(CURDIR)/build/mag CORE_DRC_GDS=verda_core.gds \
+	  CORE_DRC_TOP=verda_core $(MAGICDRC) > write.log 2>&1
+	@grep -q "^WRITTEN" build/core_drc/write.log || { echo "core-drc: no GDS written, see build/core_drc/write.log" >&2; exit 1; }
+	cd build/core_drc && CORE_DRC_STEP=check CORE_DRC_GDS=verda_core.gds CORE_DRC_TOP=verda_core \
+	  $(MAGICDRC) > check.log 2>&1 || { echo "core-drc: magic failed, see build/core_drc/check.log" >&2; exit 1; }
+	@grep "^RULE" build/core_drc/check.log || true
+	@grep -q "^DRC_COUNT 0$$" build/core_drc/check.log || { echo "core-drc: FAIL, see build/core_drc/check.log" >&2; exit 1; }
+	@echo "core-drc: PASS, no error in Magic's full rules on the hierarchical core"
