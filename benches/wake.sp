@@ -1,4 +1,4 @@
-* wake: three wakes of the whole macro from its awake operating point, and two after a long sleep
+* wake: three wakes of the whole macro from its awake operating point, two after a long sleep and two after a 2 ns PD pulse
 .include $ROOT/benches/bench_env.spice
 .include $ROOT/spice/verda_coil.spice
 .include $ROOT/spice/verda_gate_line.spice
@@ -20,18 +20,24 @@ VRST vrst 0 dc {vdd}
 * PD timeline
 * Sleeps of 40 ns ending during CLK high with the input step up (51.2 ns), a 2 ns pulse (165 ns), and a
 * release 0.1 ns after the synchroniser's sampling edge with the input step down (325.1 ns).
-.param long_sleep=0 long_step=0
-VPD vpd pdl dc 0 PWL(0 0 10n 0 10.1n {vdd*(1-long_sleep)} 51.1n {vdd*(1-long_sleep)} 51.2n 0
-+ 165n 0 165.1n {vdd*(1-long_sleep)} 167n {vdd*(1-long_sleep)} 167.1n 0
-+ 285n 0 285.1n {vdd*(1-long_sleep)} 325.05n {vdd*(1-long_sleep)} 325.15n 0)
+.param long_sleep=0 long_step=0 pulse=0 pulse_step=0
+VPD vpd pdl dc 0 PWL(0 0 10n 0 10.1n {vdd*(1-long_sleep-pulse)} 51.1n {vdd*(1-long_sleep-pulse)} 51.2n 0
++ 165n 0 165.1n {vdd*(1-long_sleep-pulse)} 167n {vdd*(1-long_sleep-pulse)} 167.1n 0
++ 285n 0 285.1n {vdd*(1-long_sleep-pulse)} 325.05n {vdd*(1-long_sleep-pulse)} 325.15n 0)
 
 * Long sleeps: with long_sleep=1 the transient starts from the powered-down operating point, where the
 * drive's VD and CVD have leaked for good, and PD is released during CLK high with a step of long_step.
-VPDL pdl 0 dc {vdd*long_sleep} PWL(0 {vdd*long_sleep} 2n {vdd*long_sleep} 2.1n 0)
+VPDL pdl pdp dc {vdd*long_sleep} PWL(0 {vdd*long_sleep} 2n {vdd*long_sleep} 2.1n 0)
+
+* Short pulses: with pulse=1 the transient starts awake and PD is high for 2 ns (0.2 ns edges), released
+* 2.3 ns into CLK high with a step of pulse_step. The gate's runt then counts as the synchroniser's first
+* edge, so PDA outlasts PD by the least it can.
+VPDP pdp 0 dc 0 PWL(0 0 5.2n 0 5.4n {vdd*pulse} 7.2n {vdd*pulse} 7.4n 0)
 
 * previous stage, 50 ohm, its DC stepping by the tolerated 50 mV at the first release and back at the third
-VSTEP SRCV stl dc 0 PWL(0 0 51.2n 0 52.2n {0.05*(1-long_sleep)} 325.1n {0.05*(1-long_sleep)} 326.1n 0)
-VSTEPL stl 0 dc 0 PWL(0 0 2.1n 0 3.1n {0.05*long_step})
+VSTEP SRCV stl dc 0 PWL(0 0 51.2n 0 52.2n {0.05*(1-long_sleep-pulse)} 325.1n {0.05*(1-long_sleep-pulse)} 326.1n 0)
+VSTEPL stl stp dc 0 PWL(0 0 2.1n 0 3.1n {0.05*long_step})
+VSTEPP stp 0 dc 0 PWL(0 0 6.8n 0 7.8n {0.05*pulse_step})
 RSRC SRCV SRC 50
 XCIN SRC IN bench_cin
 
@@ -112,6 +118,23 @@ let vgb_sleep_down = v(xdut.vgb)[0]
 echo "vd_sleep_down = $&vd_sleep_down"
 echo "vgb_sleep_down = $&vgb_sleep_down"
 wrdata wake_long_down.txt v(READY) v(PD) v(RST_N) v(xdut.vgb) v(xdut.vcas) v(IREF) v(VREFS)
++ i(l.xdut.xdl.xl1.l1) i(l.xdut.xdl.xl3.l1)
++ i(l.xdut.xdl.xl5.l1) i(l.xdut.xdl.xl7.l1)
+
+* 2 ns pulses from the awake point, the step up and then down
+alterparam long_sleep=0
+alterparam long_step=0
+alterparam pulse=1
+alterparam pulse_step=1
+reset
+tran 0.02n 252n 0 0.2n
+wrdata wake_pulse_up.txt v(READY) v(PD) v(RST_N) v(xdut.vgb) v(xdut.vcas) v(IREF) v(VREFS)
++ i(l.xdut.xdl.xl1.l1) i(l.xdut.xdl.xl3.l1)
++ i(l.xdut.xdl.xl5.l1) i(l.xdut.xdl.xl7.l1)
+alterparam pulse_step=-1
+reset
+tran 0.02n 252n 0 0.2n
+wrdata wake_pulse_down.txt v(READY) v(PD) v(RST_N) v(xdut.vgb) v(xdut.vcas) v(IREF) v(VREFS)
 + i(l.xdut.xdl.xl1.l1) i(l.xdut.xdl.xl3.l1)
 + i(l.xdut.xdl.xl5.l1) i(l.xdut.xdl.xl7.l1)
 .endc

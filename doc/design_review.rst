@@ -7,7 +7,7 @@ binding row of the specification could fail, medium where a budget or port condi
 for a weakness with margin. Figures come from CI's ``signoff run signoff/verda.toml`` of revision
 4d5a855, or from the runs named in the row; rows D6 and D7 from revision 16804bb, rows D8 to D10 from
 revisions 33a65b2 and ad01a97 (the same circuit), rows D11 to D13 and the third review's from runs on
-revision 4f607fa, row D14 from ``signoff sim`` runs of its own change. Every drawn block (gain cell, bias, terminations, trims and
+revision 4f607fa, rows D14 and D15 from ``signoff sim`` runs of their own changes. Every drawn block (gain cell, bias, terminations, trims and
 decoupling) is extracted from its Magic layout, and the sequencer is its kit-cell netlist. Corners are
 tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C) and ff_hot (ff, 1.98 V, 85 C).
 
@@ -367,6 +367,12 @@ These came up in the runs themselves, not from a reviewer.
      - high
      - RVH holds VD at VGB; wider enable gates; RDL1 halved.
      - wake bench, long-sleep wakes: 7.1 ns or more.
+   * - D15
+     - 2 ns PD pulse, 50 mV step: READY up to 97 ns early. PDA's buf_2 never cleared the bias's SEEN
+       latch.
+     - high
+     - PDA held until the synchroniser's second edge, buf_8; third synchroniser flop.
+     - wake bench, pulse wakes: 7.3 ns or more.
 
 Third review, of the drawn core
 -------------------------------

@@ -19,4 +19,6 @@ set_timing_derate -late 1.05
 set_false_path -from [get_ports {PD RST_N}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {CLK PD RST_N}]
-set_load 0.02 [get_ports {READY KICK KICKR PDA}]
+set_load 0.02 [get_ports {READY KICK KICKR}]
+# PDA: the analog blocks' power-down gates and the core's wiring to them
+set_load 1.0 [get_ports PDA]

@@ -1,13 +1,14 @@
 // Wake-up sequencer of the Verda amplifier. After RST_N it runs a cold start
 // (KICKR, then a long settle count) that PD never clears; after each PD release
-// a two-flop reset synchroniser starts KICK for N_K cycles and raises READY
-// N_S cycles after KICK falls. CLK reaches the flops through one static kit AND
-// gate, which is closed while RST_N is low, in power-down once the cold start is
-// done, and once READY is high, so no clock runs while the amplifier works.
+// a three-flop reset synchroniser releases PDA at its second stage and the wake
+// count at its third, which runs KICK for N_K cycles and raises READY N_S cycles
+// after KICK falls. CLK reaches the flops through one static kit AND gate, which
+// is closed while RST_N is low, in power-down once the cold start is done, and
+// once READY is high, so no clock runs while the amplifier works.
 
 module verda_seq #(
-    parameter int N_K  = 10,   // KICK cycles: VCAS kick and the gate-bias drive, falling 55 to 65 ns after PD
-    parameter int N_S  = 4,    // cycles from KICK fall to READY, at most 85 ns after PD
+    parameter int N_K  = 10,   // KICK cycles: VCAS kick and the gate-bias drive, falling 65 to 70 ns after PD
+    parameter int N_S  = 4,    // cycles from KICK fall to READY, 85 to 90 ns after PD
     parameter int N_CR = 30,   // cold start: KICKR cycles boosting the gate-bias replica
     parameter int N_CS = 50    // cold start: settle cycles after KICKR, READY held low
 ) (
@@ -17,7 +18,7 @@ module verda_seq #(
     output logic READY,  // 1 = amplifier settled
     output logic KICK,   // boosts the VCAS stack after a wake
     output logic KICKR,  // boosts the gate-bias replica during the cold start
-    output logic PDA,    // 1 = analog blocks powered down (PD through one buffer)
+    output logic PDA,    // 1 = analog blocks powered down (PD, held until the wake path runs)
     inout  wire  VPWR,   // kit cell supply, connected in the netlists
     inout  wire  VGND    // kit cell ground, connected in the netlists
 );
@@ -41,7 +42,9 @@ module verda_seq #(
   logic [WW-1:0] wcnt;
   logic       cold_run_n;  // synchroniser's second stage: releases the cold start
   logic       wake_rst_n;  // raw: low while PD or RST_N is asserted
-  logic       wake_run_n;  // synchroniser's second stage: releases the wake path
+  logic       wake_run_n;  // synchroniser's second stage: releases PDA
+  logic       wake_go_n;   // synchroniser's third stage: releases the wake count
+  logic       pda_raw;
 
   // ---------------------------------------------------------------- clock gate
   // Enable: ~((PD & cold_done) | stop_q | ~RST_N) in one complex gate, so no
@@ -61,9 +64,13 @@ module verda_seq #(
   // READY = ready_q & ~PD: one gate from PD to READY. _1: READY drives logic inputs.
   sky130_fd_sc_hd__and2b_1 u_ready (.A_N(PD), .B(ready_q), .X(READY));
 
-  // PDA: the power-down switches of the analog blocks, spread over the macro.
-  // _2 until their gate load is known.
-  sky130_fd_sc_hd__buf_2 u_pda (.A(PD), .X(PDA));
+  // PDA = PD | ~wake_run_n. It rises with PD through two gates and falls only at
+  // the second gclk edge after PD's release, so every PD pulse that resets the
+  // wake path keeps the analog blocks down for at least one clock period, and
+  // the bias always wakes exactly two cycles before KICK. _8: PDA drives about
+  // 1 pF of switch gates and wiring, and must reach the rail within that period.
+  sky130_fd_sc_hd__or2b_1 u_pdn (.A(PD), .B_N(wake_run_n), .X(pda_raw));
+  sky130_fd_sc_hd__buf_8  u_pda (.A(pda_raw), .X(PDA));
 
   assign KICK  = kick_q;
   assign KICKR = kickr_q;
@@ -96,17 +103,17 @@ module verda_seq #(
   assign wake_rst_n = RST_N & ~PD;
 
   // Reset synchroniser, D tied high. Only wsync_1 can see the runt clock edge
-  // that a PD release during CLK high makes; wake_run_n and the state below are
-  // still in reset then.
+  // that a PD release during CLK high makes; the later stages and the state
+  // below are still in reset then.
   always_ff @(posedge gclk or negedge wake_rst_n)
-    if (!wake_rst_n) {wake_run_n, wsync_1} <= 2'b00;
-    else             {wake_run_n, wsync_1} <= {wsync_1, 1'b1};
+    if (!wake_rst_n) {wake_go_n, wake_run_n, wsync_1} <= 3'b000;
+    else             {wake_go_n, wake_run_n, wsync_1} <= {wake_run_n, wsync_1, 1'b1};
 
   // wcnt counts 0..N_W once the cold start is done and holds there. KICK is
   // high while wcnt < N_K (N_K cycles); READY rises at the edge where wcnt
   // reaches N_W, N_S cycles after KICK falls.
-  always_ff @(posedge gclk or negedge wake_run_n)
-    if (!wake_run_n) begin
+  always_ff @(posedge gclk or negedge wake_go_n)
+    if (!wake_go_n) begin
       wcnt    <= '0;
       kick_q  <= 1'b0;
       ready_q <= 1'b0;
@@ -117,8 +124,8 @@ module verda_seq #(
     end
 
   // Half a cycle after READY rises, close the clock gate while CLK is low.
-  always_ff @(negedge gclk or negedge wake_run_n)
-    if (!wake_run_n) stop_q <= 1'b0;
+  always_ff @(negedge gclk or negedge wake_go_n)
+    if (!wake_go_n) stop_q <= 1'b0;
     else             stop_q <= ready_q;
 
 endmodule

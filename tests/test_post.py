@@ -405,21 +405,74 @@ def test_long_sleep_refuses_a_run_that_is_not_one_wake_from_sleep():
                                 0.836, VDD)
 
 
-def test_long_wakes_merge_to_the_worst_in_either_order():
+def _pulse(tau, dly, t_end=252e-9):
+    """A run that starts awake: PD is high from 2 to 4 ns, the cells dip to 90% and recover with tau after
+    the release, READY falls with PD and rises dly after the release."""
+    t = np.arange(0, t_end, 0.05e-9)
+    up, rel = 2.1e-9, 4.1e-9
+    pd = np.where((t >= up) & (t < rel), VDD, 0.0)
+    cell = np.where(t >= rel, 4.8e-3 * (1 - 0.1 * np.exp(-(t - rel) / tau)), 4.8e-3)
+    cell = np.where((t >= up) & (t < rel), 4.8e-3 * 0.9, cell)
+    ready = np.where((t >= up) & (t < rel + dly), 0.0, VDD)
+    return t, ready, pd, np.full_like(t, VDD), cell
+
+
+STATE = {"vgb": 0.836}
+
+
+def test_pulse_known_answer():
+    # 10% off settles to 2% after tau * ln 5
+    t, ready, pd, rst, cell = _pulse(20e-9, 88e-9)
+    vgb = np.full_like(t, 0.836)
+    f = post.pulse_figures(t, ready, pd, rst, vgb, [cell] * 3, STATE, FINAL, VDD)
+    assert f["ready_margin_ns"] == pytest.approx((88e-9 - 20e-9 * math.log(5)) * 1e9, abs=0.2)
+    assert f["t_ready_ns"] == pytest.approx(88.0, abs=0.2)
+    assert f["cell_err_at_ready_pct"] == pytest.approx(10 * math.exp(-88 / 20), rel=0.05)
+    # three times the settling time: READY early, the margin's sign turns
+    t, ready, pd, rst, cell = _pulse(60e-9, 88e-9)
+    f = post.pulse_figures(t, ready, pd, rst, vgb, [cell] * 3, STATE, FINAL, VDD)
+    assert f["ready_margin_ns"] == pytest.approx((88e-9 - 60e-9 * math.log(5)) * 1e9, abs=0.2)
+    assert f["ready_margin_ns"] < 0
+
+
+def test_pulse_refuses_a_run_that_is_not_one_pulse_from_awake():
+    t, ready, pd, rst, cell = _pulse(20e-9, 88e-9)
+    vgb = np.full_like(t, 0.836)
+    # asleep at the start
+    with pytest.raises(m.MeasureError):
+        post.pulse_figures(t, np.where(t < 1e-9, 0.0, ready), pd, rst, vgb, [cell] * 3, STATE, FINAL, VDD)
+    # no pulse
+    with pytest.raises(m.MeasureError):
+        post.pulse_figures(t, ready, np.zeros_like(t), rst, vgb, [cell] * 3, STATE, FINAL, VDD)
+    # a second pulse
+    again = np.where((t > 200e-9) & (t < 202e-9), VDD, pd)
+    with pytest.raises(m.MeasureError):
+        post.pulse_figures(t, ready, again, rst, vgb, [cell] * 3, STATE, FINAL, VDD)
+    # READY never comes back
+    with pytest.raises(m.MeasureError):
+        post.pulse_figures(t, np.where(t >= 2.1e-9, 0.0, VDD), pd, rst, vgb, [cell] * 3, STATE, FINAL, VDD)
+    # cut short: under 150 ns after READY
+    keep = t < 200e-9
+    with pytest.raises(m.MeasureError):
+        post.pulse_figures(t[keep], ready[keep], pd[keep], rst[keep], vgb[keep], [cell[keep]] * 3, STATE, FINAL,
+                           VDD)
+
+
+def test_other_wakes_merge_to_the_worst_in_either_order():
     main = {"ready_margin_ns": 10.0, "ready_margin_step_ns": 12.0, "t_ready_ns": 80.0, "cell_err_at_ready_pct": 1.0,
             "cell_err_after_ready_pct": 0.8, "vgb_after_ready_mv": 0.5, "vgb_excursion_mv": 2.0}
     good = {"ready_margin_ns": 20.0, "t_ready_ns": 78.0, "cell_err_at_ready_pct": 0.5,
             "cell_err_after_ready_pct": 0.4, "vgb_after_ready_mv": 0.2}
     bad = {"ready_margin_ns": -5.0, "t_ready_ns": 84.0, "cell_err_at_ready_pct": 2.4,
            "cell_err_after_ready_pct": 1.5, "vgb_after_ready_mv": 1.2}
-    for longs in ({"up": good, "down": bad}, {"up": bad, "down": good}):
-        f = post.merge_long_wakes(main, longs)
+    for extra in ({"long_up": good, "pulse_down": bad}, {"long_up": bad, "pulse_down": good}):
+        f = post.merge_wakes(main, extra)
         assert f["ready_margin_ns"] == -5.0 and f["ready_margin_step_ns"] == -5.0
         assert f["t_ready_ns"] == 84.0 and f["cell_err_at_ready_pct"] == 2.4 and f["vgb_after_ready_mv"] == 1.2
         assert f["vgb_excursion_mv"] == 2.0
-    f = post.merge_long_wakes(main, {"up": good, "down": good})
+    f = post.merge_wakes(main, {"long_up": good, "pulse_up": good})
     assert f["ready_margin_ns"] == 10.0 and f["ready_margin_step_ns"] == 12.0 and f["t_ready_ns"] == 80.0
-    assert f["long_up_ready_margin_ns"] == 20.0
-    # a long wake without its margin fails
+    assert f["long_up_ready_margin_ns"] == 20.0 and f["pulse_up_t_ready_ns"] == 78.0
+    # a wake without its margin fails
     with pytest.raises(m.MeasureError):
-        post.merge_long_wakes(main, {"up": {"t_ready_ns": 80.0}})
+        post.merge_wakes(main, {"pulse_up": {"t_ready_ns": 80.0}})

@@ -18,7 +18,7 @@ import sys
 # The awake state: cold start done, synchronisers released, READY's register set, kicks low, clock stopped.
 AWAKE = {
     "ready_q": 1, "cold_done": 1, "cold_run_n": 1, "csync_1": 1, "wsync_1": 1,
-    "wake_run_n": 1, "stop_q": 1, "kick": 0, "kickr": 0,
+    "wake_run_n": 1, "wake_go_n": 1, "stop_q": 1, "kick": 0, "kickr": 0,
 }
 FLOPS = ("sky130_fd_sc_hd__dfrtp_", "sky130_fd_sc_hd__dfrtn_")
 PATH = "xdut.xseq"

@@ -369,20 +369,43 @@ def post_wake_long(d, sign):
             "vd_sleep_gap_mv": (vals[f"vd_sleep_{sign}"] - vals[f"vgb_sleep_{sign}"]) * 1e3}
 
 
+def pulse_figures(t, ready, pd, rst_n, vgb, cells, state, final, vdd):
+    """One wake after a short PD pulse: the run starts awake, PD rises and falls once, READY rises once,
+    with at least LONG_WATCH of steady window after it."""
+    why = start_state_error(t, ready, vgb, cells, state, final, vdd)
+    if why:
+        raise m.MeasureError("the pulse run did not start awake: " + "; ".join(why))
+    half = vdd / 2
+    if len(m.crossings(t, pd, half, True)) != 1 or len(m.crossings(t, pd, half, False)) != 1:
+        raise m.MeasureError("PD must rise and fall once")
+    f = wake_figures(t, ready, pd, rst_n, vgb, cells, final, vdd, 1, step_rises=(0,), min_long=LONG_WATCH,
+                     cold_start=False, quiet=False)
+    f.update(settling_figures(t, ready, vgb, cells, final, state["vgb"], vdd))
+    return f
+
+
+def post_wake_pulse(d, sign):
+    """The wake after a 2 ns PD pulse with the input's DC step in one sign (up or down)."""
+    state, final, vals, t, ready, pd, rst_n, vgb, viref, vdd, cells = wake_run(d, [], f"wake_pulse_{sign}.txt")
+    f = pulse_figures(t, ready, pd, rst_n, vgb, cells, state, final, vdd)
+    return {k: f[k] for k in ("ready_margin_ns", "t_ready_ns", "cell_err_at_ready_pct", "cell_err_after_ready_pct",
+                              "vgb_after_ready_mv")}
+
+
 WORST = {"ready_margin_ns": min, "ready_margin_step_ns": min, "t_ready_ns": max, "cell_err_at_ready_pct": max,
          "cell_err_after_ready_pct": max, "vgb_after_ready_mv": max}
 
 
-def merge_long_wakes(main, longs):
-    """The awake-start run's figures with those of the long-sleep wakes ({sign: figures}): each long wake's
-    figures under long_SIGN_, and the margins, READY times and errors the worst of all. Every long wake
-    carries the input step, so its margin also counts for the step margin."""
+def merge_wakes(main, extra):
+    """The awake-start run's figures with those of the other wakes ({name: figures}, such as long_up or
+    pulse_down): each one's figures under NAME_, and the margins, READY times and errors the worst of all.
+    Every such wake carries the input step, so its margin also counts for the step margin."""
     out = dict(main)
-    for sign, f in longs.items():
+    for name, f in extra.items():
         missing = [k for k in WORST if k != "ready_margin_step_ns" and k not in f]
         if missing:
-            raise m.MeasureError(f"the long wake {sign} has no {', '.join(missing)}")
-        out.update({f"long_{sign}_{k}": v for k, v in f.items()})
+            raise m.MeasureError(f"the wake {name} has no {', '.join(missing)}")
+        out.update({f"{name}_{k}": v for k, v in f.items()})
         for k, worst in WORST.items():
             mine = f["ready_margin_ns"] if k == "ready_margin_step_ns" else f[k]
             out[k] = worst(out[k], mine)
@@ -390,8 +413,10 @@ def merge_long_wakes(main, longs):
 
 
 def post_wake_all(d):
-    """The three wakes from the awake point and the two after a long sleep."""
-    return merge_long_wakes(post_wake(d), {sign: post_wake_long(d, sign) for sign in ("up", "down")})
+    """The three wakes from the awake point, the two after a long sleep and the two after a 2 ns pulse."""
+    extra = {f"long_{sign}": post_wake_long(d, sign) for sign in ("up", "down")}
+    extra.update({f"pulse_{sign}": post_wake_pulse(d, sign) for sign in ("up", "down")})
+    return merge_wakes(post_wake(d), extra)
 
 
 def post_wakecold(d):

@@ -101,7 +101,7 @@ module tb_verda_seq_reset;
   // Outputs at their reset values, and the gated clock low.
   task automatic check_reset_values(input string tag);
     for (int i = 0; i < 2; i++)
-      check(READY[i] === 1'b0 && KICK[i] === 1'b0 && KICKR[i] === 1'b0 && PDA[i] === PD[i]
+      check(READY[i] === 1'b0 && KICK[i] === 1'b0 && KICKR[i] === 1'b0 && PDA[i] === 1'b1
             && GCLK[i] === 1'b0,
             $sformatf("%s: u_seq%0d READY=%b KICK=%b KICKR=%b PDA=%b (PD=%b) gclk=%b", tag, i,
                       READY[i], KICK[i], KICKR[i], PDA[i], PD[i], GCLK[i]));

@@ -37,7 +37,7 @@ MIM, which holds the gain below a few hundred MHz level with the 1 GHz value ove
 | CLK | in | 200 MHz; may run in power-down; stopped inside at one kit gate |
 | PD | in | 1 = power down, asynchronous |
 | RST_N | in | chip reset, asynchronous, active low; its release starts a 415 ns cold start |
-| READY | out | 1 once every cell current is within 2% of its final (DC) value, 78 to 84 ns after PD's release |
+| READY | out | 1 once every cell current is within 2% of its final (DC) value, 83 to 89 ns after PD's release |
 | VDD, VSS | supply | 1.8 V (1.62 to 1.98 V), -40 to 85 C |
 
 ## Results
@@ -90,12 +90,15 @@ ground pin, VSSO, and its loop has been compensated for the locked drive_stabili
 output mirrors while its output switch is open, a 180 ohm zero). The wake is split in two benches for
 CI's budget: wake starts from the verified awake operating point and holds the two input steps and the
 2 ns PD pulse, then wakes twice from the powered-down operating point, a sleep long enough for every
-floating node to leak to its rest, with the step up and down, at the four corners and in the 20 mismatch
-samples; wakecold ramps the supplies and runs the cold start, the releases either side of the
+floating node to leak to its rest, and twice after a 2 ns PD pulse, each with the step up and down, at
+the four corners and in the 20 mismatch samples; wakecold ramps the supplies and runs the cold start, the releases either side of the
 synchroniser's edge and PD during KICK, with 0.5 us of quiet after its last READY, at the four corners
 with rows of its own. A wake after a long sleep needed two changes to the drive: a 100 kohm resistor
 (RVH) holds its output at VGB between drives, and a faster enable path with a shorter pre-settle closes
-its output switch 9 to 20 ns after the release instead of 14 to 33 ns (doc/design-notes.md).
+its output switch 9 to 20 ns after the release instead of 14 to 33 ns (doc/design-notes.md). A short PD
+pulse needed a change to the sequencer: PDA now stays high until the synchroniser's second edge after
+the release, so the bias sleeps through every pulse that restarts the wake, and READY comes one cycle
+later.
 
 What is still open: the drive's offset under mismatch. It hands VGB over at the IREF pin plus its own
 offset, which the replica takes back only over 0.5 to 1 us, so 7 of the 20 mismatch samples at tt miss the

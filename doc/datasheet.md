@@ -60,16 +60,20 @@ line's DC is the bias.
 In power-down the cascode gates (VCAS) are pulled to VSS and every branch from VDD is off, while IREF
 keeps the replica and VGB alive. The sequencer's clock stops at one kit AND gate ahead of every flop.
 
-On PD's release a two-flop reset synchroniser starts KICK for 10 clock cycles. KICK boosts the VCAS
-stack, and the bias's gate-bias drive, an OTA with its target at the isolated IREF pin, holds VGB at
-low impedance from shortly after PDA's fall until shortly after KICK falls. This absorbs a DC step of the previous
-stage behind the input coupling. READY rises 4 cycles after KICK falls, 78 to 84 ns after the release,
-and the sequencer then stops its own clock. After RST_N the cold start runs KICKR for 30 cycles and
+PD resets the sequencer's wake path at once, and a three-flop reset synchroniser releases it. PDA, the
+bias's power-down input, rises with PD and falls only at the synchroniser's second edge after the
+release, 2.5 to 10 ns after PD. Every PD pulse that the sequencer acts on therefore takes the bias
+through a sleep of at least half a clock period, and the bias always wakes two cycles before KICK. PDA
+is also high while RST_N is low. At the third edge the sequencer starts KICK for 10 clock cycles. KICK
+boosts the VCAS stack, and the bias's gate-bias drive, an OTA with its target at the isolated IREF pin,
+holds VGB at low impedance from shortly after PDA's fall until shortly after KICK falls. This absorbs a
+DC step of the previous stage behind the input coupling. READY rises 4 cycles after KICK falls, 83 to
+89 ns after the release, and the sequencer then stops its own clock. After RST_N the cold start runs KICKR for 30 cycles and
 settles for 50 more; PD never clears it, and a release during it wakes at its end.
 
 The drive first settles on its own 58 pF (CVD, behind 180 ohm) with a sixth of its output mirrors
 powered, then its output switch joins it to VGB and the rest of the mirrors switch in. The OTA is on
-3.5 ns (ff_hot) to 6.7 ns (ss_cold) after PD's release and the switch closes 9 to 20 ns after it. Between
+3.5 ns (ff_hot) to 6.7 ns (ss_cold) after PDA's fall and the switch closes 9 to 20 ns after it. Between
 drives a 100 kohm resistor (RVH) holds the drive's output at VGB, so a wake after a sleep of any length
 starts the drive from the same place. Its NMOS
 sources return on a ground pin of their own (VSSO), which the core routes apart from the replica's
@@ -81,7 +85,8 @@ current at the awake operating point of the same netlist and mismatch sample.
 The wake bench at tt (`signoff sim signoff/verda.toml wake --corner tt`, extracted blocks): three wakes
 from the awake operating point, the first with the input's DC 50 mV up, the second after a 2 ns PD
 pulse, the third with the DC back down. The same bench then wakes twice from the powered-down operating
-point, a sleep long enough for every floating node to leak to its rest, with the step up and down (not
+point, a sleep long enough for every floating node to leak to its rest, and twice from the awake
+operating point after a 2 ns PD pulse released in CLK high, each with the step up and down (not
 drawn). The wakecold bench holds the cold start and the other wakes.
 
 ## Gate-bias drive loop

@@ -617,3 +617,35 @@ the extracted core (capacitance only).
   blocks now run in a lane beside the macro (28.3 minutes on 3decf4d, on a slower host). A first try ran
   three blocks at once through make's jobserver, which the sequencer's flow bench inherited, and ORFS
   stopped at its floorplan; every signoff run now starts with make's variables removed.
+
+## A short PD pulse with the input step
+- Failed: the wake bench's 2 ns PD pulse carried no input step, and its steps followed 40 ns sleeps. With
+  the 50 mV step at the release of a 2 ns pulse (`signoff sim ... wake`, extracted blocks, the pulse
+  released 0.9 ns before a CLK edge) READY came early: margins (step up, down) -22.8 and 10.2 ns at tt,
+  -96.9 and -0.7 ns at ss_cold, -74.6 and -15.6 ns at ss_hot, -5.5 and 16.3 ns at ff_hot.
+- Cause: PDA came from the sequencer's buf_2, which slews about 0.22 V/ns into the bias's power-down
+  gates and their wiring (near 1 pF). A 2 ns pulse took PDA to about 0.6 V, so the bias's SEEN latch
+  stayed set and the bias never slept, while the sequencer, which sees the raw PD, ran a whole wake.
+  With SEEN set the drive's window opens only while KICK is high, so nothing held VGB against the step
+  until KICK, and the drive that started late handed VGB back off its value.
+- Fix, in the sequencer: PDA = PD | ~wake_run_n (a kit or2b into a buf_8), and the synchroniser has a
+  third flop that releases the wake count. PDA rises with PD and falls at the synchroniser's second edge
+  after the release, so every pulse that resets the wake path keeps PDA high for at least half a clock
+  period more (2.6 ns for a release just before CLK falls, the bench's new phase), at the rail within
+  it. The bias now wakes two cycles before KICK at every phase, which was the old worst phase, and READY
+  comes one cycle later, 83 to 89 ns after the release. PDA is high while RST_N is low.
+- Result (same bench, the pulse released 2.3 ns into CLK high): pulse margins (up, down) 17.7 and 15.6 ns
+  at tt, 16.6 and 10.3 ns at ss_cold, 9.6 and 12.6 ns at ss_hot, 7.3 and 16.7 ns at ff_hot. The bench's
+  worst margin is 13.7 (tt), 7.1 (ss_cold), 7.3 (ss_hot) and 7.3 ns (ff_hot), as before, and the three
+  wakes from the awake point at ff_hot rose from 7.4 to 16.5 ns. The quiet-wake VGB excursion moved to
+  2.39, 2.72, 3.17 and 1.74 mV (was 2.60, 2.56, 2.94 and 2.03 mV), since a 2 ns pulse is now a real sleep.
+- The flow's slack at the slow corner is 0.096 ns (was 0.089), at the fast one 0.239 ns (was 0.101).
+- Worse: the quiet-wake VGB excursion in the wakecold bench at ff_hot, 7.07 mV (was 2.29 mV), in the
+  wake released 0.1 ns after the synchroniser's edge after a 40 ns sleep (`signoff sim ... wakecold`).
+  The sleep-entry drive (SLP, about 30 ns after PDA rises) now ends 3 ns after the release, while PDA
+  falls 10 ns after it, so the drive is off for about 4 ns and restarts with its output switch half
+  open, and VD meets VGB 36 to 63 mV apart. Any sleep whose SLP window ends a few ns before PDA falls
+  does this; the old sequencer met it with sleeps some 5 to 10 ns shorter (estimate, not run). The row is
+  already out of reach and the READY margin of that wake is 16.7 ns; the drive's logic is not changed.
+  Wakecold at the four corners otherwise keeps its margins: 17.0 (tt), 44.5 (ss_cold), 48.1 (ss_hot) and
+  7.3 ns (ff_hot, the cold start).
