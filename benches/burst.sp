@@ -16,6 +16,8 @@ RSRC SRCV SRC 50
 XCIN SRC IN bench_cin
 XCOUT OUT OL bench_cout
 RLOAD OL 0 50
+* KLU gives the default solver's solution a third faster on the whole macro
+.options klu
 .control
 set num_threads=1
 optran 0 1 1 0 0 0

@@ -48,6 +48,8 @@ RLOAD OL 0 50
 .include $ROOT/build/seq/seq_awake.spice
 .include $ROOT/benches/awake_op.spice
 .options itl1=1000
+* KLU gives the default solver's solution a third faster on the whole macro
+.options klu
 .control
 set num_threads=1
 * The first value 1 keeps the plain Newton iteration from the nodeset ahead of gmin and source
