@@ -1,4 +1,4 @@
-* sp: S-parameters at the awake operating point, test-set bias tees at both ports
+* sp: S-parameters at the awake operating point, through the test set's bias tees and the system's couplings
 .include $ROOT/benches/bench_env.spice
 .include $ROOT/spice/verda_coil.spice
 .include $ROOT/spice/verda_gate_line.spice
@@ -11,11 +11,15 @@
 VCLK vclk 0 0
 VPD vpd 0 0
 VRST vrst 0 dc {vdd}
-* Test-set ports and their bias tees' DC blocks (test equipment, outside the macro).
+* Test-set ports and their bias tees' DC blocks (test equipment, outside the macro). Beside each block
+* sits the coupling asked of the system, kit MIM of 30 x 30 um units: one unit at the input until the
+* coupled runs set its count, and the 1 nF of bench_cout at the output.
 VP1 P1 0 dc 0 ac 1 portnum 1 z0 50
 CBT1 P1 IN 10u
+XCIN P1 IN sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=1
 VP2 P2 0 dc 0 ac 0 portnum 2 z0 50
 CBT2 P2 OUT 10u
+XCOUT P2 OUT bench_cout
 .include $ROOT/build/seq/seq_awake.spice
 .include $ROOT/benches/awake_op.spice
 * Enough direct iterations that the operating point converges from the nodeset, not by gmin
@@ -60,5 +64,35 @@ sp dec 40 100meg 22g
 set wr_singlescale
 set wr_vecnames
 wrdata sp.txt S_1_1 S_1_2 S_2_1 S_2_2
+
+* through the system's couplings
+* The DC blocks are altered to 1 aF, which leaves the MIM alone in the path. The input coupling is the
+* least whole number of units that reaches each end of its range at this corner's MIM.
+let cin_low_pf = 110
+let cin_high_pf = 150
+let cin_unit_pf = @c.xcin.c1[capacitance] * 1e12
+let cin_low_units = ceil(cin_low_pf / cin_unit_pf)
+let cin_high_units = ceil(cin_high_pf / cin_unit_pf)
+echo "cin_unit_pf = $&cin_unit_pf"
+echo "cin_low_target_pf = $&cin_low_pf"
+echo "cin_high_target_pf = $&cin_high_pf"
+set cin_low_units = $&cin_low_units
+set cin_high_units = $&cin_high_units
+alter @cbt1[capacitance] = 1e-18
+alter @cbt2[capacitance] = 1e-18
+alter @c.xcin.c1[m] = $cin_low_units
+let cin_low_units = @c.xcin.c1[m]
+let cin_low_blocks_f = @cbt1[capacitance] + @cbt2[capacitance]
+echo "cin_low_units = $&cin_low_units"
+echo "cin_low_blocks_f = $&cin_low_blocks_f"
+sp dec 40 100meg 22g
+wrdata sp_cin_low.txt S_1_1 S_1_2 S_2_1 S_2_2
+alter @c.xcin.c1[m] = $cin_high_units
+let cin_high_units = @c.xcin.c1[m]
+let cin_high_blocks_f = @cbt1[capacitance] + @cbt2[capacitance]
+echo "cin_high_units = $&cin_high_units"
+echo "cin_high_blocks_f = $&cin_high_blocks_f"
+sp dec 40 100meg 22g
+wrdata sp_cin_high.txt S_1_1 S_1_2 S_2_1 S_2_2
 .endc
 .end

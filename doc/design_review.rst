@@ -7,7 +7,7 @@ binding row of the specification could fail, medium where a budget or port condi
 for a weakness with margin. Figures come from CI's ``signoff run signoff/verda.toml`` of revision
 4d5a855, or from the runs named in the row; rows D6 and D7 from revision 16804bb, rows D8 to D10 from
 revisions 33a65b2 and ad01a97 (the same circuit), rows D11 to D13 and the third review's from runs on
-revision 4f607fa, row D14 from ``signoff sim`` runs of its own change. Every drawn block (gain cell, bias, terminations, trims and
+revision 4f607fa, rows D14 and D15 from ``signoff sim`` runs of their own changes. Every drawn block (gain cell, bias, terminations, trims and
 decoupling) is extracted from its Magic layout, and the sequencer is its kit-cell netlist. Corners are
 tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 85 C) and ff_hot (ff, 1.98 V, 85 C).
 
@@ -354,8 +354,8 @@ These came up in the runs themselves, not from a reviewer.
    * - D12
      - The drive's loop at ss, 1.62 V, -40 C with res and cap low: 44.7 degrees, RVZ and CVD both low.
      - medium
-     - none drawn; RVZ of 240 or 300 ohm gives 52.3 or 54.3 degrees on the schematic. Listed.
-     - loop bench at the crossings.
+     - none drawn; RVZ of 240 or 300 ohm gives 52.3 or 54.3 degrees on the schematic. Met since D15.
+     - loop bench at the crossings: 45.6 degrees from 110 pF.
    * - D13
      - The wake bench after an input step at ff, 1.98 V, 85 C with res and cap high: READY margin -3.0 ns.
      - medium
@@ -367,6 +367,11 @@ These came up in the runs themselves, not from a reviewer.
      - high
      - RVH holds VD at VGB; wider enable gates; RDL1 halved.
      - wake bench, long-sleep wakes: 7.1 ns or more.
+   * - D15
+     - S11 through 100 pF of input coupling: 9.95 dB at ss_hot, 0.1 GHz.
+     - high
+     - input coupling from 110 pF; the loop bench sweeps from there too.
+     - sp rows s11_band_cin_low and s11_band_cin_high: 10.08 dB or more; loop 52.7 degrees or more.
 
 Third review, of the drawn core
 -------------------------------
@@ -413,7 +418,7 @@ benches at each corner on the extracted blocks, after the changes in this sectio
        input couplings over the range the datasheet allows; locked row drive_stability.
      - loop bench at the four corners: 30.6 to 41.8 degrees with SWO open and 31.8 at ss_cold closed
        before; after a sixth of the output mirrors while SWO is open and RVZ at 180 ohm, 70.8 (tt), 52.0
-       (ss_cold), 64.6 (ss_hot) and 76.6 degrees (ff_hot), couplings 100 to 150 pF (the Ports table's
+       (ss_cold), 64.6 (ss_hot) and 76.6 degrees (ff_hot), couplings 100 to 150 pF (then the Ports table's
        minimum). At one crossing 44.7 degrees, D12.
    * - W4
      - Every power-down lifts the drain line over VDD: M2's drain reaches 2.31 V at ff_hot.
@@ -517,7 +522,8 @@ against DC. ``make mismatch-corners`` was not repeated on the drive of D14:
 11.54 dB at ss, 1.98 V, 85 C).
 
 The wake, wakecold and loop benches at the crossings (``signoff sim tests/cases/crossings.toml``), on the
-drive of D14, whose wake bench also holds the long-sleep wakes:
+drive of D14, whose wake bench also holds the long-sleep wakes. The loop column sweeps input couplings of
+110 to 150 pF (D15):
 
 .. list-table::
    :header-rows: 1
@@ -529,20 +535,20 @@ drive of D14, whose wake bench also holds the long-sleep wakes:
    * - ss, 1.62 V, -40 C, res and cap low
      - 10.1 ns, 83.9 ns
      - 16.1 ns, 81.1 ns
-     - 44.7 degrees (D12)
+     - 45.6 degrees (D12)
    * - ff, 1.62 V, 85 C, res and cap low
      - 13.1 ns, 80.5 ns
      - 15.2 ns, 80.7 ns
-     - 74.3 degrees
+     - 74.6 degrees
    * - ss, 1.62 V, 85 C, res and cap low
      - 16.9 ns, 83.8 ns
      - 51.0 ns, 81.0 ns
-     - 60.8 degrees
+     - 61.2 degrees
    * - ff, 1.98 V, 85 C, res and cap high
      - -3.0 ns after a long sleep with the input step up, -2.7 ns after a 40 ns sleep with it (D13),
        80.3 ns
      - 7.3 ns, 80.5 ns
-     - 77.5 degrees
+     - 77.6 degrees
 
 The runs below are of earlier revisions.
 

@@ -423,3 +423,107 @@ def test_long_wakes_merge_to_the_worst_in_either_order():
     # a long wake without its margin fails
     with pytest.raises(m.MeasureError):
         post.merge_long_wakes(main, {"up": {"t_ready_ns": 80.0}})
+
+
+# --- the sp bench through the system's couplings ----------------------------------------------
+
+SP_F = np.logspace(8, math.log10(22e9), 94)
+UNIT_PF = 2.03991
+
+
+def _write_sp(path, s11):
+    """A wrdata file of a two-port: s11 at port 1, a fourth-order low pass through, port 2 matched."""
+    s21 = 3.5 / (1 + 1j * SP_F / 4.5e9) ** 4
+    cols = [s11, np.full_like(s11, 1e-4), s21, np.zeros_like(s11)]
+    head = "frequency" + "".join(f" {n} {n}" for n in ("S_1_1", "S_1_2", "S_2_1", "S_2_2"))
+    rows = [" ".join([f"{f:.10e}"] + [f"{x:.10e}" for c in cols for x in (c[k].real, c[k].imag)])
+            for k, f in enumerate(SP_F)]
+    path.write_text(head + "\n" + "\n".join(rows) + "\n")
+
+
+def _series_c(c_pf):
+    """S11 of a series capacitor in front of a matched 50 ohm input."""
+    z = 1 / (2j * math.pi * SP_F * c_pf * 1e-12)
+    return z / (z + 100)
+
+
+def _sp_run(folder, low_units=54, high_units=74, blocks=2e-18, **skip):
+    state = _state(vgb=0.836, vcas=1.28, vdd_bench=1.8)
+    run = {"cin_unit_pf": UNIT_PF, "cin_low_target_pf": 110, "cin_high_target_pf": 150,
+           "cin_low_units": low_units, "cin_high_units": high_units,
+           "cin_low_blocks_f": blocks, "cin_high_blocks_f": blocks}
+    lines = [f"{k} = {v}" for k, v in {**state, **run}.items() if k not in skip]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    _write_sp(folder / "sp.txt", np.full(len(SP_F), 0.05 + 0j))
+    _write_sp(folder / "sp_cin_low.txt", _series_c(low_units * UNIT_PF))
+    _write_sp(folder / "sp_cin_high.txt", _series_c(high_units * UNIT_PF))
+
+
+def _rl_series_c(c_pf, f=1e8):
+    x = 1 / (2 * math.pi * f * c_pf * 1e-12)
+    return -20 * math.log10(x / math.hypot(100, x))
+
+
+def test_coupled_sp_known_answer(tmp_path):
+    _sp_run(tmp_path)
+    out = post.post_sp(str(tmp_path))
+    assert out["rl_min_db"] == pytest.approx(26.02, abs=0.01)
+    # 54 units of 2.04 pF (110.2 pF) and 74 units (151.0 pF): 14.4 and 10.5 ohm at 0.1 GHz
+    assert out["cin_low_pf"] == pytest.approx(54 * UNIT_PF)
+    assert out["cin_low_rl_min_db"] == pytest.approx(_rl_series_c(54 * UNIT_PF), abs=0.01)
+    assert out["cin_low_rl_min_db"] == pytest.approx(16.89, abs=0.01)
+    assert out["cin_high_rl_min_db"] == pytest.approx(19.59, abs=0.01)
+    assert out["cin_low_rl_min_at_ghz"] == pytest.approx(0.1)
+    assert out["cin_low_s21_1g_db"] == pytest.approx(out["s21_1g_db"])
+
+
+def test_coupled_sp_reads_each_end_from_its_own_run(tmp_path):
+    # the two coupled files swapped: each end's figure follows its file, neither is a worst of both
+    _sp_run(tmp_path)
+    low, high = (tmp_path / "sp_cin_low.txt").read_text(), (tmp_path / "sp_cin_high.txt").read_text()
+    (tmp_path / "sp_cin_low.txt").write_text(high)
+    (tmp_path / "sp_cin_high.txt").write_text(low)
+    out = post.post_sp(str(tmp_path))
+    assert out["cin_low_rl_min_db"] == pytest.approx(19.59, abs=0.01)
+    assert out["cin_high_rl_min_db"] == pytest.approx(16.89, abs=0.01)
+
+
+def test_coupling_units_must_be_the_least_that_reach_the_target():
+    assert post.coupling_why(UNIT_PF, 110, 54, 2e-18) == []
+    assert post.coupling_why(UNIT_PF, 150, 74, 0.0) == []
+    assert post.coupling_why(UNIT_PF, 110, 53, 2e-18)  # short of the target
+    assert post.coupling_why(UNIT_PF, 110, 55, 2e-18)  # one unit more than needed
+    assert post.coupling_why(UNIT_PF, 110, 54.5, 2e-18)
+    assert post.coupling_why(UNIT_PF, 110, 54, 10e-6)  # a DC block still in the path
+    assert post.coupling_why(-UNIT_PF, 110, -54, 2e-18)
+    assert post.coupling_why(float("nan"), 110, 54, 2e-18)
+
+
+def test_coupled_sp_missing_or_garbled_input_fails(tmp_path):
+    _sp_run(tmp_path)
+    (tmp_path / "sp_cin_high.txt").unlink()
+    with pytest.raises(m.MeasureError):
+        post.post_sp(str(tmp_path))
+
+    _sp_run(tmp_path)
+    (tmp_path / "sp_cin_low.txt").write_text("frequency S_1_1 S_1_1\n1e8 0.1 0.0\n2e8 0.1 0.0\n")
+    with pytest.raises(m.MeasureError):
+        post.post_sp(str(tmp_path))
+
+    _sp_run(tmp_path)
+    text = (tmp_path / "sp_cin_low.txt").read_text().splitlines()
+    (tmp_path / "sp_cin_low.txt").write_text("\n".join(text[:5] + ["1e9 x"] + text[5:]) + "\n")
+    with pytest.raises(m.MeasureError):
+        post.post_sp(str(tmp_path))
+
+    _sp_run(tmp_path, cin_low_units=True)
+    with pytest.raises(m.MeasureError):
+        post.post_sp(str(tmp_path))
+
+    _sp_run(tmp_path, low_units=40)
+    with pytest.raises(m.MeasureError):
+        post.post_sp(str(tmp_path))
+
+    _sp_run(tmp_path, blocks=20e-6)
+    with pytest.raises(m.MeasureError):
+        post.post_sp(str(tmp_path))

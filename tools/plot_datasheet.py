@@ -251,7 +251,7 @@ def plot_nrz(folder, out):
     return figs
 
 
-LOOP_CURVES = (("closed", "100pf", "SWO closed, 100 pF"), ("closed", "bench", "SWO closed, 75 units"),
+LOOP_CURVES = (("closed", "110pf", "SWO closed, 110 pF"), ("closed", "bench", "SWO closed, 75 units"),
                ("closed", "150pf", "SWO closed, 150 pF"), ("open", "150pf", "SWO open"))
 
 

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # Input couplings: targets in pF built from whole 30 x 30 um MIM units at the corner's MIM, and the
 # benches' own 75 units (136 pF at tt, 152 pF at cap high).
-COUPLINGS = (("100pf", 100e-12), ("bench", None), ("150pf", 150e-12))
+COUPLINGS = (("110pf", 110e-12), ("bench", None), ("150pf", 150e-12))
 BENCH_UNITS = 75
 COVER_PF = 150
 STATES = ("closed", "open")

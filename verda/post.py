@@ -90,19 +90,15 @@ STATE = ["ready", "kick", "kickr", "pd_a", "vgb", "vcas", "i_iref", "i_cell1", "
          "drive_en", "i_vdd"]
 
 
-def post_sp(d):
-    vals = m.read_log_values(os.path.join(d, "run.log"), STATE)
-    why = check_awake(vals, vals["vdd_bench"])
-    if why:
-        raise m.MeasureError("not awake at the operating point: " + "; ".join(why))
-    f, s = m.read_wrdata(os.path.join(d, "sp.txt"))
+def sp_figures(f, s):
+    """The S-parameter figures of one sp sweep ({name: vector} with S_1_1, S_1_2, S_2_1 and S_2_2)."""
     for k in ("S_1_1", "S_1_2", "S_2_1", "S_2_2"):
         if k not in s:
-            raise m.MeasureError(f"sp.txt has no {k}")
+            raise m.MeasureError(f"the sweep has no {k}")
     s11, s12, s21, s22 = s["S_1_1"], s["S_1_2"], s["S_2_1"], s["S_2_2"]
     rl, frl = m.return_loss_min(f, s11, 0.1e9, 2.5e9)
     mu, fmu = m.mu_min(f, s11, s12, s21, s22, 0.1e9, 20e9)
-    out = {
+    return {
         "s21_1g_db": m.s21_db_at(f, s21, 1e9),
         "bw3db_ghz": m.bw3db(f, s21, 1e9) / 1e9,
         "rej_8g_db": m.rejection_db(f, s21, 1e9, 8e9),
@@ -112,6 +108,46 @@ def post_sp(d):
         "mu_min_at_ghz": fmu / 1e9,
         "s21_3g_db": m.s21_db_at(f, s21, 3e9),
     }
+
+
+# The coupled runs: the input coupling at the ends of its range, the output through 1 nF.
+COUPLED = ("cin_low", "cin_high")
+# The bias tees' DC blocks are altered to 1 aF for those runs. Over 1 fF the alter has not taken.
+DC_BLOCK_OFF_F = 1e-15
+
+
+def coupling_why(unit_pf, target_pf, units, blocks_f):
+    """Why a coupled run is not through the least whole number of MIM units that reaches target_pf, with the
+    DC blocks out of the path (empty when it is)."""
+    if not all(np.isfinite(x) for x in (unit_pf, target_pf, units, blocks_f)):
+        return [f"a coupling value is not a number ({unit_pf}, {target_pf}, {units}, {blocks_f})"]
+    why = []
+    if unit_pf <= 0 or target_pf <= 0:
+        why.append(f"the unit ({unit_pf} pF) and the target ({target_pf} pF) must be positive")
+    elif units != round(units) or units * unit_pf < target_pf or (units - 1) * unit_pf >= target_pf:
+        why.append(f"{units:g} units of {unit_pf:.4f} pF are not the least whole number that reaches {target_pf:g} pF")
+    if not 0 <= blocks_f <= DC_BLOCK_OFF_F:
+        why.append(f"the DC blocks hold {blocks_f:g} F, not out of the path")
+    return why
+
+
+def post_sp(d):
+    log = os.path.join(d, "run.log")
+    vals = m.read_log_values(log, STATE)
+    why = check_awake(vals, vals["vdd_bench"])
+    if why:
+        raise m.MeasureError("not awake at the operating point: " + "; ".join(why))
+    out = sp_figures(*m.read_wrdata(os.path.join(d, "sp.txt")))
+
+    keys = ["cin_unit_pf"] + [f"{c}_{k}" for c in COUPLED for k in ("target_pf", "units", "blocks_f")]
+    run = m.read_log_values(log, keys)
+    for c in COUPLED:
+        why = coupling_why(run["cin_unit_pf"], run[f"{c}_target_pf"], run[f"{c}_units"], run[f"{c}_blocks_f"])
+        if why:
+            raise m.MeasureError(f"the {c} run: " + "; ".join(why))
+        figs = sp_figures(*m.read_wrdata(os.path.join(d, f"sp_{c}.txt")))
+        out.update({f"{c}_{k}": v for k, v in figs.items()})
+        out[f"{c}_pf"] = run[f"{c}_units"] * run["cin_unit_pf"]
     return out
 
 

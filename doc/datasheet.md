@@ -11,7 +11,9 @@ bias, the terminations, the trims and the decoupling) is extracted from its Magi
 capacitance only and parallel fingers merged, the sequencer is its synthesised kit-cell netlist as
 transistors, and the coils are models. The routes between blocks are those of the drawn core: extracted C, with R by squares and VCAS's inductance. signoff labels such
 a mixed netlist "schematic". Each figure names its bench. The table figures are those of CI's run of
-revision 3decf4d (`signoff run signoff/verda.toml`). The wake and loop plots and the layout come from
+revision 3decf4d (`signoff run signoff/verda.toml`), except those of the sp and loop benches, which come
+from `signoff sim` runs at the four corners on the circuit of that revision with the input coupling's
+present range (through the bias tees they equal CI's). The wake and loop plots and the layout come from
 `signoff sim` runs and the drawn core of the same circuit; the other plots come from `make datasheet-plots` on revision 33a65b2, before the
 gate-bias drive changed, and were not redrawn (the small-signal figures moved by 0.01 dB or less).
 
@@ -43,7 +45,7 @@ What the macro asks of the system:
 
 | item | value |
 |---|---|
-| input coupling | 100 to 150 pF (the benches use 136 pF of MIM, 121 to 152 pF over the cap corners); the gate-bias drive's loop keeps 45 degrees only from 100 pF |
+| input coupling | 110 to 150 pF (the other benches use 136 pF of MIM, 121 to 152 pF over the cap corners) |
 | DC step of the previous stage at PD's release | at most 50 mV |
 | output coupling | 1 nF (benches) into 50 ohm |
 | feed coil | 2.2 uH with 2 ohm, off-core, from VDD to OUT |
@@ -84,23 +86,45 @@ pulse, the third with the DC back down. The same bench then wakes twice from the
 point, a sleep long enough for every floating node to leak to its rest, with the step up and down (not
 drawn). The wakecold bench holds the cold start and the other wakes.
 
+## Input coupling
+
+The input return loss at 0.1 GHz is set by the gate coils' fixed 30.7 ohm and R_TG in series with the
+reactance of C_GB and of the input coupling. It is lowest at ss_hot, where R_TG is highest, and it falls
+as the coupling shrinks. At ss_hot it holds 10 dB only from between 104 and 108 pF (9.95 dB at 100 pF),
+so the range starts at 110 pF. The sp bench measures the macro three ways: through the test set's 10 uF
+DC blocks, and through the least whole 30 x 30 um MIM units that reach 110 pF and 150 pF at the
+corner's MIM, with the 1 nF output coupling. The worst return loss from 0.1 to 2.5 GHz lies at 0.1 GHz except at ff_hot
+through the DC blocks and 150 pF, where it lies near 0.94 GHz:
+
+| corner | DC blocks | 110 pF | 150 pF | S21 at 1 GHz through 110 pF |
+|---|---|---|---|---|
+| tt | 13.59 dB | 11.41 dB (61 units) | 12.04 dB (83 units) | 11.37 dB |
+| ss_cold | 12.66 dB | 10.84 dB (54 units) | 11.38 dB (74 units) | 12.15 dB |
+| ss_hot | 11.54 dB | 10.08 dB (54 units) | 10.52 dB (74 units) | 10.79 dB |
+| ff_hot | 12.46 dB | 11.88 dB (69 units) | 12.39 dB (94 units) | 9.68 dB |
+
+Through either coupling S21 at 1 GHz moves by 0.02 dB or less, the bandwidth by 0.002 GHz, the stop band by
+0.03 dB and mu not in its fourth decimal (`signoff sim signoff/verda.toml sp`, extracted blocks). At the four
+crossings the return loss through 110 pF is 10.10 dB or more (ff, 1.98 V, 85 C with res and cap high).
+The wake, wakecold, burst, noise and lf benches run through the 75 units alone.
+
 ## Gate-bias drive loop
 
 The drive is a feedback amplifier that acts on every wake. The loop bench breaks it at the feedback
 side of the OTA's input pair (MIF's gate) with a Tian probe, holds the drive on in the awake macro, and
-sweeps both switch states over input couplings of 100 pF to 150 pF. Its phase margin is the worst of
+sweeps both switch states over input couplings of 110 pF to 150 pF. Its phase margin is the worst of
 those cases:
 
 | corner | phase margin | gain margin | crossover | worst case |
 |---|---|---|---|---|
-| tt | 70.8 deg | 15.3 dB | 35.4 MHz | switch closed, 100 pF |
-| ss_cold | 52.0 deg | 24.8 dB | 16.2 MHz | switch closed, 100 pF |
-| ss_hot | 64.6 deg | 19.2 dB | 22.0 MHz | switch closed, 100 pF |
-| ff_hot | 76.6 deg | 16.5 dB | 33.3 MHz | switch closed, 100 pF |
+| tt | 70.8 deg | 15.3 dB | 35.5 MHz | switch closed, 110 pF |
+| ss_cold | 52.7 deg | 24.8 dB | 16.2 MHz | switch closed, 110 pF |
+| ss_hot | 64.9 deg | 19.1 dB | 22.0 MHz | switch closed, 110 pF |
+| ff_hot | 76.8 deg | 16.5 dB | 33.4 MHz | switch closed, 110 pF |
 
-With the switch open the margin is 85 to 110 degrees, crossing at 41 to 83 MHz. The couplings start at
-100 pF because, on the drive before its loop was mended, the closed loop at ss_cold fell under 45
-degrees below about 90 pF (31.8 degrees at 10 pF). Smaller couplings were not run on the present drive.
+With the switch open the margin is 85 to 110 degrees, crossing at 41 to 83 MHz. The margin grows with
+the coupling. On the drive before its loop was mended, the closed loop at ss_cold fell under 45 degrees
+below about 90 pF (31.8 degrees at 10 pF). Couplings under 110 pF were not run on the present drive.
 
 ![Loop gain at tt](img/loop_gain.png)
 
@@ -141,11 +165,13 @@ Limits are the specification's, or the project's own where marked. The worst cor
 
 | figure | limit | tt | worst corner | bench, source |
 |---|---|---|---|---|
-| S21 at 1 GHz | >= 7 dB | 11.38 dB | 9.68 dB (ff_hot) | sp, extracted |
-| -3 dB bandwidth relative to 1 GHz | >= 3 GHz | 4.29 GHz | 4.07 GHz (ss_hot) | sp, extracted |
-| S21(1 GHz) - S21(8 GHz) | >= 20 dB | 60.2 dB | 56.2 dB (ff_hot) | sp, extracted |
-| worst return loss, 0.1 to 2.5 GHz | >= 10 dB | 13.59 dB | 11.54 dB (ss_hot) | sp, extracted |
-| mu, lowest from 0.1 to 20 GHz | >= 1 | 1.0075 | 1.0074 (ss_hot) | sp, extracted |
+| S21 at 1 GHz, DC blocks | >= 7 dB | 11.38 dB | 9.68 dB (ff_hot) | sp, extracted |
+| -3 dB bandwidth relative to 1 GHz, DC blocks | >= 3 GHz | 4.29 GHz | 4.07 GHz (ss_hot) | sp, extracted |
+| S21(1 GHz) - S21(8 GHz), DC blocks | >= 20 dB | 60.2 dB | 56.2 dB (ff_hot) | sp, extracted |
+| worst return loss, 0.1 to 2.5 GHz, DC blocks | >= 10 dB | 13.59 dB | 11.54 dB (ss_hot) | sp, extracted |
+| the same through 110 pF and 1 nF | >= 10 dB (own) | 11.41 dB | 10.08 dB (ss_hot) | sp, extracted |
+| the same through 150 pF and 1 nF | >= 10 dB (own) | 12.04 dB | 10.52 dB (ss_hot) | sp, extracted |
+| mu, lowest from 0.1 to 20 GHz, DC blocks | >= 1 | 1.0075 | 1.0074 (ss_hot) | sp, extracted |
 | S21 within its 1 GHz value, 10 MHz to 3 GHz | <= 1.5 dB (own) | 0.73 dB | 1.22 dB (ss_hot) | lf, extracted |
 | least Re(Z) at a cell's VCAS pin, 0.1 to 30 GHz | >= 0 ohm (own) | 7.65 ohm | 7.65 ohm (tt) | vcas, extracted |
 | READY after PD's release | <= 100 ns | 80.4 ns | 83.9 ns (ss_cold) | wake, extracted |
@@ -155,7 +181,7 @@ Limits are the specification's, or the project's own where marked. The worst cor
 | READY after PD's release in the wakecold bench | <= 100 ns (own) | 80.7 ns | 81.1 ns (ss_cold) | wakecold, extracted |
 | VGB's excursion in a quiet wake | <= 0.5 mV (own) | 2.60 mV | 2.94 mV (ss_hot), out of reach | wake, extracted |
 | the same in the wakecold bench | <= 0.5 mV (own) | 1.94 mV | 3.92 mV (ss_hot), out of reach | wakecold, extracted |
-| phase margin of the gate-bias drive's loop | >= 45 deg | 70.8 deg | 52.0 deg (ss_cold) | loop, extracted |
+| phase margin of the gate-bias drive's loop, 110 to 150 pF | >= 45 deg | 70.8 deg | 52.7 deg (ss_cold) | loop, extracted |
 | 1 GHz tone gain after READY | >= 7 dB | 11.32 dB | 9.65 dB (ff_hot) | burst, extracted |
 | active power | <= 55 mW at tt | 26.7 mW | | pwr, extracted |
 | powered-down VDD current, clock running | <= 5 uA at ff_hot | | 0.202 uA | pd, extracted |
@@ -170,14 +196,15 @@ sleep with the input step up; in the wakes from the awake point alone 5 samples 
 `make mismatch-corners` was last run on an earlier drive, without the long-sleep wakes (the wake then
 missed in 5 of 20 samples at ss_cold and 4 of 20 at ff_hot). At the crossings the wake and wakecold rows
 hold except with the input step up at ff, 1.98 V, 85 C with res and cap high (-3.0 ns after a long sleep,
--2.7 ns after a 40 ns one), and the drive's loop keeps 44.7 to 77.5 degrees (doc/design_review.rst). The
+-2.7 ns after a 40 ns one), and the drive's loop keeps 45.6 to 77.6 degrees (doc/design_review.rst). The
 sp bench is awake at all 27 points of process, supply and temperature (`make awake-range`, S21 of 9.27 dB
 or more). The S-parameter rows at the crossings were last run on revision 33a65b2: S21 of 9.27 dB or
 more, return loss of 11.56 dB or more, lf_flatness of 1.19 dB or less.
 
 ![S-parameters over the corners](img/s_corners.png)
 
-S21 and S11 at the four corners (runs `build/datasheet/sp_tt`, `sp_ss_cold`, `sp_ss_hot`, `sp_ff_hot`).
+S21 and S11 at the four corners through the DC blocks (runs `build/datasheet/sp_tt`, `sp_ss_cold`,
+`sp_ss_hot`, `sp_ff_hot` on revision 33a65b2).
 
 ![Low-frequency response at tt](img/lf.png)
 
@@ -249,9 +276,8 @@ short between the two (listed).
 All are listed in signoff/pending. The drive's offset under mismatch breaks the READY rule in some
 samples (7 of 20 at tt), because the replica takes the offset back only over 0.5 to 1 us. VGB's
 excursion in a quiet wake (1.9 to 3.9 mV against the project's 0.5 mV) is out of reach. At the
-crossings the wake with the input step up misses by 3.0 ns at ff, 1.98 V, 85 C with res and cap high, and
-the drive's loop has 44.7 degrees at ss, 1.62 V, -40 C with res and cap low. The output's baseline is
-still moving after a wake. At sleep entry M2's drain reaches 2.31 V at ff_hot (1.98 V), over the 1.95 V
+crossings the wake with the input step up misses by 3.0 ns at ff, 1.98 V, 85 C with res and cap high. The
+output's baseline is still moving after a wake. At sleep entry M2's drain reaches 2.31 V at ff_hot (1.98 V), over the 1.95 V
 to which the kit models its 1.8 V FETs, and no row checks it yet (listed). No check guards the drive's
 separate ground in the core. The group-delay spread (stretch) and R_TG's and R_TD's own block rows at the
 crossings are missed as before.

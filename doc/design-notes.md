@@ -575,8 +575,9 @@ the extracted core (capacitance only).
   is listed in signoff/pending.
 - Also found at the crossings: the loop at ss, 1.62 V, -40 C with res and cap low has 44.7 degrees
   (extracted), against 52.0 at ss_cold. RVZ and CVD both sit low there, so the zero moves up. On the
-  schematic RVZ of 240 and 300 ohm lift that crossing from 48.5 to 52.3 and 54.3 degrees; not drawn yet,
-  listed.
+  schematic RVZ of 240 and 300 ohm lift that crossing from 48.5 to 52.3 and 54.3 degrees; not drawn.
+  That was at 100 pF of input coupling; with the range from 110 pF it has 45.61 degrees (see Return loss
+  through the input coupling).
 
 ## A wake after a long sleep
 - Failed: every wake in the wake bench followed a 40 ns sleep, and the wakecold bench has no input step.
@@ -617,3 +618,25 @@ the extracted core (capacitance only).
   blocks now run in a lane beside the macro (28.3 minutes on 3decf4d, on a slower host). A first try ran
   three blocks at once through make's jobserver, which the sequencer's flow bench inherited, and ORFS
   stopped at its floorplan; every signoff run now starts with make's variables removed.
+
+## Return loss through the input coupling
+- Failed: the sp bench joined its ports to IN and OUT through the test set's 10 uF DC blocks, not through
+  the coupling that the datasheet asks of the system. Through 100 pF of MIM (50 units at cap high) and the
+  1 nF output coupling, the worst return loss from 0.1 to 2.5 GHz was 9.95 dB at ss_hot, at 0.1 GHz,
+  against 11.54 dB through the DC blocks. With 51 units (104.0 pF) it was 9.98 dB, with 53 units
+  (108.1 pF) 10.05 dB and with 74 units (151.0 pF) 10.52 dB (sp deck by hand, extracted blocks).
+- Cause: at 0.1 GHz the input sees the four gate coils' fixed 30.7 ohm and R_TG (61 ohm with res high at
+  85 C) in series with the reactance of the coupling (16 ohm at 100 pF) and of C_GB. S21, bandwidth, stop
+  band and mu move by 0.02 dB or less. A series capacitor cannot take mu under 1, since any passive
+  source seen through it is still passive.
+- Not tried: a larger C_GB or a lower R_TG. By estimate about 4% more C_GB would carry 100 pF, but the decoupling
+  block and the core would be drawn again and VGB's time constant, which sets how fast the replica takes
+  back the drive's offset (ready_mismatch), would grow with it. A lower R_TG worsens R_TG's listed miss
+  at ss, 1.62 V, -40 C with res low (38.88 ohm against 40).
+- Fix: the input coupling's range now starts at 110 pF. The sp bench runs twice more with the DC blocks
+  altered out and the least whole MIM units that reach 110 and 150 pF at the corner, and two project
+  rows hold S11 there. Return loss through 110 pF: 11.41 dB (tt), 10.84 (ss_cold), 10.08 (ss_hot) and
+  11.88 dB (ff_hot), and 10.10 dB or more at the four crossings. The loop bench sweeps from 110 pF too,
+  which lifts the drive's loop at ss, 1.62 V, -40 C with res and cap low from 44.67 to 45.61 degrees. The
+  sp deck takes 11.2 s of CPU a run at tt instead of 6.7 s, because each sp analysis solves its operating
+  point again.
