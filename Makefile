@@ -22,7 +22,7 @@ LAYOUTS  := $(DRAWN:%=build/mag/%.mag)
 BENCHES  := sp lf nodes vcas noise pwr pd burst wake wakecold loop model
 
 .PHONY: all netlists layouts typical test pytest signoff signoff-macro signoff-blocks clean zvdd mismatch-corners crossings awake-range model-records datasheet-plots
-all: netlists layouts seq build/seq/seq_awake.spice build/mag/verda_core.mag
+all: netlists layouts seq build/seq/seq_awake.spice build/seq/seq_cold_done.spice build/mag/verda_core.mag
 
 netlists: $(NETLISTS)
 
@@ -42,6 +42,10 @@ include mk/merge.mk
 # The sequencer's awake state for the small-signal benches' operating point (generated).
 build/seq/seq_awake.spice: build/seq/verda_seq.spice rtl/verda_seq.sv tools/seq_nodeset.py
 	python3 tools/seq_nodeset.py build/seq/verda_seq.spice rtl/verda_seq.sv > $@.tmp && mv $@.tmp $@
+
+# The cold start's flops, done, as an .ic: the wake bench's runs that start powered down (generated).
+build/seq/seq_cold_done.spice: build/seq/verda_seq.spice rtl/verda_seq.sv tools/seq_nodeset.py
+	python3 tools/seq_nodeset.py --ic build/seq/verda_seq.spice rtl/verda_seq.sv > $@.tmp && mv $@.tmp $@
 
 typical: all
 	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --corner tt --samples 0 || exit 1; done

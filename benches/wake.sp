@@ -46,6 +46,9 @@ XCOUT OUT OL bench_cout
 RLOAD OL 0 50
 
 .include $ROOT/build/seq/seq_awake.spice
+* The cold start is done before any sleep: a powered-down operating point may otherwise settle with its
+* flops in any state.
+.include $ROOT/build/seq/seq_cold_done.spice
 .include $ROOT/benches/awake_op.spice
 .options itl1=1000
 * KLU gives the default solver's solution a third faster on the whole macro

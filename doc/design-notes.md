@@ -672,3 +672,14 @@ the extracted core (capacitance only).
   which lifts the drive's loop at ss, 1.62 V, -40 C with res and cap low from 44.67 to 45.61 degrees. The
   sp deck takes 11.2 s of CPU a run at tt instead of 6.7 s, because each sp analysis solves its operating
   point again.
+
+## A powered-down operating point with the cold start undone
+- Failed: in CI's run of d03ed7b, 3 of the 20 wake samples at tt gave no figure: after the long sleeps
+  READY never rose. Their powered-down operating point had settled with the cold start's flops in reset
+  (cold_run_n and csync_1 low), a valid DC state of a latch that the nodeset only suggests, so the
+  release started a whole cold start.
+- Fix: build/seq/seq_cold_done.spice (tools/seq_nodeset.py --ic) holds the cold start's flops at their
+  done state in each transient's initial operating point, which is the state that PD never changes. The
+  three samples then wake: long-sleep margins (up, down) -2.76 and 15.71 ns (sample 1), 17.82 and 12.10
+  (sample 9), -2.77 and 14.78 ns (sample 10), by hand runs of CI's decks. The nominal wake at tt reads as
+  before.
