@@ -42,12 +42,11 @@ MIM, which holds the gain below a few hundred MHz level with the 1 GHz value ove
 
 ## Results
 
-From CI's whole `signoff run signoff/verda.toml` of revision 3decf4d (`.ci/run` in a clean clone, which
-ended SIGNOFF OPEN with every failure listed in `signoff/pending`), except the rows of the sp and loop
-benches, which come from `signoff sim` runs at the four corners on the same circuit with the input
-coupling's present range of 110 to 150 pF. The specification's S-parameter rows are measured through the
-test set's 10 uF DC blocks at both ports (equal to CI's figures); the own S11 rows through the input
-coupling at each end of its range and the 1 nF output coupling, built from whole MIM units at the corner. Every drawn block (the gain cells,
+From CI's whole `signoff run signoff/verda.toml` of revision 3d657df (`.ci/run` in a clean clone beside
+the lock, which ended SIGNOFF OPEN with every failure listed in `signoff/pending`). The specification's
+S-parameter rows are measured through the test set's 10 uF DC blocks at both ports; the own S11 rows
+through the input coupling at each end of its range and the 1 nF output coupling, built from whole MIM
+units at the corner. Every drawn block (the gain cells,
 the bias, the terminations, the trims and the decoupling) is extracted from its Magic layout
 (capacitance only, fingers merged), and the sequencer is its synthesised kit-cell netlist as
 transistors; signoff labels such a mixed netlist "schematic". The coils are models, and the routes
@@ -63,28 +62,28 @@ the drawn metal). "tt" is 1.8 V, 27 C; the worst is over tt, ss_cold (1.62 V, -4
 | s11_band: worst return loss 0.1 to 2.5 GHz, DC blocks | >= 10 dB | 13.59 dB | 11.54 dB (ss_hot) | sp | met |
 | stability: mu, 0.1 to 20 GHz | >= 1 | 1.0075 | 1.0074 (ss_hot) | sp | met |
 | drive_stability: the gate-bias drive's phase margin, 110 to 150 pF | >= 45 deg | 70.8 deg | 52.7 deg (ss_cold) | loop | met |
-| ready_after_settle: READY minus last cell outside 2% of DC | >= 0 ns | 12.3 ns | 7.1 ns (ss_cold) | wake | met |
-| ready_time: READY after PD release | <= 100 ns | 80.4 ns | 83.9 ns (ss_cold) | wake | met |
+| ready_after_settle: READY minus last cell outside 2% of DC | >= 0 ns | 13.7 ns | 7.1 ns (ss_cold) | wake | met |
+| ready_time: READY after PD release | <= 100 ns | 88.3 ns | 88.9 ns (ss_cold) | wake | met |
 | power_active (tt only) | <= 55 mW | 26.7 mW | | pwr | met |
-| idd_powered_down (ff_hot only) | <= 5 uA | | 0.202 uA (ff_hot) | pd | met |
+| idd_powered_down (ff_hot only) | <= 5 uA | | 0.203 uA (ff_hot) | pd | met |
 | function_typical: 1 GHz tone after READY (tt) | >= 7 dB | 11.32 dB | | burst | met |
 | function: the same at every corner | >= 7 dB | 11.32 dB | 9.65 dB (ff_hot) | burst | met |
 | s21_1g_mismatch: 30 samples at tt | >= 7 dB | worst sample 10.73 dB | | sp | met |
-| ready_mismatch: 20 samples at tt | >= 0 ns | worst sample -134.8 ns, 7 of 20 under 0 | | wake | missed (listed) |
+| ready_mismatch: 20 samples at tt | >= 0 ns | worst sample -110.7 ns, 6 of 20 under 0 | | wake | missed (listed) |
 | model_agreement: model against transistors, S21 at 1 GHz | <= 0.5 dB | 0.114 dB | 0.165 dB (ff_hot) | model | met |
 | logic_bench, logic_reset: failed checks, unknown outputs | 0, 0 | 0, 0 | | seq | met |
 | logic_routed: routed DRC and antenna violations | 0 | 0 | | flow | met |
-| logic_slack_slow, logic_slack_fast (5% derate, clock gate's enable included) | >= 0 ns | 0.089, 0.101 ns | | flow | met |
+| logic_slack_slow, logic_slack_fast (5% derate, clock gate's enable included) | >= 0 ns | 0.096, 0.239 ns | | flow | met |
 | noise_figure at 1 GHz (stretch) | <= 7 dB | 4.88 dB | 5.86 dB (ff_hot) | noise | met |
 | group_delay_spread, 0.1 to 3 GHz (stretch) | <= 100 ps | 177 ps | 202 ps (ff_hot) | model | missed (listed) |
-| own: ready_after_settle_cold, cold start and three wakes | >= 0 ns | 17.1 ns | 7.3 ns (ff_hot) | wakecold | met |
-| own: ready_time_cold | <= 100 ns | 80.7 ns | 81.1 ns (ss_cold) | wakecold | met |
-| own: ready_after_dc_step, 50 mV input step up and down, after 40 ns and long sleeps | >= 0 ns | 12.3 ns | 7.1 ns (ss_cold) | wake | met |
+| own: ready_after_settle_cold, cold start and three wakes | >= 0 ns | 17.0 ns | 7.3 ns (ff_hot) | wakecold | met |
+| own: ready_time_cold | <= 100 ns | 85.7 ns | 86.1 ns (ss_cold) | wakecold | met |
+| own: ready_after_dc_step, 50 mV input step up and down, after 40 ns and long sleeps and 2 ns pulses | >= 0 ns | 13.7 ns | 7.1 ns (ss_cold) | wake | met |
 | own: lf_flatness, 10 MHz to 3 GHz | <= 1.5 dB | 0.73 dB | 1.22 dB (ss_hot) | lf | met |
 | own: s11_band_cin_low, s11_band_cin_high: the same as s11_band through 110 and 150 pF | >= 10 dB | 11.41, 12.04 dB | 10.08, 10.52 dB (ss_hot) | sp | met |
 | own: vcas_stability, least Re(Z) at each VCAS pin | >= 0 ohm | 7.65 ohm | 7.65 ohm (tt) | vcas | met |
 | own: ladder_nodes, ladder_lines_equal (tt) | <= 3%, <= 1% | 1.30%, 0.85% | | nodes | met |
-| own: vgb_still_on_wake, vgb_still_on_wake_cold | <= 0.5 mV | 2.60, 1.94 mV | 2.94 (ss_hot), 3.92 mV (ss_hot) | wake, wakecold | out of reach (listed) |
+| own: vgb_still_on_wake, vgb_still_on_wake_cold | <= 0.5 mV | 2.39, 2.01 mV | 3.17 (ss_hot), 7.07 mV (ff_hot) | wake, wakecold | out of reach (listed) |
 
 Every wake is judged against each cell's DC current at the awake operating point of the same netlist
 and mismatch sample. The earlier "met" of ready_after_settle and ready_mismatch (17.3 and 15.7 ns at tt)
@@ -106,10 +105,10 @@ the release, so the bias sleeps through every pulse that restarts the wake, and 
 later.
 
 What is still open: the drive's offset under mismatch. It hands VGB over at the IREF pin plus its own
-offset, which the replica takes back only over 0.5 to 1 us, so 7 of the 20 mismatch samples at tt miss the
-READY rule (worst -134.8 ns, sample 20, after a long sleep with the input step up; 5 miss in the wakes from
-the awake point alone, worst -34.3 ns). VGB's excursion in a quiet wake, the project's 0.5 mV row, is
-marked out of reach after four recorded attempts and stays printed as unmet.
+offset, which the replica takes back only over 0.5 to 1 us, so 6 of the 20 mismatch samples at tt miss the
+READY rule (worst -110.7 ns, sample 20, after a long sleep with the input step up). VGB's excursion in a
+quiet wake, the project's 0.5 mV row, is marked out of reach after four recorded attempts and stays
+printed as unmet.
 
 Each drawn block also passes its own configuration (SIGNOFF PASS: zero DRC errors, LVS match, its own
 rows, and for the bias and the gate-line trim a planted fault caught): verda_gc, verda_bias, verda_decap,
@@ -122,35 +121,28 @@ inductance. The four planted faults are caught: the coil loss written for 1 GHz 
 one cycle short by logic_bench, the VCAS diode with one finger by the bias block's vcas row, and a trim
 drawn at another node's size by LVS.
 
-Outside CI, on the circuit of this CI run: `make awake-range` (awake at all 27 points of process, supply
-and temperature, S21 at least 9.27 dB) and the wake, wakecold and loop benches at the specification's
-crossings, recorded in doc/design_review.rst. One crossing misses, listed: the wake with the input step
-up at ff, 1.98 V, 85 C with res and cap high (-3.0 ns after a long sleep, -2.7 ns after a 40 ns sleep).
-The loop at ss, 1.62 V, -40 C with res and cap low, which had 44.7 degrees with 100 pF of input coupling,
-keeps 45.6 degrees from 110 pF, and the return loss through 110 pF is 10.10 dB or more at the crossings
-(sp and loop benches by `signoff sim` on the present range). `make mismatch-corners`
-was last run on revision 4f607fa, before the drive's long-sleep changes and without the long-sleep wakes
-(the wake then missed in 5 of 20 samples at ss_cold and 4 of 20 at ff_hot), and `make crossings` for the
-other blocks on 33a65b2.
+Outside CI: `make awake-range` (awake at all 27 points of process, supply and temperature, S21 at least
+9.27 dB, revision 33a65b2) and the wake, wakecold and loop benches at the specification's crossings,
+recorded in doc/design_review.rst and signoff/pending. One crossing misses, listed: the wake with the
+input step up at ff, 1.98 V, 85 C with res and cap high (-2.94 ns after a 2 ns PD pulse, -2.64 ns after
+a long sleep and -0.20 ns after a 40 ns sleep, on the held PDA). The loop at ss, 1.62 V, -40 C with res
+and cap low, which had 44.7 degrees with 100 pF of input coupling, keeps 45.6 degrees from 110 pF, and
+the return loss through 110 pF is 10.10 dB or more at the crossings (sp and loop benches by `signoff sim`
+on the present range). `make mismatch-corners` was last run on revision 4f607fa, before the drive's
+long-sleep changes and the held PDA (the wake then missed in 5 of 20 samples at ss_cold and 4 of 20 at
+ff_hot), and `make crossings` for the other blocks on 33a65b2.
 
-CI time: `.ci/run` in a clean clone of 3decf4d took 28.3 minutes on 8 cores (`make test` 1694 s) and ended
-with every drawn block's configuration SIGNOFF PASS and the macro's SIGNOFF OPEN. The drawn blocks' runs go
-in a second lane beside the macro's, because the macro's run ends with the four long wakecold runs on half
-the cores. The bench runs added up to 184.8 minutes of simulation (`python3 tools/run_minutes.py
-build/signoff`, which CI prints): wake 104.1 for its 24 runs, burst 28.7, wakecold 24.1 for 4, pd 9.9,
-sp 5.3 for its 34 runs, loop 4.8 and every other bench under 2. That sum counts each run's elapsed time,
-and the host was slow in this run: the same wake deck took 213 to 328 s here against 165 to 233 s in the
-run before it, on 6bc73d0 with the same circuit, whose sum was 145.7 minutes (31.0 minutes in all, the
-blocks then after the macro). The shell's own count for the whole `.ci/run` was 157 CPU-minutes on
-6bc73d0 and 185 on 3decf4d, DRC, LVS and extraction included, so the 180 CPU-minutes that a 2-core
-machine allows are met only on the faster host. The long-sleep wakes about doubled the wake bench's
-time. A last clean-clone run of d42d78a (comments changed since 3decf4d), with ../shared beside it
-so that signoff compared the lock (PASS), ended the same way on a slower host still: 30.5 minutes
-(`make test` 1831 s), 198.2 minutes of bench runs and 199 CPU-minutes by the shell, over both budgets; its
-wake runs took 248 to 343 s. Listed as ci_cpu_budget. The sp deck's two runs through the input coupling
-came after these CI runs and cost 11.2 s of CPU a run at tt against 6.7 s before (hand runs of the deck on
-one host), about 2.5 CPU-minutes more over its 34 runs and a little more in the pwr bench, which runs
-the same deck. No CI run has measured it yet.
+CI time: `.ci/run` in a clean clone of 3d657df took 28.6 minutes on 8 cores (`make test` 1715 s) and
+ended with every drawn block's configuration SIGNOFF PASS and the macro's SIGNOFF OPEN. The drawn
+blocks' runs go in a second lane beside the macro's. The transient benches of the whole macro use
+ngspice's KLU solver, which gives the same figures a third faster. The bench runs added up to 192
+minutes of simulation (`python3 tools/run_minutes.py build/signoff`, which CI prints): wake 118.4 for its
+24 runs of seven wakes each, burst 21.0, wakecold 20.3, sp 9.9 for its 34 runs, pd 7.9, loop 5.3 and
+every other bench under 3. The shell's own count for the whole `.ci/run` was 194 CPU-minutes, DRC, LVS and
+extraction included, over the 180 that a 2-core machine allows (listed as ci_cpu_budget). In the run
+before it (revision d03ed7b, the same circuit) Magic crashed in the core's flattened DRC, and the core's
+configuration ended SIGNOFF OPEN on the listed tool row; in this run the same check finished with no
+error.
 
 signoff notes that the noise bench's operating point converged only by ngspice's transient fallback: that
 is the first of the bench's two noise analyses, which it discards because that fallback finds a

@@ -11,9 +11,7 @@ bias, the terminations, the trims and the decoupling) is extracted from its Magi
 capacitance only and parallel fingers merged, the sequencer is its synthesised kit-cell netlist as
 transistors, and the coils are models. The routes between blocks are those of the drawn core: extracted C, with R by squares and VCAS's inductance. signoff labels such
 a mixed netlist "schematic". Each figure names its bench. The table figures are those of CI's run of
-revision 3decf4d (`signoff run signoff/verda.toml`), except those of the sp and loop benches, which come
-from `signoff sim` runs at the four corners on the circuit of that revision with the input coupling's
-present range (through the bias tees they equal CI's). The wake and loop plots and the layout come from
+revision 3d657df (`signoff run signoff/verda.toml`). The wake and loop plots and the layout come from
 `signoff sim` runs and the drawn core of the same circuit; the other plots come from `make datasheet-plots` on revision 33a65b2, before the
 gate-bias drive changed, and were not redrawn (the small-signal figures moved by 0.01 dB or less).
 
@@ -179,25 +177,25 @@ Limits are the specification's, or the project's own where marked. The worst cor
 | mu, lowest from 0.1 to 20 GHz, DC blocks | >= 1 | 1.0075 | 1.0074 (ss_hot) | sp, extracted |
 | S21 within its 1 GHz value, 10 MHz to 3 GHz | <= 1.5 dB (own) | 0.73 dB | 1.22 dB (ss_hot) | lf, extracted |
 | least Re(Z) at a cell's VCAS pin, 0.1 to 30 GHz | >= 0 ohm (own) | 7.65 ohm | 7.65 ohm (tt) | vcas, extracted |
-| READY after PD's release | <= 100 ns | 80.4 ns | 83.9 ns (ss_cold) | wake, extracted |
-| READY minus the last moment a cell is outside 2% of its DC value | >= 0 ns | 12.3 ns | 7.1 ns (ss_cold) | wake, extracted |
-| the same with the 50 mV input step, up or down, after a 40 ns or a long sleep | >= 0 ns (own) | 12.3 ns | 7.1 ns (ss_cold) | wake, extracted |
-| the same in the cold start and the wakecold bench's wakes | >= 0 ns (own) | 17.1 ns | 7.3 ns (ff_hot) | wakecold, extracted |
-| READY after PD's release in the wakecold bench | <= 100 ns (own) | 80.7 ns | 81.1 ns (ss_cold) | wakecold, extracted |
-| VGB's excursion in a quiet wake | <= 0.5 mV (own) | 2.60 mV | 2.94 mV (ss_hot), out of reach | wake, extracted |
-| the same in the wakecold bench | <= 0.5 mV (own) | 1.94 mV | 3.92 mV (ss_hot), out of reach | wakecold, extracted |
+| READY after PD's release | <= 100 ns | 88.3 ns | 88.9 ns (ss_cold) | wake, extracted |
+| READY minus the last moment a cell is outside 2% of its DC value | >= 0 ns | 13.7 ns | 7.1 ns (ss_cold) | wake, extracted |
+| the same with the 50 mV input step, up or down, after a 40 ns or a long sleep or a 2 ns pulse | >= 0 ns (own) | 13.7 ns | 7.1 ns (ss_cold) | wake, extracted |
+| the same in the cold start and the wakecold bench's wakes | >= 0 ns (own) | 17.0 ns | 7.3 ns (ff_hot) | wakecold, extracted |
+| READY after PD's release in the wakecold bench | <= 100 ns (own) | 85.7 ns | 86.1 ns (ss_cold) | wakecold, extracted |
+| VGB's excursion in a quiet wake | <= 0.5 mV (own) | 2.39 mV | 3.17 mV (ss_hot), out of reach | wake, extracted |
+| the same in the wakecold bench | <= 0.5 mV (own) | 2.01 mV | 7.07 mV (ff_hot), out of reach | wakecold, extracted |
 | phase margin of the gate-bias drive's loop, 110 to 150 pF | >= 45 deg | 70.8 deg | 52.7 deg (ss_cold) | loop, extracted |
 | 1 GHz tone gain after READY | >= 7 dB | 11.32 dB | 9.65 dB (ff_hot) | burst, extracted |
 | active power | <= 55 mW at tt | 26.7 mW | | pwr, extracted |
-| powered-down VDD current, clock running | <= 5 uA at ff_hot | | 0.202 uA | pd, extracted |
+| powered-down VDD current, clock running | <= 5 uA at ff_hot | | 0.203 uA | pd, extracted |
 | noise figure at 1 GHz, 290 K | <= 7 dB (stretch) | 4.88 dB | 5.86 dB (ff_hot) | noise, extracted |
 | model S21 against the transistors at 1 GHz | <= 0.5 dB | 0.114 dB | 0.165 dB (ff_hot) | model |
 | group-delay spread, 0.1 to 3 GHz | <= 100 ps (stretch) | 177 ps | 202 ps (ff_hot), missed | model |
 
 Mismatch with fixed seeds in CI: S21 at 1 GHz at least 10.73 dB in 30 samples at tt, and the READY
-margin from -134.8 to 14.0 ns in 20, with 7 samples under 0 (listed). The worst is a wake after a long
-sleep with the input step up; in the wakes from the awake point alone 5 samples miss, the worst by
-34.3 ns. Those samples carry the drive's own offset, which the replica takes back only over 0.5 to 1 us.
+margin from -110.7 to 14.6 ns in 20, with 6 samples under 0 (listed). The worst is a wake after a long
+sleep with the input step up. Those samples carry the drive's own offset, which the replica takes back
+only over 0.5 to 1 us.
 `make mismatch-corners` was last run on an earlier drive, without the long-sleep wakes (the wake then
 missed in 5 of 20 samples at ss_cold and 4 of 20 at ff_hot). At the crossings the wake and wakecold rows
 hold except with the input step up at ff, 1.98 V, 85 C with res and cap high (-3.0 ns after a long sleep,
@@ -239,13 +237,13 @@ each corner.
 
 ## Sequencer
 
-The sequencer passes its self-checking Icarus bench on the RTL and the gate-level netlist (154 of 154 checks on each, no failure) and a
+The sequencer passes its self-checking Icarus bench on the RTL and the gate-level netlist (178 of 178 checks on each, no failure) and a
 reset test that counts unknown outputs after every kind of reset (52 of 52 checks on each, no unknown output). The kit's OpenROAD flow
 for sky130hd places and routes it with no DRC or antenna violation and a 5% derate; the worst slack is
-0.089 ns at the slow Liberty and 0.101 ns at the fast one. The flow starts from the same Yosys netlist that
+0.096 ns at the slow Liberty and 0.239 ns at the fast one. The flow starts from the same Yosys netlist that
 the transistor benches simulate. OpenSTA cannot time the clock gate's enable in the full netlist, because
 the enable comes from flops on the gated clock, so the flow bench times it again on a copy cut at the gate's
-input (flow/enable.tcl): 0.43 ns of setup slack at ss, -40 C and 0.47 ns of hold slack at ff, -40 C
+input (flow/enable.tcl): 0.42 ns of setup slack at ss, -40 C and 0.47 ns of hold slack at ff, -40 C
 (flow bench run on this revision's sources; these are counted in the slack figures above).
 
 ## Planted faults
