@@ -379,6 +379,15 @@ def post_wake(d):
 LONG_WATCH = 150e-9
 
 
+def step_wake_figures(t, ready, pd, rst_n, vgb, cells, final, vgb_dc, vdd):
+    """The one wake of a run that carries the input step: READY rises once, with at least LONG_WATCH of
+    steady window after it, and the departures at and after READY."""
+    f = wake_figures(t, ready, pd, rst_n, vgb, cells, final, vdd, 1, step_rises=(0,), min_long=LONG_WATCH,
+                     cold_start=False, quiet=False)
+    f.update(settling_figures(t, ready, vgb, cells, final, vgb_dc, vdd))
+    return f
+
+
 def long_sleep_figures(t, ready, pd, rst_n, vgb, cells, final, vgb_dc, vdd):
     """One wake after a long sleep: the run starts powered down, PD falls once and READY rises once, with
     at least LONG_WATCH of steady window after it."""
@@ -387,10 +396,7 @@ def long_sleep_figures(t, ready, pd, rst_n, vgb, cells, final, vgb_dc, vdd):
         raise m.MeasureError(f"the run does not start asleep (READY {ready[0]:.3f} V, PD {pd[0]:.3f} V)")
     if len(m.crossings(t, pd, half, False)) != 1 or m.crossings(t, pd, half, True):
         raise m.MeasureError("PD must fall once and not rise again")
-    f = wake_figures(t, ready, pd, rst_n, vgb, cells, final, vdd, 1, step_rises=(0,), min_long=LONG_WATCH,
-                     cold_start=False, quiet=False)
-    f.update(settling_figures(t, ready, vgb, cells, final, vgb_dc, vdd))
-    return f
+    return step_wake_figures(t, ready, pd, rst_n, vgb, cells, final, vgb_dc, vdd)
 
 
 def post_wake_long(d, sign):
@@ -398,11 +404,9 @@ def post_wake_long(d, sign):
     state, final, vals, t, ready, pd, rst_n, vgb, viref, vdd, cells = wake_run(
         d, [f"vd_sleep_{sign}", f"vgb_sleep_{sign}"], f"wake_long_{sign}.txt")
     f = long_sleep_figures(t, ready, pd, rst_n, vgb, cells, final, state["vgb"], vdd)
-    return {"ready_margin_ns": f["ready_margin_ns"], "t_ready_ns": f["t_ready_ns"],
-            "cell_err_at_ready_pct": f["cell_err_at_ready_pct"],
-            "cell_err_after_ready_pct": f["cell_err_after_ready_pct"],
-            "vgb_after_ready_mv": f["vgb_after_ready_mv"],
-            "vd_sleep_gap_mv": (vals[f"vd_sleep_{sign}"] - vals[f"vgb_sleep_{sign}"]) * 1e3}
+    out = {k: f[k] for k in MERGED}
+    out["vd_sleep_gap_mv"] = (vals[f"vd_sleep_{sign}"] - vals[f"vgb_sleep_{sign}"]) * 1e3
+    return out
 
 
 def pulse_figures(t, ready, pd, rst_n, vgb, cells, state, final, vdd):
@@ -414,22 +418,20 @@ def pulse_figures(t, ready, pd, rst_n, vgb, cells, state, final, vdd):
     half = vdd / 2
     if len(m.crossings(t, pd, half, True)) != 1 or len(m.crossings(t, pd, half, False)) != 1:
         raise m.MeasureError("PD must rise and fall once")
-    f = wake_figures(t, ready, pd, rst_n, vgb, cells, final, vdd, 1, step_rises=(0,), min_long=LONG_WATCH,
-                     cold_start=False, quiet=False)
-    f.update(settling_figures(t, ready, vgb, cells, final, state["vgb"], vdd))
-    return f
+    return step_wake_figures(t, ready, pd, rst_n, vgb, cells, final, state["vgb"], vdd)
 
 
 def post_wake_pulse(d, sign):
     """The wake after a 2 ns PD pulse with the input's DC step in one sign (up or down)."""
     state, final, vals, t, ready, pd, rst_n, vgb, viref, vdd, cells = wake_run(d, [], f"wake_pulse_{sign}.txt")
     f = pulse_figures(t, ready, pd, rst_n, vgb, cells, state, final, vdd)
-    return {k: f[k] for k in ("ready_margin_ns", "t_ready_ns", "cell_err_at_ready_pct", "cell_err_after_ready_pct",
-                              "vgb_after_ready_mv")}
+    return {k: f[k] for k in MERGED}
 
 
 WORST = {"ready_margin_ns": min, "ready_margin_step_ns": min, "t_ready_ns": max, "cell_err_at_ready_pct": max,
          "cell_err_after_ready_pct": max, "vgb_after_ready_mv": max}
+# What each extra wake gives; its margin also stands for the step margin.
+MERGED = tuple(k for k in WORST if k != "ready_margin_step_ns")
 
 
 def merge_wakes(main, extra):
@@ -438,7 +440,7 @@ def merge_wakes(main, extra):
     Every such wake carries the input step, so its margin also counts for the step margin."""
     out = dict(main)
     for name, f in extra.items():
-        missing = [k for k in WORST if k != "ready_margin_step_ns" and k not in f]
+        missing = [k for k in MERGED if k not in f]
         if missing:
             raise m.MeasureError(f"the wake {name} has no {', '.join(missing)}")
         out.update({f"{name}_{k}": v for k, v in f.items()})
