@@ -1,6 +1,4 @@
-# Magic's full rules on the core as Magic writes it to GDS, read back with its hierarchy kept.
-# Stands in for the flattened core run, in which Magic 8.3.629 can crash (see signoff/pending).
-# Environment: CORE_DRC_STEP (write or check), CORE_DRC_MAG (the .mag folder), CORE_DRC_GDS, CORE_DRC_TOP.
+# Magic's full rules on the core's GDS, read back with its hierarchy kept (make core-drc)
 set top $env(CORE_DRC_TOP)
 set gds $env(CORE_DRC_GDS)
 drc off

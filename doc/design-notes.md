@@ -683,3 +683,12 @@ the extracted core (capacitance only).
   three samples then wake: long-sleep margins (up, down) -2.76 and 15.71 ns (sample 1), 17.82 and 12.10
   (sample 9), -2.77 and 14.78 ns (sample 10), by hand runs of CI's decks. The nominal wake at tt reads as
   before.
+
+## Magic's crash in the core's flattened DRC
+- Failed: CI's run of a514897 stopped on the core's configuration, because Magic 8.3.629 ended with
+  signal 11 in the flattened full-rule DRC (5 of 16 runs here, none in 16 runs of the decoupling block
+  alone).
+- Cause, in the tool: at the metal3 edge of the decoupling array at x 985.9 um, the capm.11 rule reads
+  its rectangles past the end of a stale wide-metal list (gdb, drcTile), so the rectangle is garbage.
+- Fix: none in the layout. The item is listed with a tool: reason, and `make core-drc` (in make test)
+  runs the same full rules on the core's GDS read back with its hierarchy, with no error.
