@@ -1,4 +1,4 @@
-* noise: noise figure at 1 GHz at the awake operating point
+* noise: noise figure at 1 GHz at the awake operating point (run by verda.noise_bench)
 .include $ROOT/benches/bench_env.spice
 .include $ROOT/spice/verda_coil.spice
 .include $ROOT/spice/verda_gate_line.spice
@@ -54,12 +54,9 @@ echo "vdd_bench = $&vdd_bench"
 echo "drive_en = $&drive_en"
 echo "i_vdd = $&i_vdd"
 echo "v_iref_pin = $&v_iref"
-* ngspice 45 hazard: the first noise analysis of a run solves its own operating point, and at ff,
-* 1.98 V, 85 C that failed from the nodeset and the transient fallback found a powered-down state
-* (gain 1/1000 of .ac), even after an awake op. The second run converges directly and is used; the
-* post checks its gain against an .ac run at the same points.
-noise v(OL) VSRC dec 20 0.5g 2g
-destroy all
+* The noise analysis solves its own operating point. verda.noise_bench runs this deck up to the op above at
+* the corner first, then the whole deck from every bias and sequencer node of that op; the post checks the
+* noise run's gain against an .ac run at the same points.
 noise v(OL) VSRC dec 20 0.5g 2g
 setplot noise1
 set wr_singlescale

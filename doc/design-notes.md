@@ -279,6 +279,22 @@ that file back, so mk/merge.mk extracts through a copy of the cell's configurati
   first, and adds an .ac run at the same points; the post fails if the noise run's gain is more than
   2% off the .ac gain. ff_hot then reads 5.89 dB, the gain 2e-10 off.
 
+## The noise run's operating point at the slow corners
+- Failed: in CI's runs of d03ed7b and 3d657df the noise bench gave no figure at ss_cold and ss_hot: both
+  noise analyses' gain was 100% off the .ac gain. The stretch row printed a note, and nothing listed it.
+- Cause: the same ngspice hazard as above, now at the slow corners. From the awake nodeset, taken at tt,
+  each noise analysis's own operating point falls to gmin stepping, which starts from zero (the op and
+  the .ac in the same run converge directly from that nodeset; why the noise analysis does not is not
+  known). Since PDA = PD | ~wake_run_n, a sequencer found in that state holds the bias powered down, so
+  the noise run sees a sleeping amplifier; before, PDA followed PD alone. KLU, itl1 up to 5000, an op or
+  .ac run first, three noise runs in a row and an .ic of the flops (with gmin and source stepping off)
+  each left it powered down, and so did the nodeset without its bias nodes that sit off the rails.
+- Fix: verda.noise_bench, a command bench. It runs benches/noise.sp up to its op at the corner, prints
+  every node, and runs the whole deck from every bias and sequencer node of that op (verda/nodeset.py,
+  the same selection as tools/awake_nodeset.py). Each noise analysis then converges directly at all
+  four corners, so the deck runs it once. `signoff sim` at the corners: 4.88 (tt), 3.97 (ss_cold), 5.44
+  (ss_hot) and 5.86 dB (ff_hot), the gain within 4e-7 of the .ac gain.
+
 ## Group-delay spread (stretch row)
 - Failed: the model's group delay from 0.1 to 3 GHz spreads by 145 (ss_hot) to 228 ps (ff_hot) against
   the stretch row's 100 ps (model bench at the four corners). The transistors agree: 111 ps at 0.1 GHz
