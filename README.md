@@ -42,7 +42,7 @@ MIM, which holds the gain below a few hundred MHz level with the 1 GHz value ove
 
 ## Results
 
-From CI's whole `signoff run signoff/verda.toml` of revision 3d657df (`.ci/run` in a clean clone beside
+From CI's whole `signoff run signoff/verda.toml` of revision 1900505 (`.ci/run` in a clean clone beside
 the lock, which ended SIGNOFF OPEN with every failure listed in `signoff/pending`). The specification's
 S-parameter rows are measured through the test set's 10 uF DC blocks at both ports; the own S11 rows
 through the input coupling at each end of its range and the 1 nF output coupling, built from whole MIM
@@ -132,21 +132,22 @@ on the present range). `make mismatch-corners` was last run on revision 4f607fa,
 long-sleep changes and the held PDA (the wake then missed in 5 of 20 samples at ss_cold and 4 of 20 at
 ff_hot), and `make crossings` for the other blocks on 33a65b2.
 
-CI time: `.ci/run` in a clean clone of 3d657df took 28.6 minutes on 8 cores (`make test` 1715 s) and
-ended with every drawn block's configuration SIGNOFF PASS and the macro's SIGNOFF OPEN. The drawn
-blocks' runs go in a second lane beside the macro's. The transient benches of the whole macro use
-ngspice's KLU solver, which gives the same figures a third faster. The bench runs added up to 192
-minutes of simulation (`python3 tools/run_minutes.py build/signoff`, which CI prints): wake 118.4 for its
-24 runs of seven wakes each, burst 21.0, wakecold 20.3, sp 9.9 for its 34 runs, pd 7.9, loop 5.3 and
-every other bench under 3. The shell's own count for the whole `.ci/run` was 194 CPU-minutes, DRC, LVS and
-extraction included, over the 180 that a 2-core machine allows (listed as ci_cpu_budget). In the run
-before it (revision d03ed7b, the same circuit) Magic crashed in the core's flattened DRC, and the core's
-configuration ended SIGNOFF OPEN on the listed tool row; in this run the same check finished with no
-error.
+CI time: `.ci/run` in a clean clone of 1900505 took 23.3 minutes on 8 cores (`make test` 1399 s). The
+drawn blocks' runs go in a second lane beside the macro's. The transient benches of the whole macro use
+ngspice's KLU solver, which gives the same figures a third faster. The bench runs added up to 157
+minutes of simulation (`python3 tools/run_minutes.py build/signoff`, which CI prints): wake 98.5 for its
+24 runs of seven wakes each, burst 16.1, wakecold 15.7, sp 8.7 for its 34 runs, pd 5.8, loop 4.6 and
+every other bench under 2. The shell's own count for the whole `.ci/run` was 158 CPU-minutes, DRC, LVS
+and extraction included, under the 180 that a 2-core machine allows; the same work took 194 CPU-minutes
+on the slower host of the run before (revision 3d657df), so the margin depends on the host (listed as
+ci_cpu_budget). In this run Magic crashed in the core's flattened DRC, so the core's configuration ended
+SIGNOFF OPEN on its listed tool row (`make core-drc`, in the same run, found no error); every other drawn
+block ended SIGNOFF PASS and the macro SIGNOFF OPEN.
 
-signoff notes that the noise bench's operating point converged only by ngspice's transient fallback: that
-is the first of the bench's two noise analyses, which it discards because that fallback finds a
-powered-down state; the post checks the second one's gain against an .ac run (doc/design-notes.md).
+The noise bench is a command bench (verda.noise_bench): ngspice's noise analysis solves its own operating
+point, which from the typical awake nodeset fell to gmin stepping and a powered-down sequencer at the slow
+corners, so the bench first finds the operating point at the corner and starts the noise run from it; the
+post checks the noise run's gain against an .ac run (doc/design-notes.md).
 
 `signoff run signoff/verda.toml --release` was not run on this revision: rows without three recorded
 attempts (ready_mismatch among them) are still open, so it cannot pass. On revision ad01a97 it ended

@@ -11,7 +11,7 @@ bias, the terminations, the trims and the decoupling) is extracted from its Magi
 capacitance only and parallel fingers merged, the sequencer is its synthesised kit-cell netlist as
 transistors, and the coils are models. The routes between blocks are those of the drawn core: extracted C, with R by squares and VCAS's inductance. signoff labels such
 a mixed netlist "schematic". Each figure names its bench. The table figures are those of CI's run of
-revision 3d657df (`signoff run signoff/verda.toml`). The wake and loop plots and the layout come from
+revision 1900505 (`signoff run signoff/verda.toml`). The wake and loop plots and the layout come from
 `signoff sim` runs and the drawn core of the same circuit; the other plots come from `make datasheet-plots` on revision 33a65b2, before the
 gate-bias drive changed, and were not redrawn (the small-signal figures moved by 0.01 dB or less).
 
@@ -198,8 +198,8 @@ sleep with the input step up. Those samples carry the drive's own offset, which 
 only over 0.5 to 1 us.
 `make mismatch-corners` was last run on an earlier drive, without the long-sleep wakes (the wake then
 missed in 5 of 20 samples at ss_cold and 4 of 20 at ff_hot). At the crossings the wake and wakecold rows
-hold except with the input step up at ff, 1.98 V, 85 C with res and cap high (-3.0 ns after a long sleep,
--2.7 ns after a 40 ns one), and the drive's loop keeps 45.6 to 77.6 degrees (doc/design_review.rst). The
+hold except with the input step up at ff, 1.98 V, 85 C with res and cap high (-2.94 ns after a 2 ns PD pulse,
+-2.64 ns after a long sleep and -0.20 ns after a 40 ns one), and the drive's loop keeps 45.6 to 77.6 degrees (doc/design_review.rst). The
 sp bench is awake at all 27 points of process, supply and temperature (`make awake-range`, S21 of 9.27 dB
 or more). The S-parameter rows at the crossings were last run on revision 33a65b2: S21 of 9.27 dB or
 more, return loss of 11.56 dB or more, lf_flatness of 1.19 dB or less.
@@ -277,10 +277,10 @@ short between the two (listed).
 ## Open items
 
 All are listed in signoff/pending. The drive's offset under mismatch breaks the READY rule in some
-samples (7 of 20 at tt), because the replica takes the offset back only over 0.5 to 1 us. VGB's
-excursion in a quiet wake (1.9 to 3.9 mV against the project's 0.5 mV) is out of reach. At the
-crossings the wake with the input step up misses by 3.0 ns at ff, 1.98 V, 85 C with res and cap high. The
-output's baseline is still moving after a wake. At sleep entry M2's drain reaches 2.31 V at ff_hot (1.98 V), over the 1.95 V
-to which the kit models its 1.8 V FETs, and no row checks it yet (listed). No check guards the drive's
-separate ground in the core. The group-delay spread (stretch) and R_TG's and R_TD's own block rows at the
-crossings are missed as before.
+samples (6 of 20 at tt), because the replica takes the offset back only over 0.5 to 1 us. VGB's
+excursion in a quiet wake (1.7 to 7.1 mV against the project's 0.5 mV) is out of reach. At the
+crossings the wake with the input step up misses by up to 2.94 ns at ff, 1.98 V, 85 C with res and cap
+high. The output's baseline is still moving after a wake. At sleep entry M2's drain reaches 2.31 V at
+ff_hot (1.98 V), over the 1.95 V to which the kit models its 1.8 V FETs, and no row checks it yet
+(listed). No check guards the drive's separate ground in the core. The group-delay spread (stretch) and
+R_TG's and R_TD's own block rows at the crossings are missed as before.
