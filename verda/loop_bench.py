@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure as m
-from .model_bench import SPICEINIT, environment, kit_cells, run_ngspice, subckt_names
+from .model_bench import command_start, kit_cells, run_ngspice, subckt_names
 from .post import awake_apart_from_drive
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -471,9 +471,7 @@ def run_state(folder, state, header, netlist, bias, pair, nodes):
 
 def main():
     try:
-        env = environment()
-        folder = Path(env["SIGNOFF_DIR"])
-        (folder / ".spiceinit").write_text(SPICEINIT)
+        env, folder = command_start()
         header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
         bias, pair = split_bias(Path(netlist).read_text())
 

@@ -90,6 +90,21 @@ OP_PROBES = "".join(
     for k, n in zip(CELLS, NODES))
 
 
+def deck_cells(lines, netlist, name):
+    """The kit's standard cells that a deck's lines, the files it includes and the netlist use and the netlist
+    does not define."""
+    used = " ".join(lines)
+    for ln in lines:
+        inc = re.match(r"\s*\.include\s+(\S+)", ln, re.IGNORECASE)
+        if inc:
+            try:
+                used += Path(inc.group(1)).read_text()
+            except OSError as e:
+                raise m.MeasureError(f"{name} includes a missing file: {e}") from e
+    net = Path(netlist).read_text()
+    return kit_cells({n.lower() for n in re.findall(r"\bsky130_fd_sc_hd__\w+", used + net)}, subckt_names(net))
+
+
 def macro_deck(header, netlist):
     """benches/sp.sp as it stands, with the corner's header and netlist, and the cells' bias printed."""
     text = (ROOT / "benches" / "sp.sp").read_text().replace("$ROOT", str(ROOT))
@@ -99,17 +114,7 @@ def macro_deck(header, netlist):
         op = next(k for k in range(start, len(lines)) if lines[k].strip().lower() == "op")
     except StopIteration:
         raise m.MeasureError("benches/sp.sp has no control block with an op") from None
-    used = " ".join(lines)
-    for ln in lines:
-        inc = re.match(r"\s*\.include\s+(\S+)", ln, re.IGNORECASE)
-        if inc:
-            try:
-                used += Path(inc.group(1)).read_text()
-            except OSError as e:
-                raise m.MeasureError(f"benches/sp.sp includes a missing file: {e}") from e
-    net = Path(netlist).read_text()
-    needed = {n.lower() for n in re.findall(r"\bsky130_fd_sc_hd__\w+", used + net)}
-    std = kit_cells(needed, subckt_names(net))
+    std = deck_cells(lines, netlist, "benches/sp.sp")
     body = lines[1:op + 1] + OP_PROBES.splitlines() + lines[op + 1:]
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", std] + body) + "\n"
 
@@ -305,6 +310,14 @@ def environment():
     return {k: os.environ[k] for k in need}
 
 
+def command_start():
+    """A command bench's environment and run folder, with the project's ngspice settings in it."""
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    return env, folder
+
+
 # --- records: every corner's model, after `signoff sim ... model` has run it -----------------
 
 RECORD_BANDS = {"s21_spread_db": (0.1e9, 3e9), "s21_spread_lf_db": (10e6, 3e9)}
@@ -370,10 +383,8 @@ def main(argv=None):
         return 0
 
     try:
-        env = environment()
-        folder = Path(env["SIGNOFF_DIR"])
+        env, folder = command_start()
         vdd = float(env["SIGNOFF_VDD"])
-        (folder / ".spiceinit").write_text(SPICEINIT)
 
         log = run_ngspice(folder, "macro", macro_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
         bias_keys = [f"{p}{k}_v" for k in CELLS for p in ("gate", "drain", "cas")]

@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 from . import measure as m
-from .model_bench import SPICEINIT, environment, kit_cells, run_ngspice, subckt_names
+from .model_bench import command_start, deck_cells, run_ngspice
 from .nodeset import awake_nodeset
 from .post import STATE, check_awake, post_noise
 
@@ -37,16 +37,7 @@ def deck(header, netlist, nodeset=None):
                                                           ln, re.IGNORECASE)]
     if len(typical) != 1:
         raise m.MeasureError(f"{DECK.name} includes {TYPICAL_NODESET} {len(typical)} times, not once")
-    used = " ".join(lines)
-    for ln in lines:
-        inc = re.match(r"\s*\.include\s+(\S+)", ln, re.IGNORECASE)
-        if inc:
-            try:
-                used += Path(inc.group(1)).read_text()
-            except OSError as e:
-                raise m.MeasureError(f"{DECK.name} includes a missing file: {e}") from e
-    net = Path(netlist).read_text()
-    std = kit_cells({n.lower() for n in re.findall(r"\bsky130_fd_sc_hd__\w+", used + net)}, subckt_names(net))
+    std = deck_cells(lines, netlist, DECK.name)
     if nodeset is None:
         body = lines[1:op + 1] + [f"print all > {OP_DUMP}"] + lines[op + 1:first] + lines[end:]
     else:
@@ -56,9 +47,7 @@ def deck(header, netlist, nodeset=None):
 
 def main():
     try:
-        env = environment()
-        folder = Path(env["SIGNOFF_DIR"])
-        (folder / ".spiceinit").write_text(SPICEINIT)
+        env, folder = command_start()
         header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
         log = run_ngspice(folder, "noise_op", deck(header, netlist))
         vals = m.read_log_values(log, STATE)

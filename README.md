@@ -70,7 +70,7 @@ the drawn metal). "tt" is 1.8 V, 27 C; the worst is over tt, ss_cold (1.62 V, -4
 | function: the same at every corner | >= 7 dB | 11.32 dB | 9.65 dB (ff_hot) | burst | met |
 | s21_1g_mismatch: 30 samples at tt | >= 7 dB | worst sample 10.73 dB | | sp | met |
 | ready_mismatch: 20 samples at tt | >= 0 ns | worst sample -110.7 ns, 6 of 20 under 0 | | wake | missed (listed) |
-| model_agreement: model against transistors, S21 at 1 GHz | <= 0.5 dB | 0.114 dB | 0.165 dB (ff_hot) | model | met |
+| model_agreement: model against transistors, S21 at 1 GHz | <= 0.5 dB | 0.115 dB | 0.166 dB (ff_hot) | model | met |
 | logic_bench, logic_reset: failed checks, unknown outputs | 0, 0 | 0, 0 | | seq | met |
 | logic_routed: routed DRC and antenna violations | 0 | 0 | | flow | met |
 | logic_slack_slow, logic_slack_fast (5% derate, clock gate's enable included) | >= 0 ns | 0.096, 0.239 ns | | flow | met |

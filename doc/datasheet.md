@@ -189,7 +189,7 @@ Limits are the specification's, or the project's own where marked. The worst cor
 | active power | <= 55 mW at tt | 26.7 mW | | pwr, extracted |
 | powered-down VDD current, clock running | <= 5 uA at ff_hot | | 0.203 uA | pd, extracted |
 | noise figure at 1 GHz, 290 K | <= 7 dB (stretch) | 4.88 dB | 5.86 dB (ff_hot) | noise, extracted |
-| model S21 against the transistors at 1 GHz | <= 0.5 dB | 0.114 dB | 0.165 dB (ff_hot) | model |
+| model S21 against the transistors at 1 GHz | <= 0.5 dB | 0.115 dB | 0.166 dB (ff_hot) | model |
 | group-delay spread, 0.1 to 3 GHz | <= 100 ps (stretch) | 177 ps | 202 ps (ff_hot), missed | model |
 
 Mismatch with fixed seeds in CI: S21 at 1 GHz at least 10.73 dB in 30 samples at tt, and the READY
