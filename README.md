@@ -106,13 +106,18 @@ later.
 
 What is still open: the drive's offset under mismatch. It hands VGB over at the IREF pin plus its own
 offset, which the replica takes back only over 0.5 to 1 us, so 6 of the 20 mismatch samples at tt miss the
-READY rule (worst -110.7 ns, sample 20, after a long sleep with the input step up). VGB's excursion in a
+READY rule (worst -110.7 ns, sample 20, after a long sleep with the input step up). Three recorded
+attempts have not mended it: larger devices reach 0.6 mV of sigma at the loop's expense, and an offset
+stored on a capacitor at the OTA's input takes the mismatch part out but adds a systematic 2 mV, because
+the OTA's offset differs between its pre-settle and its closed loop (doc/design-notes.md). VGB's excursion in a
 quiet wake, the project's 0.5 mV row, is marked out of reach after four recorded attempts and stays
 printed as unmet.
 
 Each drawn block also passes its own configuration (SIGNOFF PASS: zero DRC errors, LVS match, its own
 rows, and for the bias and the gate-line trim a planted fault caught): verda_gc, verda_bias, verda_decap,
-verda_term_g, verda_term_d, verda_trim_g, verda_trim_d and the core, verda_core. The leaf cells cover
+verda_term_g, verda_term_d, verda_trim_g and verda_trim_d. The core, verda_core, passes the same checks
+whenever Magic finishes its flattened DRC; in CI's run of 1900505 Magic crashed there (listed as
+verda_core:drc) and `make core-drc` stood in with no error. The leaf cells cover
 0.59 mm2 (the bias 0.398, the decoupling 0.170, the rest 0.018 with three gain cells and R_TD's shelf).
 The core's top level (mag/verda_core.tcl, 1949 x 435 um) joins them and passes its own configuration
 (DRC, LVS, and its nodes within 3% of the ladder values); the macro's benches take its routes from

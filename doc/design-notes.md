@@ -585,10 +585,25 @@ the extracted core (capacitance only).
   phase margin at tt falls from 74.5 to 58.9 degrees (schematic). Two samples stay near -1.4 mV with
   both resizes, so the PMOS mirrors and the replica copies carry the rest. Not landed, because 1.4 mV
   still leaves no room for settling in the 2% rule.
-- Fix: none yet. Device area alone reaches about 0.6 mV of sigma at the price of the loop's margin, so the
-  next attempt is a handover that ends on the replica rather than on the OTA (for example the replica's
-  own output stage scaled to the wake's time, or an offset stored on the pre-settle capacitor). The row
-  is listed in signoff/pending.
+- Attempt 3, the offset stored on a capacitor at MIF's gate, on a scratch copy of CI's extracted wake
+  decks (revision 1900505, tt): MIF's gate on a net of its own with MSA and MSAP, 5 pF of MIM from it to
+  OFB, and a switch pair like MSA, MSAP from OFB to IREF. In the pre-settle the OTA settles VD on IREF
+  while the capacitor holds VD less IREF; once SWO closes, OFB follows VGB and the stored voltage takes
+  the offset out. The added devices sat last in the deck, so each sample kept its draws (sample 20 with
+  the capacitor shorted and the switch left out gave CI's -110.70 ns). The mismatch part went: in sample
+  20 VGB's distance from DC 20 ns after READY came within 0.22 to 0.23 mV of the typical circuit's in all
+  four wakes after a long sleep or a 2 ns pulse (0.95 to 1.29 mV before). But a systematic error of about
+  -2 mV came in with it: at tt the wakes with the step down ended VGB 2.1 to 2.3 mV low, and the margins
+  fell to -85.9 ns (2 ns pulse, step down), -64.5 ns (long sleep) and -29.4 ns (40 ns sleep); the wakes
+  with the step up kept 11.9 to 24.7 ns. Two causes, seen on VGB, IREF, OFB and MIF's gate in one long-
+  sleep wake: the OTA holds MIF's gate 0.5 to 1.4 mV above IREF in the pre-settle, where one sixth of
+  its output mirrors runs, but 0 to 0.5 mV under it in the closed loop, so the stored voltage is not the
+  closed loop's offset; and IREF is kicked by 10 to 50 mV around the end of the pre-settle (the TG's gates switch at 8.5 ns, KICK
+  and SWD rise at 19 ns), which adds 0.7 to 0.8 mV to the sample. Not landed.
+- Fix: none after three attempts. Storing the offset works for the part that mismatch makes, so the
+  next design would store it with the OTA in its closed-loop state (all of its output mirrors on) and
+  sample it before KICK and the TG switch, which changes the drive's timing and its loop; the row stays
+  listed in signoff/pending with its figure as drawn.
 - Also found at the crossings: the loop at ss, 1.62 V, -40 C with res and cap low has 44.7 degrees
   (extracted), against 52.0 at ss_cold. RVZ and CVD both sit low there, so the zero moves up. On the
   schematic RVZ of 240 and 300 ohm lift that crossing from 48.5 to 52.3 and 54.3 degrees; not drawn.
