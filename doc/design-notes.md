@@ -291,7 +291,7 @@ that file back, so mk/merge.mk extracts through a copy of the cell's configurati
   each left it powered down, and so did the nodeset without its bias nodes that sit off the rails.
 - Fix: verda.noise_bench, a command bench. It runs benches/noise.sp up to its op at the corner, prints
   every node, and runs the whole deck from every bias and sequencer node of that op (verda/nodeset.py,
-  the same selection as tools/awake_nodeset.py). Each noise analysis then converges directly at all
+  which tools/awake_nodeset.py uses too). Each noise analysis then converges directly at all
   four corners, so the deck runs it once. `signoff sim` at the corners: 4.88 (tt), 3.97 (ss_cold), 5.44
   (ss_hot) and 5.86 dB (ff_hot), the gain within 4e-7 of the .ac gain.
 
