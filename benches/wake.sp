@@ -99,9 +99,10 @@ echo "step_rise_up = 0"
 echo "step_rise_down = 2"
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(READY) v(PD) v(RST_N) v(xdut.vgb) v(xdut.vcas) v(IREF) v(VREFS)
-+ i(l.xdut.xdl.xl1.l1) i(l.xdut.xdl.xl3.l1)
-+ i(l.xdut.xdl.xl5.l1) i(l.xdut.xdl.xl7.l1)
+* the vectors each wake writes, in the order verda.post reads them
+set wake_vecs = "v(READY) v(PD) v(RST_N) v(xdut.vgb) v(xdut.vcas) v(IREF) v(VREFS)
++ i(l.xdut.xdl.xl1.l1) i(l.xdut.xdl.xl3.l1) i(l.xdut.xdl.xl5.l1) i(l.xdut.xdl.xl7.l1)"
+wrdata wake.txt $wake_vecs
 
 * long sleeps, the step up and then down
 alterparam long_sleep=1
@@ -112,9 +113,7 @@ let vd_sleep_up = v(xdut.xbias.vd)[0]
 let vgb_sleep_up = v(xdut.vgb)[0]
 echo "vd_sleep_up = $&vd_sleep_up"
 echo "vgb_sleep_up = $&vgb_sleep_up"
-wrdata wake_long_up.txt v(READY) v(PD) v(RST_N) v(xdut.vgb) v(xdut.vcas) v(IREF) v(VREFS)
-+ i(l.xdut.xdl.xl1.l1) i(l.xdut.xdl.xl3.l1)
-+ i(l.xdut.xdl.xl5.l1) i(l.xdut.xdl.xl7.l1)
+wrdata wake_long_up.txt $wake_vecs
 alterparam long_step=-1
 reset
 tran 0.02n 252n 0 0.2n
@@ -122,9 +121,7 @@ let vd_sleep_down = v(xdut.xbias.vd)[0]
 let vgb_sleep_down = v(xdut.vgb)[0]
 echo "vd_sleep_down = $&vd_sleep_down"
 echo "vgb_sleep_down = $&vgb_sleep_down"
-wrdata wake_long_down.txt v(READY) v(PD) v(RST_N) v(xdut.vgb) v(xdut.vcas) v(IREF) v(VREFS)
-+ i(l.xdut.xdl.xl1.l1) i(l.xdut.xdl.xl3.l1)
-+ i(l.xdut.xdl.xl5.l1) i(l.xdut.xdl.xl7.l1)
+wrdata wake_long_down.txt $wake_vecs
 
 * 2 ns pulses from the awake point, the step up and then down
 alterparam long_sleep=0
@@ -133,14 +130,10 @@ alterparam pulse=1
 alterparam pulse_step=1
 reset
 tran 0.02n 252n 0 0.2n
-wrdata wake_pulse_up.txt v(READY) v(PD) v(RST_N) v(xdut.vgb) v(xdut.vcas) v(IREF) v(VREFS)
-+ i(l.xdut.xdl.xl1.l1) i(l.xdut.xdl.xl3.l1)
-+ i(l.xdut.xdl.xl5.l1) i(l.xdut.xdl.xl7.l1)
+wrdata wake_pulse_up.txt $wake_vecs
 alterparam pulse_step=-1
 reset
 tran 0.02n 252n 0 0.2n
-wrdata wake_pulse_down.txt v(READY) v(PD) v(RST_N) v(xdut.vgb) v(xdut.vcas) v(IREF) v(VREFS)
-+ i(l.xdut.xdl.xl1.l1) i(l.xdut.xdl.xl3.l1)
-+ i(l.xdut.xdl.xl5.l1) i(l.xdut.xdl.xl7.l1)
+wrdata wake_pulse_down.txt $wake_vecs
 .endc
 .end
