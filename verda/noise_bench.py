@@ -1,9 +1,4 @@
-"""Noise figure at 1 GHz of the macro at one corner, as a signoff command bench.
-
-ngspice's .noise solves its own operating point. From the small-signal benches' awake nodeset, taken at
-tt, that solve does not converge directly at the slow corners, and the gmin stepping that follows starts
-from zero and finds the sequencer with PDA high: the amplifier powered down. So benches/noise.sp's own op
-runs first, and the noise run starts from every bias and sequencer node of that operating point."""
+"""Noise figure at 1 GHz of the macro at one corner, as a signoff command bench."""
 import re
 import subprocess
 import sys
@@ -49,6 +44,8 @@ def main():
     try:
         env, folder = command_start()
         header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+        # .noise solves its own operating point, and from the typical nodeset it falls to gmin stepping at the
+        # slow corners and finds PDA high. So we find the op at the corner first and start the noise run there.
         log = run_ngspice(folder, "noise_op", deck(header, netlist))
         vals = m.read_log_values(log, STATE)
         why = check_awake(vals, vals["vdd_bench"])
