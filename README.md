@@ -42,7 +42,7 @@ MIM, which holds the gain below a few hundred MHz level with the 1 GHz value ove
 
 ## Results
 
-From CI's whole `signoff run signoff/verda.toml` of revision 75410c5 (`.ci/run` in a clean clone beside
+From CI's whole `signoff run signoff/verda.toml` of revision a4fba28 (`.ci/run` in a clean clone beside
 the lock, which ended SIGNOFF OPEN with every failure listed in `signoff/pending`). The specification's
 S-parameter rows are measured through the test set's 10 uF DC blocks at both ports; the own S11 rows
 through the input coupling at each end of its range and the 1 nF output coupling, built from whole MIM
@@ -116,7 +116,7 @@ printed as unmet.
 Each drawn block also passes its own configuration (SIGNOFF PASS: zero DRC errors, LVS match, its own
 rows, and for the bias and the gate-line trim a planted fault caught): verda_gc, verda_bias, verda_decap,
 verda_term_g, verda_term_d, verda_trim_g and verda_trim_d. The core, verda_core, passes the same checks
-whenever Magic finishes its flattened DRC; in CI's runs of 1900505 and 75410c5 Magic crashed there (listed as
+whenever Magic finishes its flattened DRC; in CI's runs of 1900505, 75410c5 and a4fba28 Magic crashed there (listed as
 verda_core:drc) and `make core-drc` stood in with no error. The leaf cells cover
 0.59 mm2 (the bias 0.398, the decoupling 0.170, the rest 0.018 with three gain cells and R_TD's shelf).
 The core's top level (mag/verda_core.tcl, 1949 x 435 um) joins them and passes its own configuration
@@ -137,18 +137,17 @@ on the present range). `make mismatch-corners` was last run on revision 4f607fa,
 long-sleep changes and the held PDA (the wake then missed in 5 of 20 samples at ss_cold and 4 of 20 at
 ff_hot), and `make crossings` for the other blocks on 33a65b2.
 
-CI time: `.ci/run` in a clean clone of 75410c5 took 24.3 minutes on 8 cores (`make test` 1455 s). The
+CI time: `.ci/run` in a clean clone of a4fba28 took 26.1 minutes on 8 cores (`make test` 1563 s). The
 drawn blocks' runs go in a second lane beside the macro's. The transient benches of the whole macro use
-ngspice's KLU solver, which gives the same figures a third faster. The bench runs added up to 166
-minutes of simulation (`python3 tools/run_minutes.py build/signoff`, which CI prints): wake 105.5 for its
-24 runs of seven wakes each, wakecold 17.2, burst 16.4, sp 9.0 for its 34 runs, pd 5.5, loop 4.5 and
-every other bench under 2. The shell's own count for the whole `.ci/run` was 167 CPU-minutes, DRC, LVS
-and extraction included, under the 180 that a 2-core machine allows (158 on 1900505); the same work took
-194 CPU-minutes on the slower host of revision 3d657df, so the margin depends on the host (listed as
-ci_cpu_budget). In this run and in the run of 1900505 Magic crashed in the core's flattened DRC, so the
-core's configuration ended SIGNOFF OPEN on its listed tool row (`make core-drc`, in the same runs, found
-no error); every other drawn block ended SIGNOFF PASS and the macro SIGNOFF OPEN. The figures of both
-runs are the same.
+ngspice's KLU solver, which gives the same figures a third faster. The bench runs added up to 179
+minutes of simulation (`python3 tools/run_minutes.py build/signoff`, which CI prints): wake 112.7 for its
+24 runs of seven wakes each, wakecold 18.7, burst 18.3, sp 9.8 for its 34 runs, pd 6.6, loop 5.1 and
+every other bench under 2. The shell's own count for the whole `.ci/run` was 181 CPU-minutes, DRC, LVS
+and extraction included, just over the 180 that a 2-core machine allows (listed as ci_cpu_budget). The
+same work took 158 and 167 CPU-minutes in the runs of 1900505 and 75410c5, so the count follows the
+host. In all three runs Magic crashed in the core's flattened DRC, so the core's configuration ended
+SIGNOFF OPEN on its listed tool row (`make core-drc`, in the same runs, found no error); every other
+drawn block ended SIGNOFF PASS and the macro SIGNOFF OPEN. The figures of the three runs are the same.
 
 The noise bench is a command bench (verda.noise_bench): ngspice's noise analysis solves its own operating
 point, which from the typical awake nodeset fell to gmin stepping and a powered-down sequencer at the slow

@@ -11,7 +11,7 @@ bias, the terminations, the trims and the decoupling) is extracted from its Magi
 capacitance only and parallel fingers merged, the sequencer is its synthesised kit-cell netlist as
 transistors, and the coils are models. The routes between blocks are those of the drawn core: extracted C, with R by squares and VCAS's inductance. signoff labels such
 a mixed netlist "schematic". Each figure names its bench. The table figures are those of CI's run of
-revision 75410c5 (`signoff run signoff/verda.toml`). The wake and loop plots and the layout come from
+revision a4fba28 (`signoff run signoff/verda.toml`). The wake and loop plots and the layout come from
 `signoff sim` runs and the drawn core of the same circuit; the other plots come from `make datasheet-plots` on revision 33a65b2, before the
 gate-bias drive changed, and were not redrawn (the small-signal figures moved by 0.01 dB or less).
 
